@@ -1,0 +1,68 @@
+# ============================================================================
+# Makefile              sicboost design, benches and sign-off
+# ============================================================================
+PYTHON  ?= python3
+VENV    := build/venv
+VPY     := $(VENV)/bin/python
+CONFIG  := signoff/sicboost.toml
+CORNERS := tt slow_hot slow_cold fast_cold
+
+.PHONY: setup typ corners check test signoff design clean
+
+# ----------------------------------------------------------------------------
+# Python environment with the pinned packages
+# ----------------------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VPY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Mixed-mode S-parameters and NF from the schematic
+# ----------------------------------------------------------------------------
+typ: setup
+	signoff sim $(CONFIG) sparam --corner tt --samples 0
+	signoff sim $(CONFIG) noise --corner tt --samples 0
+	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
+	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
+
+corners: setup
+	@set -e; for corner in $(CORNERS); do \
+	  for bench in sparam noise; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0; \
+	    cat build/signoff/sicboost.sim.$$bench/spec/table.md; echo; \
+	  done; \
+	done
+
+# ----------------------------------------------------------------------------
+# OPDC design script
+# ----------------------------------------------------------------------------
+design: setup
+	$(VPY) design/opdc_design.py
+
+# ----------------------------------------------------------------------------
+# Tests, sign-off of every configuration, open items
+# ----------------------------------------------------------------------------
+test: setup
+	$(VPY) -m pytest -q tests
+
+signoff: setup
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+check: setup
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo; echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,204 @@
+sicboost bias testbench
+* ============================================================================
+* bias.sp               supply power and device voltages, both en states
+* ============================================================================
+
+.include circuit/core.sp
+.include circuit/sicboost.sp
+.include benches/fixtures.sp
+
+* ----------------------------------------------------------------------------
+* Supplies and reference current
+* ----------------------------------------------------------------------------
+vcb_src    vcc_cb    gnd       dc {vdd_cb}  pwl(0 0  1n {vdd_cb})
+vcas_src   vcc_cas   gnd       dc {vdd}     pwl(0 0  1n {vdd})
+xref       vcc_cb    iref_src  reference_source
+vref_sense iref_src  iref      dc 0
+
+* en through 1 kohm, rising at 2 ns in the transient
+ven_src    en_drive  gnd       dc {vdd_cb}  pwl(0 0  2n 0  2.1n {vdd_cb})
+ren        en_drive  en        1k
+
+* ----------------------------------------------------------------------------
+* Amplifier, ports terminated
+* ----------------------------------------------------------------------------
+xdut in_p in_n out_p out_n vcc_cb vcc_cas gnd iref en sicboost
+rin_p     in_p      gnd  50
+rin_n     in_n      gnd  50
+rout_p    out_p     gnd  50
+rout_n    out_n     gnd  50
+
+.control
+set noaskquit
+let zero = 0
+set vce_state = ( )
+set vcb_state = ( )
+set vds_state = ( )
+
+* ----------------------------------------------------------------------------
+* Core device list
+* ----------------------------------------------------------------------------
+* Repeated units share their terminal nets, so one entry stands for all.
+* Bipolars are listed as collector, base and emitter, MOS as drain and
+* source.
+set npn = ( )
+
+* Q1, OPDC stage
+set npn = ( $npn  v(xdut.c1_p)                     v(xdut.b_p)                      v(xdut.e_p)                      )
+set npn = ( $npn  v(xdut.c1_n)                     v(xdut.b_n)                      v(xdut.e_n)                      )
+
+* Q2 and Q3, cascode stage
+set npn = ( $npn  v(xdut.xcore.xcas.e3_p)          v(xdut.b2_p)                     zero                             )
+set npn = ( $npn  v(xdut.xcore.xcas.e3_n)          v(xdut.b2_n)                     zero                             )
+set npn = ( $npn  v(xdut.c3_p)                     v(xdut.xcore.xcas.bcas)          v(xdut.xcore.xcas.e3_p)          )
+set npn = ( $npn  v(xdut.c3_n)                     v(xdut.xcore.xcas.bcas)          v(xdut.xcore.xcas.e3_n)          )
+
+* bias mirror
+set npn = ( $npn  v(iref)                          v(iref)                          v(xdut.xcore.xbias.emit_ref)     )
+set npn = ( $npn  v(iref)                          v(iref)                          v(xdut.xcore.xbias.emit_dummy)   )
+set npn = ( $npn  v(xdut.xcore.xbias.gate_cb)      v(iref)                          v(xdut.xcore.xbias.emit_sink_cb1) )
+set npn = ( $npn  v(xdut.xcore.xbias.gate_cb)      v(iref)                          v(xdut.xcore.xbias.emit_sink_cb2) )
+set npn = ( $npn  v(xdut.xcore.vb_cb)              v(xdut.xcore.vb_cb)              v(xdut.xcore.xbias.emit_cb)      )
+set npn = ( $npn  v(xdut.xcore.vb_ce)              v(xdut.xcore.vb_ce)              zero                             )
+set npn = ( $npn  v(xdut.xcore.xbias.gate_cas)     v(iref)                          v(xdut.xcore.xbias.emit_sink_cas1) )
+set npn = ( $npn  v(xdut.xcore.xbias.gate_cas)     v(iref)                          v(xdut.xcore.xbias.emit_sink_cas2) )
+set npn = ( $npn  v(xdut.xcore.xbias.stack_cas)    v(xdut.xcore.xbias.stack_cas)    v(xdut.xcore.xbias.emit_cas)     )
+
+set mos = ( )
+
+* bias mirror
+set mos = ( $mos  v(xdut.xcore.xbias.en_b)         v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias.en_b)         zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias.sw_ref)       zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias.sw_dummy)     zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias.sw_sink_cb)   zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias.drain_cb)     v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.vb_cb)              v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.vb_ce)              v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias.gate_cb)      v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.vb_cb)              zero                             )
+set mos = ( $mos  v(xdut.xcore.vb_ce)              zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias.sw_sink_cas)  zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias.gate_cas)     v(vcc_cas)                       )
+set mos = ( $mos  v(xdut.xcore.vb_cas)             v(vcc_cas)                       )
+set mos = ( $mos  v(xdut.xcore.xbias.emit_cas)     zero                             )
+
+* ----------------------------------------------------------------------------
+* Operating points, en high then en low
+* ----------------------------------------------------------------------------
+* The en-low figures come from an operating point because the divider that
+* holds vb_cas settles over tens of ns, far past any transient read.
+foreach en_low 0 1
+  if $en_low
+    alter ven_src dc = 0
+  end
+  op
+
+  let vce_max = -10
+  let vcb_max = -10
+  let k = 0
+  while k < $#npn
+    let kc = k + 1
+    let kb = k + 2
+    let ke = k + 3
+    set c = $npn[$&kc]
+    set b = $npn[$&kb]
+    set e = $npn[$&ke]
+    let vce = $c - $e
+    let vcb = $c - $b
+    if vce > vce_max
+      let vce_max = vce
+    end
+    if vcb > vcb_max
+      let vcb_max = vcb
+    end
+    let k = k + 3
+  end
+
+  let vds_max = -10
+  let k = 0
+  while k < $#mos
+    let kd = k + 1
+    let ks = k + 2
+    set d = $mos[$&kd]
+    set s = $mos[$&ks]
+    let vds = abs($d - $s)
+    if vds > vds_max
+      let vds_max = vds
+    end
+    let k = k + 2
+  end
+
+  set vce_state = ( $vce_state $&vce_max )
+  set vcb_state = ( $vcb_state $&vcb_max )
+  set vds_state = ( $vds_state $&vds_max )
+
+  if $en_low
+    let idle_ua = -1e6 * (i(vcb_src) + i(vcas_src) + i(vref_sense))
+    set idle_ua = $&idle_ua
+    set vb_cas_off = $&v(xdut.xcore.vb_cas)
+  else
+    let p_on = -v(vcc_cb)*i(vcb_src) - v(vcc_cas)*i(vcas_src)
+    set p_on = $&p_on
+    set vb_cb_on = $&v(xdut.xcore.vb_cb)
+    set vb_ce_on = $&v(xdut.xcore.vb_ce)
+    set vb_cas_on = $&v(xdut.xcore.vb_cas)
+  end
+end
+
+compose device_v values $vce_state $vcb_state $vds_state
+let device_vmax = vecmax(device_v)
+
+echo "vb_cb_v = $vb_cb_on"
+echo "vb_ce_v = $vb_ce_on"
+echo "vb_cas_v = $vb_cas_on"
+echo "vb_cas_off_v = $vb_cas_off"
+echo "vce_max_on_v = $vce_state[1]"
+echo "vcb_max_on_v = $vcb_state[1]"
+echo "vds_max_on_v = $vds_state[1]"
+echo "vce_max_off_v = $vce_state[2]"
+echo "vcb_max_off_v = $vcb_state[2]"
+echo "vds_max_off_v = $vds_state[2]"
+echo "device_vmax_v = $&device_vmax"
+echo "idle_ua = $idle_ua"
+
+* ----------------------------------------------------------------------------
+* Transient from the supply ramp
+* ----------------------------------------------------------------------------
+* Read 41 to 43 ns after the en edge. The supply power settles with a time
+* constant near 12 ns, longer than that of a single unit, because the mirror
+* reference and its outputs heat by different amounts.
+option method=gear reltol=1e-4
+save v(vcc_cb) v(vcc_cas) i(vcb_src) i(vcas_src) v(xdut.xcore.vb_cb) v(xdut.xcore.vb_ce) v(xdut.xcore.vb_cas)
+tran 20p 45n 0 50p
+let p_supply = -v(vcc_cb)*i(vcb_src) - v(vcc_cas)*i(vcas_src)
+let p_tran = -1
+let vb_cb_tran = -1
+let vb_ce_tran = -1
+let vb_cas_tran = -1
+meas tran p_tran      avg p_supply                from=43n to=45n
+meas tran vb_cb_tran  avg v(xdut.xcore.vb_cb)     from=43n to=45n
+meas tran vb_ce_tran  avg v(xdut.xcore.vb_ce)     from=43n to=45n
+meas tran vb_cas_tran avg v(xdut.xcore.vb_cas)    from=43n to=45n
+
+* The settled figures stand only if every measure ran and the transient
+* agrees with the en-high operating point.
+if p_tran > 0 & vb_cb_tran > 0 & vb_ce_tran > 0 & vb_cas_tran > 0
+  let p_on = $p_on
+  let supply_mw = p_tran * 1e3
+  let supply_settle_pct = 100 * abs(p_tran - p_on) / p_on
+  compose vb_error values abs($vb_cb_on - vb_cb_tran) abs($vb_ce_on - vb_ce_tran) abs($vb_cas_on - vb_cas_tran)
+  let vb_settle_mv = 1e3 * vecmax(vb_error)
+  echo "vb_settle_mv = $&vb_settle_mv"
+  echo "supply_settle_pct = $&supply_settle_pct"
+  if supply_settle_pct < 2
+    echo "supply_mw = $&supply_mw"
+  else
+    echo "bias: transient supply power not settled, supply_mw withheld"
+  end
+else
+  echo "bias: a transient measure failed, supply_mw withheld"
+end
+.endc
+
+.end

@@ -1,0 +1,117 @@
+* ============================================================================
+* bias_mirror.sp        unit-ratio bias mirror with enable
+* ============================================================================
+
+.subckt bias_mirror iref en vb_cb vb_ce vb_cas vcc_cb vcc_cas gnd
+
+* ----------------------------------------------------------------------------
+* Enable inverter
+* ----------------------------------------------------------------------------
+xminv_p     en_b          en          vcc_cb      vcc_cb   sg13_lv_pmos w=2u   l=0.13u ng=1    ; minimum logic
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminv_n     en_b          en          gnd         gnd      sg13_lv_nmos w=1u   l=0.13u ng=1    ; minimum logic
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Reference and dummy on iref
+* ----------------------------------------------------------------------------
+* Every unit whose base is on iref carries 100 uA over 50 mV of emitter
+* degeneration, which cuts the 10% area mismatch of a unit to about 2% in
+* current. The dummy takes iref while en is low, so the pin stays near one
+* Vbe in both states.
+xqref       iref          iref        emit_ref    gnd      npn13G2 Nx=1                       ; 100 uA, the unit current of the copies
+xrref       emit_ref      sw_ref      gnd                  rppd w=1u l=1.67u                  ; 500 ohm, 50 mV at 100 uA
+xmref       sw_ref        en          gnd         gnd      sg13_lv_nmos w=10u  l=0.13u ng=2    ; 65 ohm, 6 mV at 100 uA
++ as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+xqdummy     iref          iref        emit_dummy  gnd      npn13G2 Nx=1                       ; same unit as xqref
+xrdummy     emit_dummy    sw_dummy    gnd                  rppd w=1u l=1.67u                  ; same as xrref
+xmdummy     sw_dummy      en_b        gnd         gnd      sg13_lv_nmos w=10u  l=0.13u ng=2    ; same as xmref
++ as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* ----------------------------------------------------------------------------
+* Current multiplier on vcc_cb
+* ----------------------------------------------------------------------------
+xqsink_cb1  gate_cb       iref        emit_sink_cb1 gnd    npn13G2 Nx=1                       ; two units, 200 uA into the PMOS diode
+xqsink_cb2  gate_cb       iref        emit_sink_cb2 gnd    npn13G2 Nx=1                       ; second unit
+xrsink_cb1  emit_sink_cb1 sw_sink_cb  gnd                  rppd w=1u l=1.67u                  ; same as xrref
+xrsink_cb2  emit_sink_cb2 sw_sink_cb  gnd                  rppd w=1u l=1.67u                  ; same as xrref
+xmsink_cb   sw_sink_cb    en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; twice xmref for twice the current
++ as=5.3p ad=3.8p ps=32.1u pd=21.5u
+
+* The mirror ratio is the finger count, 5 fingers for each 100 uA. Short
+* wide fingers keep the overdrive near 0.1 V with little gate charge,
+* because the outputs keep only 0.2 V of drain headroom at 1.14 V and -20 C,
+* and the gate must slew 0.5 V within a few ns of the en edge. The diode
+* drain sits 0.25 V above its gate so that its Vds is near the outputs'.
+xmp_ref     drain_cb      gate_cb     vcc_cb      vcc_cb   sg13_lv_pmos w=50u  l=0.25u ng=10   ; 200 uA
++ as=11p ad=9.5p ps=64.4u pd=53.8u
+xrlevel_cb  drain_cb      gate_cb     gnd                  rppd w=1u l=4.57u                  ; 1.25 kohm, 0.25 V at 200 uA
+xmp_cb      vb_cb         gate_cb     vcc_cb      vcc_cb   sg13_lv_pmos w=75u  l=0.25u ng=15   ; 300 uA for xqr_cb
++ as=15p ad=15p ps=86u pd=86u
+xmp_ce      vb_ce         gate_cb     vcc_cb      vcc_cb   sg13_lv_pmos w=430u l=0.25u ng=86   ; 1.72 mA for xqr_ce
++ as=83.2p ad=81.7p ps=473u pd=463u
+xmp_off     gate_cb       en          vcc_cb      vcc_cb   sg13_lv_pmos w=2u   l=0.13u ng=1    ; holds the mirror off, leakage only
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Common-base reference (vb_cb)
+* ----------------------------------------------------------------------------
+* The reference runs at three times iref, so the Q1 base current (about
+* 4 uA) is near 1% of it and the diode needs no buffer. Its emitter resistor is the OPDC
+* tail resistor times the number of Q1 units that share it.
+xqr_cb      vb_cb         vb_cb       emit_cb     gnd      npn13G2 Nx=1                       ; one unit at the 0.3 mA of a Q1 unit
+xre_cb      emit_cb       gnd         gnd                  rppd w=8u l=1.27u                  ; 50 ohm, 5 ohm tail times 10 units
+xmoff_cb    vb_cb         en_b        gnd         gnd      sg13_lv_nmos w=2u   l=0.13u ng=1    ; pulls vb_cb low, carries no current
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Common-emitter reference (vb_ce)
+* ----------------------------------------------------------------------------
+* The diode sits at Vce = Vbe, twice the Vce of Q2, and its extra
+* self-heating and Early current would leave Q2 about 11% below it, so it
+* is fed 15% above the 1.5 mA of a Q2 unit.
+xqr_ce      vb_ce         vb_ce       gnd         gnd      npn13G2 Nx=1                       ; one unit at the density of a Q2 unit
+xmoff_ce    vb_ce         en_b        gnd         gnd      sg13_lv_nmos w=2u   l=0.13u ng=1    ; pulls vb_ce low, carries no current
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Cascode base (vb_cas)
+* ----------------------------------------------------------------------------
+xqsink_cas1 gate_cas      iref        emit_sink_cas1 gnd   npn13G2 Nx=1                       ; two units, 200 uA into the hv PMOS diode
+xqsink_cas2 gate_cas      iref        emit_sink_cas2 gnd   npn13G2 Nx=1                       ; second unit
+xrsink_cas1 emit_sink_cas1 sw_sink_cas gnd                 rppd w=1u l=1.67u                  ; same as xrref
+xrsink_cas2 emit_sink_cas2 sw_sink_cas gnd                 rppd w=1u l=1.67u                  ; same as xrref
+xmsink_cas  sw_sink_cas   en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; twice xmref for twice the current
++ as=5.3p ad=3.8p ps=32.1u pd=21.5u
+
+xmph_ref    gate_cas      gate_cas    vcc_cas     vcc_cas  sg13_hv_pmos w=80u  l=0.5u  ng=16   ; 200 uA, hv on the 1.8 V rail
++ as=16.7p ad=15.2p ps=96.7u pd=86.1u
+xmph_cas    vb_cas        gate_cas    vcc_cas     vcc_cas  sg13_hv_pmos w=240u l=0.5u  ng=48   ; 600 uA into the stack
++ as=47.1p ad=45.6p ps=269u pd=258u
+
+* The stack sets vb_cas one Vbe plus 0.45 V of Q2 collector headroom above
+* ground. At 600 uA the Q3 base current (about 20 uA) moves it by 18 mV.
+xr_cas      vb_cas        stack_cas   gnd                  rppd w=2u l=6.44u                  ; 870 ohm, Q2 headroom and the Vbe step to Q3 density
+xqr_cas     stack_cas     stack_cas   emit_cas    gnd      npn13G2 Nx=1                       ; 0.6 mA, 40% of the density of a Q3 unit
+xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; 30 ohm at 600 uA
++ as=5.3p ad=3.8p ps=32.1u pd=21.5u
+
+* The divider always draws about 6 uA. It holds vb_cas near 1.0 V while
+* en is low, so Q3 never carries the whole of vcc_cas.
+xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=258.6u               ; 133 kohm
+xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=324.7u               ; 167 kohm
+
+* ----------------------------------------------------------------------------
+* Supply decoupling and wire loads
+* ----------------------------------------------------------------------------
+xcdec_cb1   vcc_cb        gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
+xcdec_cb2   vcc_cb        gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
+xcdec_cas1  vcc_cas       gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
+xcdec_cas2  vcc_cas       gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
+
+xcw_cb      vb_cb         gnd                              cparasitic c=10f                   ; route to the OPDC feed
+xcw_ce      vb_ce         gnd                              cparasitic c=10f                   ; route to the T1 feed
+xcw_cas     vb_cas        gnd                              cparasitic c=10f                   ; route to the Q3 bases
+
+.ends bias_mirror

@@ -1,0 +1,58 @@
+* ============================================================================
+* cascode_stage.sp      npn13G2 cascode gain pair on vcc_cas
+* ============================================================================
+.subckt cascode_stage b2_p b2_n bct_ce vb_ce vb_cas c3_p c3_n gnd
+
+* ----------------------------------------------------------------------------
+* Common-emitter pair Q2
+* ----------------------------------------------------------------------------
+xq2a_1 e3_p b2_p gnd gnd npn13G2 Nx=1    ; 1.5 mA a unit, more adds under 0.3 dB of gain
+xq2a_2 e3_p b2_p gnd gnd npn13G2 Nx=1    ; same unit
+xq2a_3 e3_p b2_p gnd gnd npn13G2 Nx=1    ; same unit
+xq2a_4 e3_p b2_p gnd gnd npn13G2 Nx=1    ; same unit
+xq2b_1 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
+xq2b_2 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
+xq2b_3 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
+xq2b_4 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
+
+* ----------------------------------------------------------------------------
+* Common-base pair Q3
+* ----------------------------------------------------------------------------
+xq3a_1 c3_p bcas e3_p gnd npn13G2 Nx=1    ; same density as Q2
+xq3a_2 c3_p bcas e3_p gnd npn13G2 Nx=1    ; same unit
+xq3a_3 c3_p bcas e3_p gnd npn13G2 Nx=1    ; same unit
+xq3a_4 c3_p bcas e3_p gnd npn13G2 Nx=1    ; same unit
+xq3b_1 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
+xq3b_2 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
+xq3b_3 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
+xq3b_4 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
+
+* ----------------------------------------------------------------------------
+* T1 centre-tap feed
+* ----------------------------------------------------------------------------
+* Both centre-tap capacitors are returned through 20 ohm to damp the
+* common-mode loops of T1 and the Q3 bases with the devices. Undamped, K_cc
+* drops to 2 near 86 GHz, and below 1 with 30 pH of wiring to the Q3
+* capacitor. Damped, it stays above 13 with up to 100 pH in either path.
+xrce   vb_ce  bct_ce gnd rppd     w=2u  l=0.5u    ; 100 ohm, drops 2 mV of Q2 base current
+xrdce  bct_ce dce    gnd rppd     w=10u l=0.5u    ; 20 ohm
+xcce   dce    gnd        cap_cmim w=26u l=26u     ; 1 pF
+
+* ----------------------------------------------------------------------------
+* Q3 base feed
+* ----------------------------------------------------------------------------
+xrcas  vb_cas bcas   gnd rppd     w=2u  l=0.5u    ; 100 ohm, drops 2 mV of Q3 base current
+xrdcas bcas   dcas   gnd rppd     w=10u l=0.5u    ; 20 ohm
+xccas  dcas   gnd        cap_cmim w=26u l=26u     ; 1 pF
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xwb2p  b2_p   gnd cparasitic c=5f
+xwb2n  b2_n   gnd cparasitic c=5f
+xwe3p  e3_p   gnd cparasitic c=3f
+xwe3n  e3_n   gnd cparasitic c=3f
+xwbcas bcas   gnd cparasitic c=2f
+xwc3p  c3_p   gnd cparasitic c=5f
+xwc3n  c3_n   gnd cparasitic c=5f
+.ends cascode_stage
