@@ -7,7 +7,7 @@ VPY     := $(VENV)/bin/python
 CONFIG  := signoff/sicboost.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: setup typ corners check test signoff design clean
+.PHONY: setup typ plots corners check test signoff design clean
 
 # ----------------------------------------------------------------------------
 # Python environment with the pinned packages
@@ -28,6 +28,9 @@ typ: setup
 	signoff sim $(CONFIG) noise --corner tt --samples 0
 	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
 	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
+
+plots: typ
+	$(VPY) doc/plot_typ.py
 
 corners: setup
 	@set -e; for corner in $(CORNERS); do \

@@ -36,6 +36,7 @@ let source_psd = 4*1.380649e-23*290*100
 let nf_db = 10*log10(1 + inoise_spectrum^2/source_psd)
 let nf_max = vecmax(nf_db)
 let nf_mid = nf_db[25]
+wrdata noise.dat nf_db
 echo "nf_max_db = $&nf_max"
 echo "nf_735_db = $&nf_mid"
 .endc

@@ -7,7 +7,8 @@
 
 .subckt sicboost in_p in_n out_p out_n vcc_cb vcc_cas gnd iref en
 
-* input balun, primary centre tap grounded
+* input balun, primary centre tap grounded; windings from
+* python3 design/opdc_design.py (circuit as built)
 xbalun in_p gnd in_n  b_p bct_cb b_n  e_p ect e_n  gnd  balun
 + lp=150p lb=125p le=23p k12=0.8 k13=0.8 k23=0.5 kh=0.3 ciw=10f cg=10f
 

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "design")
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 # ----------------------------------------------------------------------------
 # Device and source data
@@ -153,6 +153,23 @@ def stage_units(path):
     return len(side_a)
 
 
+def check_top_level(path):
+    """The balun in the top level must carry the values chosen here."""
+    text = re.sub(r"\n\+", " ", open(path).read())
+    line = re.search(r"^xbalun\b.*$", text, re.M | re.I)
+    if not line:
+        raise RuntimeError(f"no balun instance in {path}")
+    placed = dict(re.findall(r"(\w+)=(\S+)", line.group(0)))
+    scale = {"p": 1e-12, "f": 1e-15}
+    for key, value in BALUN.items():
+        text_value = placed.get(key)
+        if text_value is None:
+            raise RuntimeError(f"{path}: the balun has no {key}")
+        number = float(text_value[:-1]) * scale[text_value[-1]] if text_value[-1] in scale else float(text_value)
+        if not np.isclose(number, value, rtol=1e-3, atol=0):
+            raise RuntimeError(f"{path}: balun {key}={text_value}, the design gives {value:.4g}")
+
+
 def balun_ratios(balun):
     a_emitter = np.sqrt(balun["le"] / balun["lp"]) * balun["k13"]
     a_base = np.sqrt(balun["lb"] / balun["lp"]) * balun["k12"]
@@ -179,18 +196,19 @@ osdi {kit}/osdi/r3_cmc.osdi
 osdi {kit}/osdi/mosvar.osdi
 """
 
-# coils.sp writes 2*pi in its .param lines, and ngspice defines no pi there.
+# The source resistors are noiseless, and the 290 K source noise is added in
+# closed form, because ngspice 45 reads a resistor's instance temp as an
+# offset from 27 C.
 DECK = """\
 * OPDC stage with balun, resistive load, typical
-.param pi=3.141592653589793
 .include models.lib
 .include {root}/circuit/coils.sp
 .include {root}/circuit/opdc_stage.sp
 
-* source, 100 ohm differential at 290 K
+* source, 100 ohm differential, noiseless
 vs   sp sn dc 0 ac 1
-rsp  sp in_p 50 temp=16.85
-rsn  sn in_n 50 temp=16.85
+rsp  sp in_p 50 noisy=0
+rsn  sn in_n 50 noisy=0
 
 * balun and stage
 xbalun in_p gnd in_n b_p bct_cb b_n e_p ect e_n gnd balun
@@ -313,6 +331,7 @@ def main():
               f"{db(item['factor']):7.2f}{mark}")
 
     units = stage_units(os.path.join(ROOT, "circuit", "opdc_stage.sp"))
+    check_top_level(os.path.join(ROOT, "circuit", "sicboost.sp"))
     write_setup()
     vbias = find_bias()
     log = spice("opdc_check.sp", deck_text(vbias, CHECK))
@@ -321,7 +340,7 @@ def main():
     gain_source = figure(log, "gain_source")
     drive = figure(log, "drive")
     onoise = figure(log, "onoise_spectrum")
-    factor_sim = onoise**2 / (gain_source**2 * 4 * BOLTZMANN * 290 * 2 * RS)
+    factor_sim = 1 + onoise**2 / (gain_source**2 * 4 * BOLTZMANN * 290 * 2 * RS)
 
     gm = i_side / VT
     a_emitter, a_base = balun_ratios(BALUN)
