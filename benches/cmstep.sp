@@ -6,17 +6,14 @@
 * ----------------------------------------------------------------------------
 * Supplies, reference current and enable
 * ----------------------------------------------------------------------------
-vcas   vcc_cas 0  dc {vdd}
-vcb    vcc_cb  0  dc {vdd_cb}
-xref   vcc_cb iref  reference_source
-ven    en_level 0 dc {vdd_cb}
-ren    en_level en  1k
+xbias  vcc_cb vcc_cas iref en  dc_bias
 
 * ----------------------------------------------------------------------------
 * Ports terminated, 20 uA steps with 10 ps edges into every centre tap
 * ----------------------------------------------------------------------------
 * The centre taps are nets of the top level, reached by their flattened
-* names. 20 uA moves each bias by about 1 mV, so the response stays linear.
+* names. 20 uA moves them by 1.6 to 5.2 mV at tt, so the response stays
+* small-signal.
 rin_p  in_p  0  50
 rin_n  in_n  0  50
 rout_p out_p 0  50

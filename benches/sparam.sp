@@ -6,11 +6,7 @@
 * ----------------------------------------------------------------------------
 * Supplies, reference current and enable
 * ----------------------------------------------------------------------------
-vcas   vcc_cas 0  dc {vdd}
-vcb    vcc_cb  0  dc {vdd_cb}
-xref   vcc_cb iref  reference_source
-ven    en_level 0 dc {vdd_cb}
-ren    en_level en  1k
+xbias  vcc_cb vcc_cas iref en  dc_bias
 
 * ----------------------------------------------------------------------------
 * Ports: 1 in_p, 2 in_n, 3 out_p, 4 out_n
