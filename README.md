@@ -21,7 +21,7 @@ The signal path and the bias are shown below. The coils are lumped coupled-induc
 
 ## 2. Results at typical
 
-The figures below come from the schematic (the core as SPICE with estimated wire loads, between the coil models), at the typical corner (tt, 1.8 V and 1.2 V, 27 C). Each was printed by `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main, with the circuits and benches of commit 64ef106. No figure comes from an extracted layout or from the model yet.
+The figures below come from the schematic (the core as SPICE with estimated wire loads, between the coil models), at the typical corner (tt, 1.8 V and 1.2 V, 27 C). Each was printed by `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main, with the circuits and benches of commit 0be34c6. No figure comes from an extracted layout or from the model yet.
 
 | Figure | Value | Specification | Bench | Source |
 |---|---|---|---|---|
