@@ -41,14 +41,4 @@ xrdamp  vb_cb   bct_cb  gnd  rppd      w=2u   l=0.5u    ; 100 ohm, 0.4 mV at 4 u
 xrsnub  bct_cb  dcb     gnd  rppd      w=10u  l=0.5u    ; 20 ohm, damps the common-mode loop
 xcdec   dcb     gnd          cap_cmim  w=20u  l=20u     ; 600 fF, 3.5 ohm at 75 GHz
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwe_p  e_p   gnd  cparasitic  c=4f
-xwe_n  e_n   gnd  cparasitic  c=4f
-xwb_p  b_p   gnd  cparasitic  c=3f
-xwb_n  b_n   gnd  cparasitic  c=3f
-xwc_p  c1_p  gnd  cparasitic  c=3f
-xwc_n  c1_n  gnd  cparasitic  c=3f
-
 .ends opdc_stage

@@ -67,6 +67,21 @@ def db(value):
     return 10 * np.log10(value)
 
 
+GAIN_TOLERANCE = 1.5      # dB, relation against ngspice
+
+
+def gain_relation(circuit):
+    return gain_spec(circuit["a_total"], circuit["gm_effective"], abs(circuit["load"]))
+
+
+def gain_difference(relation, simulated):
+    return db((simulated / relation)**2)
+
+
+def gain_agrees(relation, simulated):
+    return abs(gain_difference(relation, simulated)) <= GAIN_TOLERANCE
+
+
 def half_loss(inductance):
     # series loss of one half winding in the coils.sp model
     return 2 * np.pi * F0 * inductance / (2 * Q_COIL)
@@ -255,6 +270,43 @@ print onoise_spectrum
 """
 
 
+# Every port of the stage is forced, so the two sides do not interact. The p
+# side is driven at the junction in the balun's split with its collector
+# shorted, and the n side at the collector alone for its output admittance.
+JUNCTION_DECK = """\
+* Q1 one side at its operating point, typical
+.include models.lib
+.include {root}/circuit/opdc_stage.sp
+
+* p side, antiphase drive, collector shorted
+vep    e_p    0  dc {v_emitter:<10}  ac {emitter_share:.4f}
+vbp    b_p    0  dc {v_base:<10}  ac {base_share:.4f} 180
+vcp    c1_p   0  dc {v_collector}
+
+* n side, collector drive
+ven    e_n    0  dc {v_emitter}
+vbn    b_n    0  dc {v_base}
+vcn    c1_n   0  dc {v_collector:<10}  ac 1
+
+vbias  vb_cb  0  {vbias}
+xopdc  e_p e_n ect b_p b_n bct_cb vb_cb c1_p c1_n gnd opdc_stage
+
+.control
+op
+echo "i_collector = $&i(vcp)"
+ac lin 1 73.5e9 73.5e9
+let transconductance = mag(i(vcp)/(v(b_p) - v(e_p)))
+let admittance = -i(vcn)/v(c1_n)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+echo "transconductance = $&transconductance"
+echo "conductance = $&conductance"
+echo "susceptance = $&susceptance"
+.endc
+.end
+"""
+
+
 def spice(deck_name, text):
     path = os.path.join(BUILD, deck_name)
     with open(path, "w") as handle:
@@ -311,13 +363,61 @@ def find_bias():
     return float(np.interp(2 * I_SIDE, sweep[:, 1], sweep[:, 0]))
 
 
-# The relations treat Q1 as an ideal transconductor and the balun as ideal
-# ratios. ngspice agrees on the drive, since the winding voltages give A
-# within 5% of n_g k12 + n_s k13. Its gain is 6 to 8 dB below A gm R_D,
-# because rb and Cpi divide the junction drive, alpha falls at f/fT near
-# 0.37, and about 15 fF of collector capacitance shunts R_D. Its NF is 1 to
-# 2 dB above the relations, because they hold no primary loss (about 1 dB at
-# Q = 12) and the R_D term grows as the gain falls short.
+def junction(vbias, operating_point, a_emitter, a_base):
+    """Effective gm and output admittance of one side at 73.5 GHz."""
+    a_total = a_emitter + a_base
+    log = spice("opdc_junction.sp", JUNCTION_DECK.format(
+        root=ROOT, vbias=f"{vbias:.5f}", emitter_share=a_emitter / a_total,
+        base_share=a_base / a_total, **{key: f"{value:.6g}" for key, value in operating_point.items()}))
+    i_collector = -figure(log, "i_collector")
+    if not np.isclose(i_collector, operating_point["i_side"], rtol=0.01):
+        raise RuntimeError(f"the forced operating point gives {i_collector * 1e3:.3f} mA a side, "
+                           f"the stage {operating_point['i_side'] * 1e3:.3f} mA")
+    admittance = complex(figure(log, "conductance"), figure(log, "susceptance"))
+    return figure(log, "transconductance"), admittance
+
+
+def check_circuit():
+    """Figures of the stage as built, from ngspice."""
+    units = stage_units(os.path.join(ROOT, "circuit", "opdc_stage.sp"))
+    check_top_level(os.path.join(ROOT, "circuit", "sicboost.sp"))
+    write_setup()
+    vbias = find_bias()
+
+    # stage with balun and load
+    log = spice("opdc_check.sp", deck_text(vbias, CHECK))
+    i_side = -figure(log, "i_load") / 2
+    gain_source = figure(log, "gain_source")
+    onoise = figure(log, "onoise_spectrum")
+    operating_point = dict(i_side=i_side, v_emitter=figure(log, "v_emitter"),
+                           v_base=figure(log, "v_base"), v_collector=figure(log, "v_collector"))
+
+    # one side of Q1 alone
+    a_emitter, a_base = balun_ratios(BALUN)
+    gm_effective, admittance = junction(vbias, operating_point, a_emitter, a_base)
+
+    return dict(
+        units=units, vbias=vbias, i_side=i_side, gm=i_side / VT, gm_effective=gm_effective,
+        load=1 / (1 / R_LOAD + admittance),
+        collector_capacitance=admittance.imag / (2 * np.pi * F0),
+        a_emitter=a_emitter, a_total=a_emitter + a_base,
+        r_loop=R_UNIT / units + half_loss(BALUN["lb"]) + half_loss(BALUN["le"]),
+        drive=figure(log, "drive"), gain_primary=figure(log, "gain_primary"),
+        factor=1 + onoise**2 / (gain_source**2 * 4 * BOLTZMANN * 290 * 2 * RS))
+
+
+# The relations treat the balun as ideal ratios. ngspice agrees on the drive,
+# since the winding voltages give A within 5% of n_g k12 + n_s k13. The gain
+# relation takes gm and R_D from one side of Q1 in ngspice at 73.5 GHz,
+# because rb and Cpi divide the junction drive and alpha falls at f/fT near
+# 0.37 (gm about 39 mS against Ic/VT of 58 mS), and about 19 fF at the
+# collector shunts R_D (|Z_D| about 79 ohm against 120 ohm). Evaluated with
+# Ic/VT and the bare R_D, it would read 7 dB above ngspice. As taken, it
+# agrees within 0.2 dB. The NF relations keep Ic/VT and the bare R_D, because
+# gamma = 1/2 is set against Ic/VT and the load noise current is that of R_D
+# itself. Their NF is 1 to 2 dB below ngspice, because they hold no primary
+# loss (about 1 dB at Q = 12) and the R_D term grows as the real gain falls
+# short.
 def main():
     chosen, candidates = choose()
     print("Sizing from the relations, stage noise factor with a lossless primary")
@@ -330,32 +430,22 @@ def main():
               f"{item['lb'] * 1e12:7.0f}{item['le'] * 1e12:7.0f}{item['f_leak'] / 1e9:10.0f}"
               f"{db(item['factor']):7.2f}{mark}")
 
-    units = stage_units(os.path.join(ROOT, "circuit", "opdc_stage.sp"))
-    check_top_level(os.path.join(ROOT, "circuit", "sicboost.sp"))
-    write_setup()
-    vbias = find_bias()
-    log = spice("opdc_check.sp", deck_text(vbias, CHECK))
-    i_side = -figure(log, "i_load") / 2
-    gain_primary = figure(log, "gain_primary")
-    gain_source = figure(log, "gain_source")
-    drive = figure(log, "drive")
-    onoise = figure(log, "onoise_spectrum")
-    factor_sim = 1 + onoise**2 / (gain_source**2 * 4 * BOLTZMANN * 290 * 2 * RS)
-
-    gm = i_side / VT
-    a_emitter, a_base = balun_ratios(BALUN)
-    a_total = a_emitter + a_base
-    r_loop = R_UNIT / units + half_loss(BALUN["lb"]) + half_loss(BALUN["le"])
+    circuit = check_circuit()
+    a_emitter, a_total = circuit["a_emitter"], circuit["a_total"]
+    gm, gm_effective = circuit["gm"], circuit["gm_effective"]
     rows = [
-        ("A, drive", a_total, drive, ""),
-        ("gain, dB", db(gain_spec(a_total, gm, R_LOAD)**2), db(gain_primary**2), ""),
-        ("NF, dB", db(factor_spec(a_total, gm, R_LOAD)), db(factor_sim), "specification"),
-        ("NF, dB", db(factor_plan(a_emitter, a_total, gm, R_LOAD, r_loop)), db(factor_sim), "with loop"),
+        ("A, drive", a_total, circuit["drive"], ""),
+        ("gain, dB", db(gain_relation(circuit)**2), db(circuit["gain_primary"]**2), ""),
+        ("NF, dB", db(factor_spec(a_total, gm, R_LOAD)), db(circuit["factor"]), "specification"),
+        ("NF, dB", db(factor_plan(a_emitter, a_total, gm, R_LOAD, circuit["r_loop"])),
+         db(circuit["factor"]), "with loop"),
     ]
 
     print()
-    print(f"Circuit as built, 73.5 GHz: {units} units a side at {i_side * 1e3:.2f} mA, "
-          f"vb_cb {vbias:.3f} V, R_D {R_LOAD:.0f} ohm a side")
+    print(f"Circuit as built, 73.5 GHz: {circuit['units']} units a side at {circuit['i_side'] * 1e3:.2f} mA, "
+          f"vb_cb {circuit['vbias']:.3f} V, R_D {R_LOAD:.0f} ohm a side")
+    print(f"Q1 a side in ngspice: gm {gm_effective * 1e3:.1f} mS against Ic/VT {gm * 1e3:.1f} mS, "
+          f"collector {circuit['collector_capacitance'] * 1e15:.1f} fF, |Z_D| {abs(circuit['load']):.1f} ohm")
     print(f"  {'figure':<10}{'relation':>10}{'ngspice':>10}{'difference':>12}  form")
     for name, relation, simulated, form in rows:
         print(f"  {name:<10}{relation:10.2f}{simulated:10.2f}{simulated - relation:12.2f}  {form}")

@@ -22,6 +22,11 @@ def report():
     return run.stdout
 
 
+@pytest.fixture(scope="module")
+def circuit():
+    return opdc_design.check_circuit()
+
+
 def row(report, name, form=""):
     pattern = rf"^\s*{re.escape(name)}\s+(\S+)\s+(\S+)\s+(\S+)\s*{re.escape(form)}\s*$"
     match = re.search(pattern, report, re.M)
@@ -32,6 +37,24 @@ def row(report, name, form=""):
 def test_drive_agrees(report):
     relation, simulated = row(report, "A, drive")
     assert simulated == pytest.approx(relation, rel=0.10)
+
+
+def test_gain_agrees(circuit):
+    relation = opdc_design.gain_relation(circuit)
+    assert opdc_design.gain_agrees(relation, circuit["gain_primary"]), \
+        f"{opdc_design.gain_difference(relation, circuit['gain_primary']):.2f} dB"
+
+
+@pytest.mark.parametrize("key, scale", [("gm_effective", 2.0), ("load", 0.5)])
+def test_gain_check_catches_factor_of_two(circuit, key, scale):
+    altered = dict(circuit, **{key: scale * circuit[key]})
+    relation = opdc_design.gain_relation(altered)
+    assert not opdc_design.gain_agrees(relation, circuit["gain_primary"])
+
+
+def test_gain_row_printed(report):
+    relation, simulated = row(report, "gain, dB")
+    assert abs(simulated - relation) <= opdc_design.GAIN_TOLERANCE
 
 
 def test_noise_figure_above_relations(report):

@@ -72,6 +72,12 @@ def test_rlc_bench_figures(rlc_network):
     _, s21, _ = half_circuit(np.array([73.5e9]), 30e-15 + 2 * 20e-15, 10.0, 50e-12)
     assert result["sdd21_db"] == pytest.approx(20 * np.log10(abs(s21[0])), abs=1e-4)
     assert problems == []
+
+    # the network is not symmetric, so a swapped port moves Sdd22 off its own answer
+    inside = (rlc_network.f >= 71e9) & (rlc_network.f <= 76e9)
+    s11, _, s22 = half_circuit(rlc_network.f[inside], 30e-15 + 2 * 20e-15, 10.0, 50e-12)
+    assert result["sdd22_max_db"] == pytest.approx(20 * np.log10(np.abs(s22).max()), abs=1e-4)
+    assert abs(np.abs(s22).max() - np.abs(s11).max()) > 0.01
     # a passive network sits at K >= 1, up to rounding where it is near lossless
     assert result["k_dd_min"] > 1 - 1e-6
 
