@@ -70,11 +70,12 @@ xmoff_cb    vb_cb         en_b        gnd         gnd      sg13_lv_nmos w=2u   l
 * ----------------------------------------------------------------------------
 * The diode sits at Vce = Vbe, twice the Vce of Q2, and its extra
 * self-heating and Early current would leave Q2 about 11% below it, so it
-* is fed 15% above the 1.5 mA of a Q2 unit. Its emitter resistor drops the
-* same 0.1 V as the Q2 tail, which cuts the 10% area mismatch of this one
-* unit to about 2% in the Q2 and Q3 current.
+* is fed 15% above the 1.5 mA of a Q2 unit. Its emitter resistor drops
+* about the 50 mV of the Q2 tail, which cuts the 10% area mismatch of this
+* one unit to about 3% in the Q2 and Q3 current. A larger drop would leave
+* xmp_ce without drain headroom at 1.14 V.
 xqr_ce      vb_ce         vb_ce       emit_ce     gnd      npn13G2 Nx=1                       ; one unit at the density of a Q2 unit
-xre_ce      emit_ce       gnd         gnd                  rppd w=8u l=1.27u                  ; 50 ohm, as the Q2 tail at 12 mA
+xre_ce      emit_ce       gnd         gnd                  rppd w=8u l=0.8u                   ; 35 ohm, trimmed for 1.5 mA a Q2 unit at tt
 xmoff_ce    vb_ce         en_b        gnd         gnd      sg13_lv_nmos w=2u   l=0.13u ng=1    ; pulls vb_ce low, carries no current
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -93,9 +94,9 @@ xmph_ref    gate_cas      gate_cas    vcc_cas     vcc_cas  sg13_hv_pmos w=80u  l
 xmph_cas    vb_cas        gate_cas    vcc_cas     vcc_cas  sg13_hv_pmos w=240u l=0.5u  ng=48   ; 600 uA into the stack
 + as=47.1p ad=45.6p ps=269u pd=258u
 
-* The stack sets vb_cas one Vbe plus the 0.1 V Q2 tail and 0.45 V of Q2
+* The stack sets vb_cas one Vbe plus the 50 mV Q2 tail and 0.45 V of Q2
 * collector headroom above ground. At 600 uA the Q3 base current (about 20 uA) moves it by 18 mV.
-xr_cas      vb_cas        stack_cas   gnd                  rppd w=2u l=7.4u                   ; 1 kohm, Q2 headroom over the tail and the Vbe step to Q3 density
+xr_cas      vb_cas        stack_cas   gnd                  rppd w=2u l=7.1u                   ; 950 ohm, Q2 headroom over the tail and the Vbe step to Q3 density
 xqr_cas     stack_cas     stack_cas   emit_cas    gnd      npn13G2 Nx=1                       ; 0.6 mA, 40% of the density of a Q3 unit
 xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; 30 ohm at 600 uA
 + as=5.3p ad=3.8p ps=32.1u pd=21.5u

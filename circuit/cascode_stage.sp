@@ -6,14 +6,14 @@
 * ----------------------------------------------------------------------------
 * Common-emitter pair Q2
 * ----------------------------------------------------------------------------
-xq2a_1 e3_p b2_p gnd gnd npn13G2 Nx=1    ; 1.5 mA a unit, more adds under 0.3 dB of gain
-xq2a_2 e3_p b2_p gnd gnd npn13G2 Nx=1    ; same unit
-xq2a_3 e3_p b2_p gnd gnd npn13G2 Nx=1    ; same unit
-xq2a_4 e3_p b2_p gnd gnd npn13G2 Nx=1    ; same unit
-xq2b_1 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
-xq2b_2 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
-xq2b_3 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
-xq2b_4 e3_n b2_n gnd gnd npn13G2 Nx=1    ; same unit
+xq2a_1 e3_p b2_p tail2 gnd npn13G2 Nx=1    ; 1.5 mA a unit, more adds under 0.3 dB of gain
+xq2a_2 e3_p b2_p tail2 gnd npn13G2 Nx=1    ; same unit
+xq2a_3 e3_p b2_p tail2 gnd npn13G2 Nx=1    ; same unit
+xq2a_4 e3_p b2_p tail2 gnd npn13G2 Nx=1    ; same unit
+xq2b_1 e3_n b2_n tail2 gnd npn13G2 Nx=1    ; same unit
+xq2b_2 e3_n b2_n tail2 gnd npn13G2 Nx=1    ; same unit
+xq2b_3 e3_n b2_n tail2 gnd npn13G2 Nx=1    ; same unit
+xq2b_4 e3_n b2_n tail2 gnd npn13G2 Nx=1    ; same unit
 
 * ----------------------------------------------------------------------------
 * Common-base pair Q3
@@ -26,6 +26,29 @@ xq3b_1 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
 xq3b_2 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
 xq3b_3 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
 xq3b_4 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
+
+* ----------------------------------------------------------------------------
+* Q2 tail
+* ----------------------------------------------------------------------------
+* The tail drops 50 mV, as the emitter resistor of the vb_ce reference, so
+* the area mismatch of that one unit moves the stage current by about 3%.
+* The differential signal sees a virtual ground here. The capacitor holds
+* the node at the second harmonic too, or the fixed total current limits
+* like a differential pair (gain drop at -20 dBm 0.95 dB unbypassed, 0.61 dB
+* bypassed, at fast_cold).
+xrtail2 tail2 gnd    gnd rppd     w=40u l=0.4u    ; 4.4 ohm, 52 mV at 12 mA
+xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
+
+* ----------------------------------------------------------------------------
+* Shunt feedback, Q3 collector to Q2 base
+* ----------------------------------------------------------------------------
+* The stage gain then follows the feedback resistor more than the fT of Q2,
+* which moves 7 dB of gain between the slow and fast corners, and the Miller
+* input resistance loads T1 hardest where the gain is highest.
+xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=1.67u   ; 500 ohm
+xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=14.1u ; 300 fF DC block, 7 ohm at 73.5 GHz
+xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=1.67u   ; same as xrf_p
+xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=14.1u ; same as xcf_p
 
 * ----------------------------------------------------------------------------
 * T1 centre-tap feed
