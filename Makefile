@@ -2,12 +2,14 @@
 # Makefile              sicboost design, benches and sign-off
 # ============================================================================
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VENV    := build/venv
 VPY     := $(VENV)/bin/python
 CONFIG  := signoff/sicboost.toml
 CORNERS := tt slow_hot slow_cold fast_cold
+CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passives_fast_hot hbt_fast_passives_slow_cold
 
-.PHONY: setup typ plots corners check test signoff design clean
+.PHONY: setup typ plots corners layout core pex sweep crossings check test signoff design clean
 
 # ----------------------------------------------------------------------------
 # Python environment with the pinned packages
@@ -41,6 +43,35 @@ corners: setup
 	done
 
 # ----------------------------------------------------------------------------
+# Drawn core: layout, DRC and LVS, then the extracted core between the coils
+# ----------------------------------------------------------------------------
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
+core: layout
+	signoff run signoff/core.toml --only drc,lvs,pex
+
+pex: setup core
+	signoff sim $(CONFIG) sparam --corner tt --samples 0
+	signoff sim $(CONFIG) noise --corner tt --samples 0
+	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
+	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
+
+# ----------------------------------------------------------------------------
+# Records outside CI: drive sweep and corner crossings
+# ----------------------------------------------------------------------------
+sweep: setup layout
+	$(VPY) design/sweep_compression.py
+	$(VPY) design/sweep_compression.py --config design/crossings.toml --corners $(CROSSINGS)
+
+crossings: setup layout
+	@set -e; for corner in $(CROSSINGS); do \
+	  for bench in sparam noise bias cmstep compress; do \
+	    signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench $$corner"; \
+	  done; \
+	done
+
+# ----------------------------------------------------------------------------
 # OPDC design script
 # ----------------------------------------------------------------------------
 design: setup
@@ -60,7 +91,7 @@ signoff: setup
 	done; \
 	exit $$status
 
-check: setup
+check: setup layout
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -13,8 +13,10 @@ sicboost compress testbench
 .param periods    = 34
 
 * source EMF for an available power P into 100 ohm: 2 sqrt(2 R P)
-.param vlow  = {2*sqrt(2*100*1e-3*pwr(10, level_low/10))}
-.param vhigh = {2*sqrt(2*100*1e-3*pwr(10, level_high/10))}
+.param dbm_low  = {level_low}
+.param dbm_high = {level_high}
+.param vlow  = {2*sqrt(2*100*1e-3*pwr(10, dbm_low/10))}
+.param vhigh = {2*sqrt(2*100*1e-3*pwr(10, dbm_high/10))}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference current and enable, one set a copy

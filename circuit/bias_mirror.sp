@@ -107,15 +107,12 @@ xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=258.6u 
 xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=324.7u               ; 167 kohm
 
 * ----------------------------------------------------------------------------
-* Supply decoupling and wire loads
+* Supply decoupling
 * ----------------------------------------------------------------------------
 xcdec_cb1   vcc_cb        gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
 xcdec_cb2   vcc_cb        gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
 xcdec_cas1  vcc_cas       gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
 xcdec_cas2  vcc_cas       gnd                              cap_cmim w=30u l=30u               ; 1.4 pF
 
-xcw_cb      vb_cb         gnd                              cparasitic c=10f                   ; route to the OPDC feed
-xcw_ce      vb_ce         gnd                              cparasitic c=10f                   ; route to the T1 feed
-xcw_cas     vb_cas        gnd                              cparasitic c=10f                   ; route to the Q3 bases
 
 .ends bias_mirror

@@ -36,7 +36,7 @@ xq3b_4 c3_n bcas e3_n gnd npn13G2 Nx=1    ; same unit
 * the node at the second harmonic too, or the fixed total current limits
 * like a differential pair (gain drop at -20 dBm 0.95 dB unbypassed, 0.61 dB
 * bypassed, at fast_cold).
-xrtail2 tail2 gnd    gnd rppd     w=40u l=0.4u    ; 4.4 ohm, 52 mV at 12 mA
+xrtail2 tail2 gnd    gnd rppd     w=45u l=0.5u    ; 4.4 ohm, 52 mV at 12 mA
 xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 
 * ----------------------------------------------------------------------------
@@ -68,14 +68,4 @@ xrcas  vb_cas bcas   gnd rppd     w=2u  l=0.5u    ; 100 ohm, drops 2 mV of Q3 ba
 xrdcas bcas   dcas   gnd rppd     w=10u l=0.5u    ; 20 ohm
 xccas  dcas   gnd        cap_cmim w=26u l=26u     ; 1 pF
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwb2p  b2_p   gnd cparasitic c=5f
-xwb2n  b2_n   gnd cparasitic c=5f
-xwe3p  e3_p   gnd cparasitic c=3f
-xwe3n  e3_n   gnd cparasitic c=3f
-xwbcas bcas   gnd cparasitic c=2f
-xwc3p  c3_p   gnd cparasitic c=5f
-xwc3n  c3_n   gnd cparasitic c=5f
 .ends cascode_stage

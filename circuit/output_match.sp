@@ -12,9 +12,4 @@
 xctune c3_p c3_n     cap_cmim w=2.07u l=2.07u   ; 6.4 fF, trims the T2 primary
 xrdq   c3_p c3_n gnd rppd     w=2u    l=27.9u    ; 3.64 kohm differential
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwtp   c3_p gnd cparasitic c=3f
-xwtn   c3_n gnd cparasitic c=3f
 .ends output_match
