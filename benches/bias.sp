@@ -39,6 +39,10 @@ set vds_state = ( )
 * Core device list
 * ----------------------------------------------------------------------------
 * Repeated units share their terminal nets, so one entry stands for all.
+* The core is the flat extracted netlist, where a net n of block x is
+* named x_n, so the bench runs on the extracted core only. The emitters of
+* the iref sink units carry no name there, so their voltage is taken at the
+* switch below the 500 ohm emitter resistor, 50 mV above the true Vce.
 * Bipolars are listed as collector, base and emitter, MOS as drain and
 * source.
 set npn = ( )
@@ -48,40 +52,40 @@ set npn = ( $npn  v(xdut.c1_p)                     v(xdut.b_p)                  
 set npn = ( $npn  v(xdut.c1_n)                     v(xdut.b_n)                      v(xdut.e_n)                      )
 
 * Q2 and Q3, cascode stage
-set npn = ( $npn  v(xdut.xcore.xcas.e3_p)          v(xdut.b2_p)                     zero                             )
-set npn = ( $npn  v(xdut.xcore.xcas.e3_n)          v(xdut.b2_n)                     zero                             )
-set npn = ( $npn  v(xdut.c3_p)                     v(xdut.xcore.xcas.bcas)          v(xdut.xcore.xcas.e3_p)          )
-set npn = ( $npn  v(xdut.c3_n)                     v(xdut.xcore.xcas.bcas)          v(xdut.xcore.xcas.e3_n)          )
+set npn = ( $npn  v(xdut.xcore.xcas_e3_p)          v(xdut.b2_p)                     v(xdut.xcore.xcas_tail2)         )
+set npn = ( $npn  v(xdut.xcore.xcas_e3_n)          v(xdut.b2_n)                     v(xdut.xcore.xcas_tail2)         )
+set npn = ( $npn  v(xdut.c3_p)                     v(xdut.xcore.xcas_bcas)          v(xdut.xcore.xcas_e3_p)          )
+set npn = ( $npn  v(xdut.c3_n)                     v(xdut.xcore.xcas_bcas)          v(xdut.xcore.xcas_e3_n)          )
 
 * bias mirror
-set npn = ( $npn  v(iref)                          v(iref)                          v(xdut.xcore.xbias.emit_ref)     )
-set npn = ( $npn  v(iref)                          v(iref)                          v(xdut.xcore.xbias.emit_dummy)   )
-set npn = ( $npn  v(xdut.xcore.xbias.gate_cb)      v(iref)                          v(xdut.xcore.xbias.emit_sink_cb1) )
-set npn = ( $npn  v(xdut.xcore.xbias.gate_cb)      v(iref)                          v(xdut.xcore.xbias.emit_sink_cb2) )
-set npn = ( $npn  v(xdut.xcore.vb_cb)              v(xdut.xcore.vb_cb)              v(xdut.xcore.xbias.emit_cb)      )
-set npn = ( $npn  v(xdut.xcore.vb_ce)              v(xdut.xcore.vb_ce)              zero                             )
-set npn = ( $npn  v(xdut.xcore.xbias.gate_cas)     v(iref)                          v(xdut.xcore.xbias.emit_sink_cas1) )
-set npn = ( $npn  v(xdut.xcore.xbias.gate_cas)     v(iref)                          v(xdut.xcore.xbias.emit_sink_cas2) )
-set npn = ( $npn  v(xdut.xcore.xbias.stack_cas)    v(xdut.xcore.xbias.stack_cas)    v(xdut.xcore.xbias.emit_cas)     )
+set npn = ( $npn  v(iref)                          v(iref)                          v(xdut.xcore.xbias_emit_ref)     )
+set npn = ( $npn  v(iref)                          v(iref)                          v(xdut.xcore.xbias_emit_dummy)   )
+set npn = ( $npn  v(xdut.xcore.xbias_gate_cb)      v(iref)                          v(xdut.xcore.xbias_sw_sink_cb)   )
+set npn = ( $npn  v(xdut.xcore.xbias_gate_cb)      v(iref)                          v(xdut.xcore.xbias_sw_sink_cb)   )
+set npn = ( $npn  v(xdut.xcore.vb_cb)              v(xdut.xcore.vb_cb)              v(xdut.xcore.xbias_emit_cb)      )
+set npn = ( $npn  v(xdut.xcore.vb_ce)              v(xdut.xcore.vb_ce)              v(xdut.xcore.xbias_emit_ce)      )
+set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(iref)                          v(xdut.xcore.xbias_sw_sink_cas)  )
+set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(iref)                          v(xdut.xcore.xbias_sw_sink_cas)  )
+set npn = ( $npn  v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_emit_cas)     )
 
 set mos = ( )
 
 * bias mirror
-set mos = ( $mos  v(xdut.xcore.xbias.en_b)         v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.xbias.en_b)         zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias.sw_ref)       zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias.sw_dummy)     zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias.sw_sink_cb)   zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias.drain_cb)     v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias_en_b)         v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias_en_b)         zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_ref)       zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_dummy)     zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cb)   zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_drain_cb)     v(vcc_cb)                        )
 set mos = ( $mos  v(xdut.xcore.vb_cb)              v(vcc_cb)                        )
 set mos = ( $mos  v(xdut.xcore.vb_ce)              v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.xbias.gate_cb)      v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cb)      v(vcc_cb)                        )
 set mos = ( $mos  v(xdut.xcore.vb_cb)              zero                             )
 set mos = ( $mos  v(xdut.xcore.vb_ce)              zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias.sw_sink_cas)  zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias.gate_cas)     v(vcc_cas)                       )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cas)  zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.vb_cas)             v(vcc_cas)                       )
-set mos = ( $mos  v(xdut.xcore.xbias.emit_cas)     zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     zero                             )
 
 * ----------------------------------------------------------------------------
 * Operating points, en high then en low

@@ -9,7 +9,10 @@ The plan was reviewed before design work by reviewers who had no part in
 it, working by hand from the specification, the plan, the locked limits and
 the kit's model files. The findings R1 to R10 are theirs. Q1 came from a
 second reading of the plan, and K1 was found while building the measurement
-code. The table below gives each failing case, its severity, the fix and the
+code. C1 to C6 come from runs of the first cut after it landed. F1 to F9
+come from an independent review of the rebalanced schematic, made from the
+specification, the netlists and the new budgets alone, in which every
+finding was shown by a run. The table below gives each failing case, its severity, the fix and the
 test or run that covers it. Findings that belong to parts not built yet are
 marked open and stand in ``signoff/pending``.
 
@@ -40,7 +43,9 @@ marked open and stand in ``signoff/pending``.
      - serious
      - A second configuration ``signoff/core.toml`` of kind analog for the
        drawn core.
-     - open: the core is not drawn yet (pending: layout, core.toml).
+     - ``signoff run signoff/core.toml``: DRC, LVS and extraction of the
+       drawn core, its own rows core_power and core_area, and the planted
+       fault swap_bias_nets caught by LVS.
    * - R3
      - With en low, Q3 carried the whole of vcc_cas (1.89 V at fast_cold)
        and iref had nowhere to go.
@@ -90,7 +95,8 @@ marked open and stand in ``signoff/pending``.
        clip.
      - margin
      - IP1dB target of -16 dBm at typical, headroom counting both swings.
-     - open: IP1dB comes from the model (pending: model).
+     - row compression at every corner; transistor drive sweep, see 3.
+       IP1dB from the model is open (pending: model).
    * - R10
      - Arithmetic errors in the first headroom and gain tables.
      - minor
@@ -117,6 +123,120 @@ marked open and stand in ``signoff/pending``.
      - ``test_rollett_unilateral_point_gives_lower_bound``,
        ``test_rollett_refuses_no_transmission_anywhere``,
        ``test_common_mode_open_fails_cli``.
+
+   * - C1
+     - The transistors compressed at -20.8 dBm (tt) and -24.0 dBm
+       (fast_cold), set by the swing at the Q2 bases, so no model fitted to
+       them could meet the ip1db row.
+     - serious
+     - Shunt feedback from each Q3 collector to its Q2 base (500 ohm and a
+       150 fF DC block) makes the cascode a transimpedance stage, whose
+       Miller input loads T1 hardest where the gain is highest. The Q2 tail
+       is bypassed so that it does not limit like a differential pair.
+     - row compression (bench compress, gain change from -40 to -20 dBm) at
+       every corner; transistor drive sweep, see 3.
+   * - C2
+     - Sdd21 spread 12 dB over the corners (16.0 to 27.9 dB). At 27 C the
+       process alone moved it 7.4 dB, through the fT of Q2, and temperature
+       4.3 dB at tt.
+     - serious
+     - The shunt feedback sets the stage gain by its resistor more than by
+       fT. Emitter degeneration alone and de-Q at the Q2 bases were tried
+       and left the spread near 10.5 dB.
+     - rows gain and flatness at every corner; spread on the schematic
+       5.5 dB (13.6 to 19.1 dB at commit bc56313).
+   * - C3
+     - The gain peak lay below the band (68 to 71 GHz), and extraction
+       lowers it further.
+     - margin
+     - The rebalanced schematic peaks at 80 to 86 GHz with no wire loads,
+       so that the extracted core lands near the band.
+     - row flatness after extraction, see the README's results table.
+   * - C4
+     - Supply power under mismatch spread from 26.1 to 37.8 mW, set by one
+       undegenerated vb_ce reference unit.
+     - margin
+     - The Q2 emitters share a tail of 4.4 ohm (52 mV), and the vb_ce
+       reference has a 35 ohm emitter resistor. The spread is not yet
+       within 10%, see F4.
+     - row supply_power_mismatch (45 mW); open against the 10% budget
+       (pending: mismatch-bias-units).
+   * - C5
+     - The design script's gain relation read 7 dB above ngspice and was
+       not tested.
+     - serious
+     - The relation takes gm_eff of Q1 at 73.5 GHz (rb, Cpi and alpha
+       included) and the load that the stage sees from an ngspice run of
+       one side, and agrees within 0.2 dB.
+     - ``test_gain_agrees``, ``test_gain_check_catches_factor_of_two``.
+   * - C6
+     - No figure reported Sdd22 (-4.8 dB at fast_cold).
+     - minor
+     - Row output_match, Sdd22 worst of 71 to 76 GHz at most -8 dB.
+     - row output_match; three recorded attempts in doc/attempts.
+   * - F1
+     - The common_mode_decay row failed at every corner of the rebalanced
+       schematic (0.070 to 0.118). The T1 centre tap settles without
+       overshoot, but the feedback DC blocks charge through the feedback
+       resistors from the T2 centre tap, and the vb_ce feed grew with the
+       reference's emitter resistor.
+     - serious
+     - The DC blocks were cut from 300 to 150 fF (0.04 to 0.07). A 0.5 pF
+       centre-tap capacitor reaches 0.03, but the drawn substrate tie lands
+       on that capacitor's plate and must be redrawn first.
+     - row common_mode_decay (pending).
+   * - F2
+     - Sdd22 missed -8 dB at every corner of the schematic (-1.4 to
+       -5.3 dB), because the feedback lowers the collector impedance.
+     - serious
+     - None on the schematic after three recorded attempts. The extracted
+       core changes the output network, see the results table.
+     - row output_match.
+   * - F3
+     - The transistor 1 dB point misses the -17 dBm budget at every corner
+       (-17.2 to -18.3 dBm). Q3 keeps 0.26 V of DC Vcb at slow_cold.
+     - margin against the budget, the specification's -20 dBm holds
+     - None yet. Less vb_cas costs Q2 headroom (2.5 dB drop at fast_cold),
+       and more Q2 current made it worse.
+     - transistor drive sweep, see 3.
+   * - F4
+     - Supply power reached +18% of nominal in one mismatch sample at tt
+       (35.0 mW), because the iref sink units and the references are
+       single units with a 10% area draw each.
+     - serious against the budget, the 45 mW row holds
+     - Several units for each reference and sink, not drawn yet.
+     - row supply_power_mismatch; pending mismatch-bias-units.
+   * - F5
+     - Sdd11 reached -7.5 dB in one mismatch sample at fast_cold (Q1 +21%).
+     - serious
+     - As F4.
+     - pending mismatch-bias-units; no mismatch row holds Sdd11 yet.
+   * - F6
+     - Sdd21 at slow_hot under mismatch fell to 12.4 dB against the 13 dB
+       budget.
+     - margin, the specification's 11 dB holds
+     - none
+     - row gain at slow_hot, after extraction.
+   * - F7
+     - K_dd at fast_cold falls to 1.01 with 100 pH in series with each
+       feedback resistor.
+     - margin
+     - The drawn feedback loop is compact (resistor and DC block beside the
+       Q3 collector spine), but extraction carries no inductance.
+     - rows stability_k_dm and stability_delta_dm after extraction.
+   * - F8
+     - From a zero start, Q3 Vce reaches 1.78 to 1.88 V for a few ns while
+       vb_cas rises through the divider. The DC limit holds.
+     - minor
+     - A capacitor from vb_cas to vcc_cas was proposed and not built.
+     - none yet.
+   * - F9
+     - The bias bench transient starts from the en-low operating point, not
+       from zero, and listed the Q2 and vb_ce reference emitters as ground.
+     - minor
+     - The device list now takes tail2 and emit_ce. The start from zero is
+       not mended yet.
+     - row device_voltage.
 
 2. Recorded runs
 ================
