@@ -48,9 +48,9 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 * mode the DC block charges through the feedback resistor from the T2
 * centre tap, so it is kept small to let the centre-tap bias settle fast.
 xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=1.67u   ; 500 ohm
-xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=7.1u     ; 150 fF DC block, 14 ohm at 73.5 GHz
+xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=4.7u     ; 100 fF DC block, 22 ohm at 73.5 GHz
 xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=1.67u   ; same as xrf_p
-xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=7.1u     ; same as xcf_p
+xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=4.7u     ; same as xcf_p
 
 * ----------------------------------------------------------------------------
 * T1 centre-tap feed
@@ -61,7 +61,7 @@ xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=7.1u     ; same as xcf_p
 * capacitor. Damped, it stays above 13 with up to 100 pH in either path.
 xrce   vb_ce  bct_ce gnd rppd     w=2u  l=0.5u    ; 100 ohm, drops 2 mV of Q2 base current
 xrdce  bct_ce dce    gnd rppd     w=10u l=0.5u    ; 20 ohm
-xcce   dce    gnd        cap_cmim w=26u l=26u     ; 1 pF
+xcce   dce    gnd        cap_cmim w=13u l=26u     ; 0.5 pF
 
 * ----------------------------------------------------------------------------
 * Q3 base feed

@@ -10,7 +10,7 @@
 * input balun, primary centre tap grounded; windings from
 * python3 design/opdc_design.py (circuit as built)
 xbalun in_p gnd in_n  b_p bct_cb b_n  e_p ect e_n  gnd  balun
-+ lp=150p lb=125p le=23p k12=0.8 k13=0.8 k23=0.5 kh=0.3 ciw=10f cg=10f
++ lp=150p lb=95p le=23p k12=0.8 k13=0.8 k23=0.5 kh=0.3 ciw=10f cg=10f
 
 * drawn core
 xcore  e_p e_n ect b_p b_n bct_cb c1_p c1_n b2_p b2_n bct_ce c3_p c3_n
@@ -18,9 +18,9 @@ xcore  e_p e_n ect b_p b_n bct_cb c1_p c1_n b2_p b2_n bct_ce c3_p c3_n
 
 * interstage T1, primary fed from vcc_cb at its centre tap
 xt1    c1_p vcc_cb c1_n  b2_p bct_ce b2_n  gnd  xfmr2
-+ lp=263p ls=229p k=0.50 kh=0.3 ciw=10f cg=10f
++ lp=224p ls=195p k=0.50 kh=0.3 ciw=10f cg=10f
 
 * output T2, primary fed from vcc_cas, secondary centre tap grounded
 xt2    c3_p vcc_cas c3_n  out_p gnd out_n  gnd  xfmr2
-+ lp=210p ls=69p k=0.76 kh=0.3 ciw=10f cg=10f
++ lp=178p ls=59p k=0.85 kh=0.3 ciw=10f cg=10f
 .ends sicboost

@@ -152,8 +152,9 @@ def choose():
 # input resistance (105 ohm against about 80 ohm in ngspice), because base
 # current at f/fT near 0.37 and feedback through Cbc into the driven base
 # both load the input. The base winding was therefore shortened in ngspice
-# until Sdd11 was below -13.5 dB across 71 to 76 GHz with the cascode in place.
-BALUN = dict(lp=LP, lb=125e-12, le=23e-12, k12=K_PRIMARY, k13=K_PRIMARY,
+# with the extracted core and the shunt-feedback cascode in place, until
+# Sdd11 was below -11 dB across 71 to 76 GHz at every corner.
+BALUN = dict(lp=LP, lb=95e-12, le=23e-12, k12=K_PRIMARY, k13=K_PRIMARY,
              k23=K_BASE_EMITTER, kh=KH, ciw=10e-15, cg=10e-15)
 I_SIDE = 1.5e-3
 R_LOAD = 120.0            # each side, near the T1 primary at resonance

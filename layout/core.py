@@ -67,10 +67,10 @@ Q3_RISE  = 6.71                   # Q3 row above Q2, substrate rings abut
 RTAIL2   = (45e-6, 0.5e-6)        # xrtail2 w, l
 CTAIL2   = ("26u", "26u")         # xctail2 w, l
 RF       = (1e-6, 1.67e-6)        # xrf_p, xrf_n w, l
-CF       = ("14.1u", "7.1u")      # xcf_p, xcf_n w, l
+CF       = ("14.1u", "4.7u")      # xcf_p, xcf_n w, l
 RCE      = (2e-6, 0.5e-6)         # xrce w, l
 RDCE     = (10e-6, 0.5e-6)        # xrdce w, l
-CCE      = ("26u", "26u")         # xcce w, l
+CCE      = ("13u", "26u")        # xcce w, l
 RCAS     = (2e-6, 0.5e-6)         # xrcas w, l
 RDCAS    = (10e-6, 0.5e-6)        # xrdcas w, l
 CCAS     = ("26u", "26u")         # xccas w, l
@@ -933,6 +933,7 @@ X_TAP2        = 25.8
 X_CF          = 27.5
 X_RF          = 30.5
 X_FEED        = 20.0
+X_PLATE_EDGE  = 47.2
 X_RDAMP       = 28.2
 X_RFEED       = 40.0
 X_DAMP_TAP    = 28.8
@@ -1116,6 +1117,11 @@ def draw_cascode_stage(layout):
         place_side(cell, cap, -X_FEED - frame.right, y0, side)
         top = plate(cap, "TopMetal1").moved(db.DVector(0, y0))
 
+        # The core's gnd columns land on these bottom plates at the block
+        # edge, so each plate reaches the edge whatever its capacitor's size.
+        box(cell, "Metal5", side * (X_FEED + frame.width() - 0.5), Y_FEED - frame.height(),
+            side * X_PLATE_EDGE, Y_FEED)
+
         damp = pcell(layout, "rppd", w=damp_size[0], l=damp_size[1])
         feed = pcell(layout, "rppd", w=feed_size[0], l=feed_size[1])
         y0 = Y_FEED_MID - strips(damp)[1].center().y
@@ -1217,6 +1223,7 @@ CORE_LINE       = 0.6            # bias lines
 CORE_FOOT       = 0.5            # lower end of the gnd columns
 CORE_BRIDGE     = 0.5            # gnd column overlap into the cascode plates
 CORE_SPLICE     = 0.8            # c3 lines between output match and cascode
+CORE_CASCODE_HALF = X_PLATE_EDGE  # cascode stage, axis to either side
 CORE_BAND       = {"vb_ce": 68.7, "vb_cb": 70.5}
 
 # Bias risers, offset from the west edge of each gap. The gnd columns lie
@@ -1263,12 +1270,12 @@ def draw_core(layout):
     opdc_at = db.DTrans(db.DTrans.R0, -frame.left, -frame.bottom)
     west = frame.width() + CORE_GAP_OPDC
     frame = frames["cascode_stage"]
-    x_axis = west + frame.right
+    x_axis = west + CORE_CASCODE_HALF
     y_match = frames["output_match"].top
     y_cascode = y_match + CORE_SPLICE + C3_TOP
     cascode_at = db.DTrans(db.DTrans.R180, x_axis, y_cascode)
     match_at = db.DTrans(db.DTrans.R180, x_axis, y_match)
-    east = x_axis - frame.left
+    east = x_axis + CORE_CASCODE_HALF
     cascode_top = y_cascode - frame.bottom
     frame = frames["bias_mirror"]
     mirror_west = east + CORE_GAP_MIRROR
