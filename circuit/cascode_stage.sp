@@ -47,9 +47,9 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 * input resistance loads T1 hardest where the gain is highest. In common
 * mode the DC block charges through the feedback resistor from the T2
 * centre tap, so it is kept small to let the centre-tap bias settle fast.
-xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=1.67u   ; 500 ohm
+xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=1.46u   ; 450 ohm
 xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=4.7u     ; 100 fF DC block, 22 ohm at 73.5 GHz
-xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=1.67u   ; same as xrf_p
+xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=1.46u   ; same as xrf_p
 xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=4.7u     ; same as xcf_p
 
 * ----------------------------------------------------------------------------

@@ -124,3 +124,84 @@ isclose with its default absolute tolerance of 1e-8, far larger than any
 inductance in henry, so a wrong winding passed. The check now uses a
 relative tolerance alone, and ``tests/test_design.py`` holds a wrong value
 that it must refuse.
+
+11. Reference drop beyond the mirror's headroom
+===============================================
+
+The first emitter resistor of the vb_ce reference dropped 0.1 V, to match a
+0.1 V Q2 tail. vb_ce then sat at 1.02 V at slow_cold, 0.12 V below the
+1.14 V supply, and the lv PMOS that feeds the reference ran out of drain
+headroom. Q2 came out at 1.10 mA a unit at slow_cold and 1.31 mA at tt
+against 1.5 mA (bias bench, exploration copies of commit bc56313).
+
+Fix: the tail and the reference drop about 50 mV, and the reference
+resistor is trimmed to 35 ohm for 1.52 mA a unit at tt. A supply of 1.8 V
+for the reference was refused, because its PMOS would carry about 1.9 V with
+en low.
+
+12. Tail resistor below the kit's minimum length
+================================================
+
+The Q2 tail was written as rppd w=40u l=0.4u. The kit's minimum length is
+0.5 um (rule Rppd.e), and its PCell drew 0.5 um with only a console message,
+so LVS of the drawn cascode refused the device.
+
+Fix: w=45u l=0.5u, 4.44 ohm against the 4.35 ohm intended.
+
+13. Common-mode settling after the cascode change
+=================================================
+
+The common_mode_decay row failed at every corner once the shunt feedback
+and the Q2 tail were in (0.070 to 0.118 of the first swing on the
+schematic). The centre-tap voltages did not ring; they settled without
+overshoot but slower, because each feedback DC block charged through its
+500 ohm resistor from the T2 centre tap, and the T1 centre-tap capacitor
+charged through a feed that the reference's emitter resistor had raised.
+
+Fix: the DC blocks went from 300 to 100 fF and the T1 centre-tap capacitor
+from 1 to 0.5 pF, which gives 0.023 to 0.034 on the extracted core. The
+smaller capacitor first broke LVS of the drawn core, see 15.
+
+14. Gain peak below the band after extraction
+=============================================
+
+The schematic without wire loads peaked at 80 to 86 GHz. The extracted core
+added 10 to 18 fF on every RF net and moved the peak to 64 to 68 GHz. The
+clean-clone run at commit 568cb68 then missed flatness at slow_hot
+(3.006 dB), and the function row read 10.86 dB there.
+
+Fix: T1 and T2 were scaled to 0.85 of their inductance, T2 coupled at
+k = 0.85, and the base winding shortened from 125 to 95 pH, which had been
+needed once the input resistance fell to 41 ohm differential at fast_cold.
+The coils are outside the core, so the drawn core was not changed for this.
+
+15. Block placement taken from a bounding box
+=============================================
+
+The core placed the cascode by the edges of its bounding box, which the
+centre-tap capacitors set, and its gnd columns landed on those capacitors'
+bottom plates. A narrower capacitor moved the cascode against the fixed
+routes and left the substrate tie of the OPDC stage joined only through the
+substrate, which LVS reported.
+
+Fix: the cascode's half-width is a constant of the layout, and both bottom
+plates reach the block edge whatever the capacitor's size.
+
+16. Probes lost on the extracted core
+=====================================
+
+The bias bench probed inner nets by their hierarchical names. The extracted
+core is flat, so they became xcas_e3_p and alike, and the bench failed. The
+emitters of the iref sink units carry no name at all after extraction.
+
+Fix: the bench probes the flat names and takes the sink voltages at the
+switch node below the 500 ohm emitter resistors, which reads 50 mV above the
+true Vce and so errs high.
+
+17. Drive sweep refused by its own exit code
+============================================
+
+The first drive sweep stopped at every corner, because signoff sim exits
+non-zero where a level misses the compression row, which the upper levels
+of a sweep must. The script now judges the run by whether every level
+printed its figure.
