@@ -25,7 +25,7 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # Mixed-mode S-parameters and NF from the schematic
 # ----------------------------------------------------------------------------
-typ: setup
+typ: setup layout
 	signoff sim $(CONFIG) sparam --corner tt --samples 0
 	signoff sim $(CONFIG) noise --corner tt --samples 0
 	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
@@ -34,7 +34,7 @@ typ: setup
 plots: typ
 	$(VPY) doc/plot_typ.py
 
-corners: setup
+corners: setup layout
 	@set -e; for corner in $(CORNERS); do \
 	  for bench in sparam noise; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0; \

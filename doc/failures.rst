@@ -205,3 +205,13 @@ The first drive sweep stopped at every corner, because signoff sim exits
 non-zero where a level misses the compression row, which the upper levels
 of a sweep must. The script now judges the run by whether every level
 printed its figure.
+
+18. Planted fault out of step with the top level
+================================================
+
+The coil retune of 14 changed the balun line of the top level, which the
+reverse_base_winding patch carries as context. The patch then failed to
+apply, which the faults check counts as a failure, and CI at commit 5c92c8e
+would have failed there. The patch was made again against the retuned top
+level, and a run confirmed the catch (Sdd11 -1.6 dB at tt and +1.3 dB at
+fast_cold).

@@ -19,42 +19,42 @@ The signal path and the bias are shown below. The coils are lumped coupled-induc
            +----------------------------------------------------+
 ```
 
-## 2. Results at typical
+## 2. Results
 
-The figures below come from the schematic (the core as SPICE with estimated wire loads, between the coil models), at the typical corner (tt, 1.8 V and 1.2 V, 27 C). Each was printed by `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main, with the circuits and benches of commit 0be34c6. No figure comes from an extracted layout or from the model yet.
+The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit {{COMMIT}}, with the drawn core extracted (capacitance only) between the coil models. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz). No figure comes from the model yet.
 
-| Figure | Value | Specification | Bench | Source |
+The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
+
+| Figure | Extracted | Schematic | Specification | Bench |
 |---|---|---|---|---|
-| Sdd21 at 73.5 GHz | 22.7 dB | at least 11 dB | sparam | schematic |
-| Sdd21 droop, 71 to 76 GHz | 0.72 dB | at most 3 dB | sparam | schematic |
-| Sdd11, worst of 71 to 76 GHz | -13.9 dB | at most -8 dB | sparam | schematic |
-| NF, worst of 71 to 76 GHz | 4.05 dB | at most 7.5 dB (6 dB stretch) | noise | schematic |
-| Rollett K, differential, least of 1 to 200 GHz | 18.8 | above 1 | sparam | schematic |
-| Rollett \|Delta\|, differential, greatest | 0.845 | below 1 | sparam | schematic |
-| Rollett K, common mode, least of 1 to 200 GHz | 65.9 | above 1 | sparam | schematic |
-| Rollett \|Delta\|, common mode, greatest | 0.853 | below 1 | sparam | schematic |
-| Supply power, both supplies and iref | 29.4 mW | at most 45 mW | bias | schematic |
-| Transient gain at 73.5 GHz, -30 dBm, from power-up | 22.6 dB | at least 11 dB | function | schematic |
-| Sdd21, least of 71 to 86 GHz | 17.3 dB | at least 8 dB (stretch) | sparam | schematic |
-| Largest DC Vce, Vcb or Vds, both states of en | 1.33 V | at most 1.6 V | bias | schematic |
-| IP1dB at 73.5 GHz | not measured | at least -20 dBm | model | model not built |
+| Sdd21 at 73.5 GHz | {{tt.sdd21}} | 12.5 dB | at least 11 dB | sparam |
+| Sdd21 droop, 71 to 76 GHz | {{tt.droop}} | 1.26 dB | at most 3 dB | sparam |
+| Sdd11, worst of 71 to 76 GHz | {{tt.sdd11}} | -16.1 dB | at most -8 dB | sparam |
+| Sdd22, worst of 71 to 76 GHz (own row) | {{tt.sdd22}} | -1.7 dB | at most -8 dB | sparam |
+| NF, worst of 71 to 76 GHz | {{tt.nf}} | 5.21 dB | at most 7.5 dB (6 dB stretch) | noise |
+| Rollett K, differential, least of 1 to 200 GHz | {{tt.kdd}} | 3.65 | above 1 | sparam |
+| Rollett K, common mode, least of 1 to 200 GHz | {{tt.kcc}} | 62.2 | above 1 | sparam |
+| Supply power, both supplies and iref | {{tt.power}} | not run | at most 45 mW | bias |
+| Transient gain at 73.5 GHz, -30 dBm, from power-up | {{tt.function}} | {{schem.function}} | at least 11 dB | function |
+| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | {{tt.compress}} | {{schem.compress}} | at most 1 dB | compress |
+| Sdd21, least of 71 to 86 GHz | {{tt.s86}} | 11.9 dB | at least 8 dB (stretch) | sparam |
+| IP1dB at 73.5 GHz | not measured | not measured | at least -20 dBm | model, not built |
 
-The same run holds every row at every corner. The worst corner of each row is listed below.
+The bias bench probes the flat net names of the extracted core, so it was not run on the schematic.
 
-| Row | Worst value | Corner |
-|---|---|---|
-| Sdd21 at 73.5 GHz | 15.97 dB | slow_hot |
-| Sdd21 droop | 1.78 dB | slow_hot |
-| NF | 5.68 dB | slow_hot |
-| Sdd11 | -12.9 dB | slow_cold |
-| K, differential and common mode | 10.6 and 28.8 | fast_cold |
-| Transient gain | 15.8 dB | slow_hot |
-| Device voltage | 1.43 V | fast_cold |
-| Sdd21 under mismatch (10 samples at tt) | 22.2 dB | sample 8 |
-| NF under mismatch | 4.15 dB | sample 2 |
-| Supply power under mismatch | 37.8 mW | sample 6 |
+Every row at every corner, extracted, is summarised below with its worst value and corner.
 
-The curves at typical are in `doc/typ_sparam.png` and `doc/typ_nf.png`, written by `make plots` (which runs `make typ` and then `doc/plot_typ.py`) from the schematic.
+| Row | Worst value | Corner | Limit |
+|---|---|---|---|
+{{WORST}}
+
+Under mismatch (10 fixed-seed samples at tt, extracted) the spreads are listed below.
+
+| Row | Least | Greatest | Nominal |
+|---|---|---|---|
+{{MISMATCH}}
+
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, draws {{AREA}} um2, and draws {{COREP}} from its supplies alone at tt. Its layout is shown in `doc/core_layout.png`. The curves in `doc/typ_sparam.png` and `doc/typ_nf.png` are written by `make plots` from the extracted core at tt.
 
 ## 3. Ports
 
@@ -81,11 +81,13 @@ make check    # the tests, signoff run on every configuration in signoff/, and s
 
 `make corners` repeats `make typ` at every corner, `make design` runs the OPDC design script, and `make plots` writes the curves of section 2. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
-The project needs these tools on PATH: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of the specification and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints.
+The project needs these tools on PATH: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module for the layout script (`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` on the make command line), and `signoff`, the sign-off command of this machine. Both commands above first draw the core into `build/layout/core.gds`, because every row simulates the extracted core. `signoff run` judges every row of the specification and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints.
 
 ## 5. Status
 
-The whole circuit is built at transistor level and meets every row that has a bench, at every corner and under mismatch, on the schematic. The core is not drawn yet, so no row has been judged after extraction. The behavioural model, its IP1dB and agreement rows, the layout, `signoff/core.toml`, the make targets core, pex, model and datasheet, and the second and third planted faults are not built. Each is listed in `signoff/pending` with its reason. Design faults found on the way are in `doc/failures.rst`, and the review of the plan with the run that covers each finding is in `doc/design_review.rst`.
+The whole circuit is built at transistor level, and the core is drawn, DRC and LVS clean, and extracted. Every binding row of the specification except the model's is judged on the extracted core at every corner and under mismatch, and met. The output match row of the project's own (Sdd22) is missed at tt and fast_cold after four recorded attempts (doc/attempts). The behavioural model, its IP1dB and agreement rows, the make targets model and datasheet, and the second planted fault are not built. The supply power spread under mismatch is wider than the plan's 10%. Each of these is listed in `signoff/pending` with its reason. Design faults found on the way are in `doc/failures.rst`, and the review findings, each with the test or run that covers it, in `doc/design_review.rst`.
+
+The targets `make core` (layout, DRC, LVS and extraction through signoff), `make pex` (S-parameters and NF of the extracted core at tt), `make sweep` (the transistor drive sweep for the 1 dB point at every corner and crossing) and `make crossings` (the short benches at the corner crossings) run outside CI, and their results are recorded in `doc/design_review.rst`.
 
 ## 6. Files
 
@@ -94,9 +96,10 @@ The project's files are arranged as listed below.
 | Path | Contents |
 |---|---|
 | circuit/ | one block a file (opdc_stage, cascode_stage, bias_mirror, output_match), the core, the coil models and the top level |
-| benches/ | plain ngspice decks: sparam, noise, bias, function, cmstep, and the bench fixtures |
+| layout/ | core.py, the KLayout script that draws the core from the kit's devices |
+| benches/ | plain ngspice decks: sparam, noise, bias, function, cmstep, compress, core_power, and the bench fixtures |
 | measure/ | Python measurement code: Touchstone, mixed-mode, Rollett K, band figures |
-| design/ | the OPDC design script |
-| signoff/ | the locked limits, the configuration and the pending list |
+| design/ | the OPDC design script, the drive sweep and the corner crossings |
+| signoff/ | the locked limits, the configurations of the whole amplifier and of the drawn core, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, failures, datasheet curves |
+| doc/ | design review, failures, attempts at missed rows, datasheet curves, the core layout |
