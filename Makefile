@@ -23,11 +23,15 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Mixed-mode S-parameters and NF from the schematic
+# Mixed-mode S-parameters and NF of the extracted core between the coils
 # ----------------------------------------------------------------------------
+# signoff sim exits non-zero where a row is missed, which these targets only
+# report. A figure that was not measured stops them.
+SIM = sim() { signoff sim $(CONFIG) $$1 --corner $$2 --samples 0 | tee build/sim.log; \
+	      ! grep -q "not measured" build/sim.log; }
+
 typ: setup layout
-	signoff sim $(CONFIG) sparam --corner tt --samples 0
-	signoff sim $(CONFIG) noise --corner tt --samples 0
+	@$(SIM); sim sparam tt && sim noise tt
 	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
 	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
 
@@ -35,9 +39,9 @@ plots: typ
 	$(VPY) doc/plot_typ.py
 
 corners: setup layout
-	@set -e; for corner in $(CORNERS); do \
+	@$(SIM); for corner in $(CORNERS); do \
 	  for bench in sparam noise; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0; \
+	    sim $$bench $$corner || exit 1; \
 	    cat build/signoff/sicboost.sim.$$bench/spec/table.md; echo; \
 	  done; \
 	done

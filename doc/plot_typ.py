@@ -18,7 +18,7 @@ from measure import MeasurementError, band, mixed_mode, touchstone  # noqa: E402
 
 SPARAM = os.path.join(ROOT, "build/signoff/sicboost.sim.sparam/spec/sparam/tt/sparam.dat")
 NOISE = os.path.join(ROOT, "build/signoff/sicboost.sim.noise/spec/noise/tt/noise.dat")
-SOURCE = "schematic, tt, make typ"
+SOURCE = "extracted core, tt, make typ"
 
 
 def main():

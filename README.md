@@ -21,23 +21,23 @@ The signal path and the bias are shown below. The coils are lumped coupled-induc
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit {{COMMIT}}, with the drawn core extracted (capacitance only) between the coil models. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz). No figure comes from the model yet.
+The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit f3d0965, with the drawn core extracted (capacitance only) between the coil models. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz). No figure comes from the model yet.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
 | Figure | Extracted | Schematic | Specification | Bench |
 |---|---|---|---|---|
-| Sdd21 at 73.5 GHz | {{tt.sdd21}} | 12.5 dB | at least 11 dB | sparam |
-| Sdd21 droop, 71 to 76 GHz | {{tt.droop}} | 1.26 dB | at most 3 dB | sparam |
-| Sdd11, worst of 71 to 76 GHz | {{tt.sdd11}} | -16.1 dB | at most -8 dB | sparam |
-| Sdd22, worst of 71 to 76 GHz (own row) | {{tt.sdd22}} | -1.7 dB | at most -8 dB | sparam |
-| NF, worst of 71 to 76 GHz | {{tt.nf}} | 5.21 dB | at most 7.5 dB (6 dB stretch) | noise |
-| Rollett K, differential, least of 1 to 200 GHz | {{tt.kdd}} | 3.65 | above 1 | sparam |
-| Rollett K, common mode, least of 1 to 200 GHz | {{tt.kcc}} | 62.2 | above 1 | sparam |
-| Supply power, both supplies and iref | {{tt.power}} | not run | at most 45 mW | bias |
-| Transient gain at 73.5 GHz, -30 dBm, from power-up | {{tt.function}} | {{schem.function}} | at least 11 dB | function |
-| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | {{tt.compress}} | {{schem.compress}} | at most 1 dB | compress |
-| Sdd21, least of 71 to 86 GHz | {{tt.s86}} | 11.9 dB | at least 8 dB (stretch) | sparam |
+| Sdd21 at 73.5 GHz | 17.8 dB | 12.5 dB | at least 11 dB | sparam |
+| Sdd21 droop, 71 to 76 GHz | 0.52 dB | 1.26 dB | at most 3 dB | sparam |
+| Sdd11, worst of 71 to 76 GHz | -15.7 dB | -16.1 dB | at most -8 dB | sparam |
+| Sdd22, worst of 71 to 76 GHz (own row) | -6.9 dB | -1.7 dB | at most -8 dB | sparam |
+| NF, worst of 71 to 76 GHz | 4.70 dB | 5.21 dB | at most 7.5 dB (6 dB stretch) | noise |
+| Rollett K, differential, least of 1 to 200 GHz | 3.67 | 3.65 | above 1 | sparam |
+| Rollett K, common mode, least of 1 to 200 GHz | 56.7 | 62.2 | above 1 | sparam |
+| Supply power, both supplies and iref | 29.5 mW | not run | at most 45 mW | bias |
+| Transient gain at 73.5 GHz, -30 dBm, from power-up | 17.7 dB | 12.5 dB | at least 11 dB | function |
+| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | 0.67 dB | 0.32 dB | at most 1 dB | compress |
+| Sdd21, least of 71 to 86 GHz | 13.7 dB | 11.9 dB | at least 8 dB (stretch) | sparam |
 | IP1dB at 73.5 GHz | not measured | not measured | at least -20 dBm | model, not built |
 
 The bias bench probes the flat net names of the extracted core, so it was not run on the schematic.
@@ -46,15 +46,28 @@ Every row at every corner, extracted, is summarised below with its worst value a
 
 | Row | Worst value | Corner | Limit |
 |---|---|---|---|
-{{WORST}}
+| Sdd21 at 73.5 GHz | 12.9 dB | slow_hot | at least 11 dB |
+| Sdd21 droop, 71 to 76 GHz | 1.50 dB | slow_hot | at most 3 dB |
+| NF, worst of 71 to 76 GHz | 6.67 dB | slow_hot | at most 7.5 dB |
+| Sdd11, worst of 71 to 76 GHz | -11.3 dB | fast_cold | at most -8 dB |
+| Rollett K and \|Delta\|, differential | 2.52 and 0.851 | fast_cold, slow_hot | above 1, below 1 |
+| Rollett K and \|Delta\|, common mode | 25.5 and 0.852 | fast_cold | above 1, below 1 |
+| Transient gain at 73.5 GHz | 12.7 dB | slow_hot | at least 11 dB |
+| Gain drop at -20 dBm (own row) | 0.86 dB | fast_cold | at most 1 dB |
+| Largest DC Vce, Vcb or Vds, both states of en (own row) | 1.40 V | fast_cold | at most 1.6 V |
+| Common-mode settling after a centre-tap step (own row) | 0.034 | slow_hot | at most 0.05 |
+| Sdd22, worst of 71 to 76 GHz (own row) | -3.9 dB, missed | fast_cold | at most -8 dB |
+| Sdd21, least of 71 to 86 GHz (stretch) | 6.3 dB, missed | slow_hot | at least 8 dB |
 
 Under mismatch (10 fixed-seed samples at tt, extracted) the spreads are listed below.
 
 | Row | Least | Greatest | Nominal |
 |---|---|---|---|
-{{MISMATCH}}
+| Sdd21 at 73.5 GHz | 17.3 dB | 18.7 dB | 17.8 dB |
+| NF, worst of 71 to 76 GHz | 4.56 dB | 4.86 dB | 4.70 dB |
+| Supply power | 26.9 mW (-8.8%) | 33.7 mW (+14.4%) | 29.5 mW |
 
-The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, draws {{AREA}} um2, and draws {{COREP}} from its supplies alone at tt. Its layout is shown in `doc/core_layout.png`. The curves in `doc/typ_sparam.png` and `doc/typ_nf.png` are written by `make plots` from the extracted core at tt.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, covers 25,538 um2, and draws 29.3 mW from its supplies alone at tt (26.2 to 31.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. The curves in `doc/typ_sparam.png` and `doc/typ_nf.png` are written by `make plots` from the extracted core at tt.
 
 ## 3. Ports
 
