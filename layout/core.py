@@ -264,14 +264,19 @@ Y_BOTTOM, Y_TOP  = -17.0, 5.7         # cell edges that carry the RF ports
 X_TAP            = 32.1               # inner edge of the substrate ties
 
 
+def interleaved_row(units, pitch):
+    """Centres of a row a b a b ... about x = 0, all, side a and side b."""
+    count = 2 * units
+    xs = [(i - (count - 1) / 2) * pitch for i in range(count)]
+    return xs, xs[0::2], xs[1::2]
+
+
 def draw_opdc_stage(layout):
     cell = layout.create_cell("opdc_stage")
     npn = kit_cell(layout, "npn13G2")
 
     # Q1 row, a b a b ..., right half mirrored
-    count = 2 * Q1_UNITS
-    xs = [(i - (count - 1) / 2) * Q1_PITCH for i in range(count)]
-    xs_p, xs_n = xs[0::2], xs[1::2]
+    xs, xs_p, xs_n = interleaved_row(Q1_UNITS, Q1_PITCH)
     for x in xs:
         place(cell, npn, x, 0.0, mirror=x > 0)
 
@@ -991,9 +996,7 @@ def draw_cascode_stage(layout):
     npn = kit_cell(layout, "npn13G2")
 
     # Q2 row and Q3 row, a b a b ..., right half mirrored
-    count = 2 * Q2_UNITS
-    xs = [(i - (count - 1) / 2) * Q2_PITCH for i in range(count)]
-    xs_p, xs_n = xs[0::2], xs[1::2]
+    xs, xs_p, xs_n = interleaved_row(Q2_UNITS, Q2_PITCH)
     for x in xs:
         place(cell, npn, x, 0.0, mirror=x > 0)
         place(cell, npn, x, Q3_RISE, mirror=x > 0)
