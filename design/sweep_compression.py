@@ -13,11 +13,11 @@ LEVELS = [-24, -22, -20, -18, -16, -14, -12]
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 
 
-def sweep(config, corner):
+def sweep(config, corner, levels=LEVELS):
     """Gain drop against -40 dBm at each level, from one signoff sim run."""
-    levels = ",".join(str(level) for level in LEVELS)
+    text = ",".join(str(level) for level in levels)
     run = subprocess.run(["signoff", "sim", config, "compress", "--corner", corner, "--samples", "0",
-                          "--at", f"level_high={levels}"], capture_output=True, text=True)
+                          "--at", f"level_high={text}"], capture_output=True, text=True)
     drops = {}
     for line in run.stdout.splitlines():
         match = re.match(rf"^compress {re.escape(corner)} level_high=(\S+): .*gain_drop_db=(\S+?),", line)
@@ -25,10 +25,10 @@ def sweep(config, corner):
             drops[float(match.group(1))] = float(match.group(2))
     # signoff sim exits non-zero where a level misses the compression row,
     # which the upper levels must, so the figures decide
-    missing = [level for level in LEVELS if level not in drops]
+    missing = [level for level in levels if level not in drops]
     if missing:
         raise RuntimeError(f"compress at {corner}: no figure at {missing} dBm\n{run.stdout[-800:]}{run.stderr[-800:]}")
-    return [drops[level] for level in LEVELS]
+    return [drops[level] for level in levels]
 
 
 def one_db_point(levels, drops):
@@ -47,13 +47,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Transistor 1 dB compression point at 73.5 GHz")
     parser.add_argument("--config", default="signoff/sicboost.toml")
     parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--levels", nargs="+", type=float, default=LEVELS, help="input levels in dBm, rising")
     args = parser.parse_args(argv)
+    levels = sorted(args.levels)
 
-    print(f"{'corner':<30}" + "".join(f"{level:>7}" for level in LEVELS) + "   IP1dB dBm")
+    print(f"{'corner':<30}" + "".join(f"{level:>7g}" for level in levels) + "   IP1dB dBm")
     for corner in args.corners:
-        drops = sweep(args.config, corner)
-        point = one_db_point(LEVELS, drops)
-        text = f"{point:.1f}" if point is not None else f"above {LEVELS[-1]}"
+        drops = sweep(args.config, corner, levels)
+        point = one_db_point(levels, drops)
+        text = f"{point:.1f}" if point is not None else f"above {levels[-1]:g}"
         print(f"{corner:<30}" + "".join(f"{drop:7.2f}" for drop in drops) + f"   {text}", flush=True)
     return 0
 
