@@ -327,4 +327,88 @@ specification's rows hold.
      - 69 to 74 GHz
      - the coils were retuned after extraction
 
-{{SWEEP}}
+3.2 Transistor drive sweep
+--------------------------
+
+The 1 dB compression point of the transistors at 73.5 GHz is found by
+``design/sweep_compression.py`` (``make sweep``): the compress bench at a
+list of drive levels, each against -40 dBm, interpolated to 1 dB. The runs
+below were made once, outside CI, on the extracted core with the circuits of
+commit 7d94831, with ``--levels -22 -20 -18 -16`` (tt with the script's
+seven levels from -24 to -12 dBm). An earlier attempt that ran all eight
+sweeps at once on eight cores timed out at signoff's 30-minute limit and
+gave no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Gain drop at -22, -20, -18, -16 dBm
+     - 1 dB point
+   * - tt
+     - 0.36, 0.67, 1.18, 1.92 dB
+     - -18.7 dBm
+   * - slow_hot
+     - 0.32, 0.51, 0.81, 1.23 dB
+     - -17.1 dBm
+   * - slow_cold
+     - 0.18, 0.37, 0.76, 1.43 dB
+     - -17.3 dBm
+   * - fast_cold
+     - 0.42, 0.86, 1.61, 2.76 dB
+     - -19.6 dBm
+   * - slow and cold, high supplies
+     - 0.22, 0.47, 0.93, 1.64 dB
+     - -17.8 dBm
+   * - fast and hot, low supplies
+     - 0.49, 0.83, 1.33, 2.04 dB
+     - -19.3 dBm
+   * - hbt slow, passives fast, hot, low supplies
+     - 0.48, 0.68, 0.94, 1.28 dB
+     - -17.7 dBm
+   * - hbt fast, passives slow, cold, high supplies
+     - 0.30, 0.58, 1.20, 2.28 dB
+     - -18.6 dBm
+
+Every point lies above the specification's -20 dBm, which is judged on the
+model. None reaches the -17 dBm budget of the rebalanced design, and
+fast_cold keeps only 0.4 dB to the specification, so a model fitted to these
+transistors has little room there (F3).
+
+3.3 Corner crossings
+--------------------
+
+Each block's shortest bench was run once at the four crossings, outside CI,
+as ``signoff sim design/crossings.toml BENCH --corner CROSSING --samples 0``
+on the extracted core with the circuits of commit 7d94831 (``make
+crossings``). Every binding row holds at every crossing. Sdd22 misses the
+project's own -8 dB at the two fast crossings, as it does at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - sparam
+     - noise, bias, cmstep
+   * - slow and cold, high supplies
+     - Sdd21 16.5 dB, droop 1.12 dB, Sdd11 -15.7 dB, Sdd22 -10.6 dB,
+       K_dd 4.25, K_cc 81.8
+     - NF 4.81 dB, 30.4 mW, 1.34 V, settling 0.039
+   * - fast and hot, low supplies
+     - Sdd21 18.4 dB, droop 0.50 dB, Sdd11 -16.3 dB, Sdd22 -4.7 dB,
+       K_dd 3.28, K_cc 38.7
+     - NF 4.73 dB, 29.0 mW, 1.23 V, settling 0.025
+   * - hbt slow, passives fast, hot, low supplies
+     - Sdd21 11.5 dB, droop 1.04 dB, Sdd11 -21.5 dB, Sdd22 -10.7 dB,
+       K_dd 7.48, K_cc 107
+     - NF 6.86 dB, 26.3 mW, 1.29 V, settling 0.023
+   * - hbt fast, passives slow, cold, high supplies
+     - Sdd21 22.2 dB, droop 0.33 dB, Sdd11 -11.4 dB, Sdd22 -5.0 dB,
+       K_dd 2.55, K_cc 35.7
+     - NF 3.31 dB, 32.3 mW, 1.30 V, settling 0.032
+
+The first run of these crossings, on the rebalanced schematic with no wire
+loads, put Sdd21 at 9.6 dB at the third crossing, because the gain peak lay
+at 80 GHz. The coil retune after extraction (failure 14) mended it, and the
+crossing is held by the gain and noise rows at slow_hot, which share its
+slow transistors.

@@ -67,6 +67,8 @@ Under mismatch (10 fixed-seed samples at tt, extracted) the spreads are listed b
 | NF, worst of 71 to 76 GHz | 4.56 dB | 4.86 dB | 4.70 dB |
 | Supply power | 26.9 mW (-8.8%) | 33.7 mW (+14.4%) | 29.5 mW |
 
+Outside CI, the transistor drive sweep on the extracted core puts the 1 dB compression point at -18.7 dBm (tt), -17.1 dBm (slow_hot), -17.3 dBm (slow_cold) and -19.6 dBm (fast_cold), and between -17.7 and -19.3 dBm at the four corner crossings, where every binding row also holds (doc/design_review.rst, section 3).
+
 The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, covers 25,538 um2, and draws 29.3 mW from its supplies alone at tt (26.2 to 31.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. The curves in `doc/typ_sparam.png` and `doc/typ_nf.png` are written by `make plots` from the extracted core at tt.
 
 ## 3. Ports
