@@ -409,6 +409,6 @@ project's own -8 dB at the two fast crossings, as it does at fast_cold.
 
 The first run of these crossings, on the rebalanced schematic with no wire
 loads, put Sdd21 at 9.6 dB at the third crossing, because the gain peak lay
-at 80 GHz. The coil retune after extraction (failure 14) mended it, and the
-crossing is held by the gain and noise rows at slow_hot, which share its
-slow transistors.
+at 80 GHz. The coil retune after extraction (failure 14) mended it. No row
+of the sign-off runs at this crossing. It is recorded here, 0.5 dB above the
+gain row and 0.6 dB inside the noise row.
