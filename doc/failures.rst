@@ -1,6 +1,6 @@
-=====================================
+======================================
 sicboost design and measurement faults
-=====================================
+======================================
 
 Each entry gives what went wrong, its cause and the fix. Figures name the run
 that showed them.
