@@ -27,11 +27,11 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # signoff sim exits non-zero where a row is missed, which these targets only
 # report. A figure that was not measured stops them.
-SIM = sim() { signoff sim $(CONFIG) $$1 --corner $$2 --samples 0 | tee build/sim.log; \
+SIM = sim() { signoff sim $$1 $$2 --corner $$3 --samples 0 | tee build/sim.log; \
 	      ! grep -q "not measured" build/sim.log; }
 
 typ: setup layout
-	@$(SIM); sim sparam tt && sim noise tt
+	@$(SIM); sim $(CONFIG) sparam tt && sim $(CONFIG) noise tt
 	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
 	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
 
@@ -41,7 +41,7 @@ plots: typ
 corners: setup layout
 	@$(SIM); for corner in $(CORNERS); do \
 	  for bench in sparam noise; do \
-	    sim $$bench $$corner || exit 1; \
+	    sim $(CONFIG) $$bench $$corner || exit 1; \
 	    cat build/signoff/sicboost.sim.$$bench/spec/table.md; echo; \
 	  done; \
 	done
@@ -55,11 +55,7 @@ layout:
 core: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-pex: setup core
-	signoff sim $(CONFIG) sparam --corner tt --samples 0
-	signoff sim $(CONFIG) noise --corner tt --samples 0
-	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
-	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
+pex: core typ
 
 # ----------------------------------------------------------------------------
 # Records outside CI: drive sweep and corner crossings
@@ -69,9 +65,9 @@ sweep: setup layout
 	$(VPY) design/sweep_compression.py --config design/crossings.toml --corners $(CROSSINGS)
 
 crossings: setup layout
-	@set -e; for corner in $(CROSSINGS); do \
+	@$(SIM); for corner in $(CROSSINGS); do \
 	  for bench in sparam noise bias cmstep compress; do \
-	    signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench $$corner"; \
+	    sim design/crossings.toml $$bench $$corner || exit 1; \
 	  done; \
 	done
 

@@ -64,10 +64,8 @@ let tstart = 1.2e-9
 let tstop = tstart + 34/73.5e9
 tran 0.25p $&tstop 0 0.25p
 
-let c_low = -1
-let s_low = -1
-let c_high = -1
-let s_high = -1
+* no preset values: a measure that fails leaves its vector undefined, and the
+* gain lines below then stop the run
 meas tran c_low  integ v(cos_low)  from=$&tstart to=$&tstop
 meas tran s_low  integ v(sin_low)  from=$&tstart to=$&tstop
 meas tran c_high integ v(cos_high) from=$&tstart to=$&tstop
