@@ -280,8 +280,8 @@ on the schematic. All of them are within the rows and the plan's budgets.
 
 The budgets set for the rebalanced design are compared below with the
 schematic (exploration runs at commit bc56313, estimated wire loads) and
-with the extracted core (``.ci/run`` on a clean clone at commits f3d0965
-and 7d94831, which gave the same figures).
+with the extracted core (``.ci/run`` on clean clones at commits f3d0965,
+7d94831 and e674b86, which gave the same figures).
 The schematic misses nothing but Sdd22. After extraction and the coil
 retune, three budgets are missed by a small margin while the
 specification's rows hold.

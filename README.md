@@ -21,7 +21,7 @@ The signal path and the bias are shown below. The coils are lumped coupled-induc
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit 7d94831 (an earlier run at f3d0965 gave the same figures), with the drawn core extracted (capacitance only) between the coil models. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on commit f3d0965, whose circuits and benches 7d94831 keeps unchanged: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz). No figure comes from the model yet.
+The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit e674b86 (earlier runs at f3d0965 and 7d94831 gave the same figures), with the drawn core extracted (capacitance only) between the coil models. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on commit f3d0965, whose circuits e674b86 keeps unchanged: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz). No figure comes from the model yet.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
