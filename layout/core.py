@@ -1429,7 +1429,10 @@ def main(names):
         layout.dbu = 0.001
         BLOCKS[name](layout)
         path = os.path.join(OUT, name + ".gds")
-        layout.cell(name).write(path)
+        # no timestamps, so the same script always writes the same bytes
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.cell(name).write(path, options)
         print(f"wrote {os.path.relpath(path, ROOT)}")
 
 

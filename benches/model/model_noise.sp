@@ -1,0 +1,19 @@
+* ============================================================================
+* model_noise.sp        NF of the model from .noise, 71-76 GHz
+* ============================================================================
+* Included after the fitted .model card named lna.
+rsp    in_p  src_p  50  noisy=0
+vsrc   src_p src_n  dc 0 ac 1
+rsn    src_n in_n   50  noisy=0
+rlp    out_p 0      50  noisy=0
+rln    out_n 0      50  noisy=0
+
+nlna   in_p in_n out_p out_n  lna
+
+.control
+noise v(out_p,out_n) vsrc lin 21 71e9 76e9
+setplot noise1
+let source_psd = 4*1.380649e-23*290*100
+let nf_db = 10*log10(1 + inoise_spectrum^2/source_psd)
+wrdata model_noise.dat nf_db
+.endc

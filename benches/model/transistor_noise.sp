@@ -1,0 +1,25 @@
+* ============================================================================
+* transistor_noise.sp   NF of the amplifier from .noise, 71-76 GHz
+* ============================================================================
+* Included after the corner header and the core netlist.
+.include ../../circuit/sicboost.sp
+.include ../fixtures.sp
+
+xbias  vcc_cb vcc_cas iref en  dc_bias
+
+* noiseless terminations; the 290 K source noise is added in closed form
+rsp    in_p  src_p  50  noisy=0
+vsrc   src_p src_n  dc 0 ac 1
+rsn    src_n in_n   50  noisy=0
+rlp    out_p 0      50  noisy=0
+rln    out_n 0      50  noisy=0
+
+xdut   in_p in_n out_p out_n vcc_cb vcc_cas 0 iref en  sicboost
+
+.control
+noise v(out_p,out_n) vsrc lin 21 71e9 76e9
+setplot noise1
+let source_psd = 4*1.380649e-23*290*100
+let nf_db = 10*log10(1 + inoise_spectrum^2/source_psd)
+wrdata transistor_noise.dat nf_db
+.endc

@@ -1,0 +1,264 @@
+# ============================================================================
+# bench.py           model bench: transistors, fit, model, comparison
+# ============================================================================
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import MeasurementError, band, mixed_mode, touchstone
+from model import fit
+
+GHZ = 1e9
+TONE = 73.5 * GHZ
+BAND = (71 * GHZ, 76 * GHZ)
+SHAPE_BAND = (66 * GHZ, 81 * GHZ)
+G_COMMON = 20e-3
+NGSPICE_MINUTES = 40
+
+TRANSISTOR_DECKS = ("transistor_sparam", "transistor_noise", "transistor_drive")
+MODEL_DECKS = ("model_sparam", "model_noise", "model_sweep")
+
+
+class BenchError(Exception):
+    """A simulation, a file or a fit that failed."""
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs in the bench folder
+# ----------------------------------------------------------------------------
+def write_deck(folder, name, includes, osdi=None):
+    lines = [f"* model bench: {name}", ".control", "set num_threads=1"]
+    if osdi:
+        lines.append(f"pre_osdi {osdi}")
+    lines.append(".endc")
+    lines += [f".include {path}" for path in includes]
+    lines.append(".end")
+    path = os.path.join(folder, f"{name}.cir")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def run_decks(folder, decks):
+    """Run decks side by side, one ngspice thread each; logs beside them."""
+    running = {}
+    for name, deck in decks.items():
+        log = open(os.path.join(folder, f"{name}.log"), "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
+    failed = []
+    for name, (process, log) in running.items():
+        try:
+            code = process.wait(timeout=NGSPICE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = "time-out"
+        log.close()
+        text = read_log(folder, name)
+        if code != 0 or re.search(r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
+            failed.append(f"{name} ({code}): {tail(text)}")
+    if failed:
+        raise BenchError("ngspice failed: " + "; ".join(failed))
+
+
+def read_log(folder, name):
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        return handle.read()
+
+
+def tail(text, lines=6):
+    return " | ".join(text.strip().splitlines()[-lines:])
+
+
+def figure_from_log(text, name):
+    match = re.search(rf"^{name} = (\S+)$", text, re.M)
+    if not match:
+        raise BenchError(f"no figure {name} in the log")
+    value = float(match.group(1))
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    return value
+
+
+def read_noise(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no noise data")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] < 3 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: expected rows of frequency and NF, got shape {table.shape}")
+    return table[:, 0], table[:, 1]
+
+
+def read_sweep(text):
+    points = [(float(level), float(gain)) for level, gain in
+              re.findall(r"^sweep (\S+) (\S+)$", text, re.M)]
+    expected = len(np.arange(-30, -5.9, 0.5))
+    if len(points) != expected:
+        raise BenchError(f"model sweep gave {len(points)} levels, expected {expected}")
+    levels, gains = np.array(points).T
+    if not np.all(np.isfinite(gains)):
+        raise BenchError("model sweep holds nan or inf")
+    # a measure that failed in the loop leaves a gain far below its neighbours
+    jumps = np.abs(np.diff(gains))
+    if np.any(jumps > 3):
+        raise BenchError(f"model sweep jumps by {jumps.max():.1f} dB between levels")
+    return levels, gains
+
+
+def differential(path):
+    network = touchstone.from_wrdata(path, 4)
+    sdd, _ = mixed_mode.split(network)
+    return sdd.f, sdd.s
+
+
+# ----------------------------------------------------------------------------
+# Fit of the model parameters
+# ----------------------------------------------------------------------------
+def fit_parameters(frequency, sdd, noise_frequency, nf_db, drive):
+    s11, s21, s22 = sdd[:, 0, 0], sdd[:, 1, 0], sdd[:, 1, 1]
+    in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
+    shape = (frequency >= SHAPE_BAND[0] - 1) & (frequency <= SHAPE_BAND[1] + 1)
+
+    y11 = fit.port_admittance(s11)
+    y22 = fit.port_admittance(s22)
+    g_in, c_in, k_in = fit.fit_port(frequency[in_band], y11[in_band])
+    g_out, c_out, k_out = fit.fit_port(frequency[in_band], y22[in_band])
+    y11_model = fit.port_model(frequency, g_in, c_in, k_in)
+    y22_model = fit.port_model(frequency, g_out, c_out, k_out)
+
+    y21 = fit.transfer_admittance(s21, y11_model, y22_model)
+    gm, f_band, q_band = fit.fit_band(frequency[shape], np.abs(y21[shape]))
+
+    z_in = 1 / fit.port_model(noise_frequency, g_in, c_in, k_in)
+    e_noise, i_noise = fit.fit_noise(z_in, nf_db)
+
+    z_tone = 1 / complex(fit.port_model(TONE, g_in, c_in, k_in))
+    port_ratio = abs(z_tone / (z_tone + fit.Z_DIFF))
+    v_sat = fit.fit_limit(drive, port_ratio)
+
+    return [
+        ("g_in",     g_in,          "S",       "input conductance"),
+        ("c_in",     c_in,          "F",       "input capacitance"),
+        ("l_in",     1 / k_in,      "H",       "input inductance"),
+        ("g_out",    g_out,         "S",       "output conductance"),
+        ("c_out",    c_out,         "F",       "output capacitance"),
+        ("l_out",    1 / k_out,     "H",       "output inductance"),
+        ("gm",       gm,            "S",       "transfer admittance at the band centre"),
+        ("f_band",   f_band,        "Hz",      "band-pass centre"),
+        ("q_band",   q_band,        "",        "band-pass quality factor"),
+        ("v_sat",    v_sat,         "V",       "saturation voltage of the limiter"),
+        ("knee",     fit.KNEE,      "",        "sharpness of the limiter, fixed"),
+        ("e_noise",  e_noise,       "V/rtHz",  "input noise voltage"),
+        ("i_noise",  i_noise,       "A/rtHz",  "input noise current"),
+        ("g_common", G_COMMON,      "S",       "common-mode conductance a port, fixed"),
+    ]
+
+
+def model_card(parameters):
+    values = " ".join(f"{name}={value:.8g}" for name, value, _, _ in parameters)
+    return f".model lna sicboost_lna {values}\n"
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def at_tone(frequency, values):
+    return band.at(frequency, values, TONE)
+
+
+def main():
+    root = os.getcwd()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    decks = os.path.join(root, "benches", "model")
+
+    try:
+        # transistors
+        for path in (header, netlist):
+            if not os.path.isfile(path):
+                raise BenchError(f"{path}: missing")
+        run_decks(folder, {name: write_deck(folder, name, [header, netlist, os.path.join(decks, f"{name}.sp")])
+                           for name in TRANSISTOR_DECKS})
+        frequency, sdd = differential(os.path.join(folder, "transistor_sparam.dat"))
+        noise_frequency, nf_db = read_noise(os.path.join(folder, "transistor_noise.dat"))
+        drive_log = read_log(folder, "transistor_drive")
+        drive = [(-40.0, figure_from_log(drive_log, "gain_low_db")),
+                 (-17.0, figure_from_log(drive_log, "gain_high_db"))]
+
+        # fit and compile
+        parameters = fit_parameters(frequency, sdd, noise_frequency, nf_db, drive)
+        card = os.path.join(folder, "model_card.sp")
+        with open(card, "w") as handle:
+            handle.write(model_card(parameters))
+        osdi = os.path.join(folder, "sicboost.osdi")
+        compiled = subprocess.run(["openvaf", os.path.join(root, "model", "sicboost.va"), "-o", osdi],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0 or not os.path.isfile(osdi):
+            raise BenchError(f"openvaf failed: {tail(compiled.stdout + compiled.stderr)}")
+
+        # model
+        run_decks(folder, {name: write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
+                           for name in MODEL_DECKS})
+        model_frequency, model_sdd = differential(os.path.join(folder, "model_sparam.dat"))
+        model_noise_frequency, model_nf_db = read_noise(os.path.join(folder, "model_noise.dat"))
+        levels, gains = read_sweep(read_log(folder, "model_sweep"))
+        ip1db = fit.one_db_point(levels, gains)
+    except (BenchError, fit.FitError, MeasurementError, OSError, ValueError) as error:
+        print(f"model at {corner}: {error}", file=sys.stderr)
+        return 1
+
+    # comparison at the tone
+    transistor = {
+        "sdd21_db": at_tone(frequency, band.db20(sdd[:, 1, 0])),
+        "sdd11_db": at_tone(frequency, band.db20(sdd[:, 0, 0])),
+        "nf_db": at_tone(noise_frequency, nf_db),
+        "drive": [{"pin_dbm": level, "gain_db": gain} for level, gain in drive],
+    }
+    model = {
+        "sdd21_db": at_tone(model_frequency, band.db20(model_sdd[:, 1, 0])),
+        "sdd11_db": at_tone(model_frequency, band.db20(model_sdd[:, 0, 0])),
+        "nf_db": at_tone(model_noise_frequency, model_nf_db),
+        "ip1db_dbm": ip1db,
+    }
+    model["gain_error_db"] = abs(model["sdd21_db"] - transistor["sdd21_db"])
+    in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
+    band_error = float(np.max(np.abs(band.db20(model_sdd[in_band, 1, 0]) - band.db20(sdd[in_band, 1, 0]))))
+    nf_band_error = float(np.max(np.abs(model_nf_db - nf_db)))
+
+    record = {
+        "corner": corner,
+        "ftone_ghz": TONE / GHZ,
+        "parameters": [{"name": n, "value": v, "unit": u, "about": a} for n, v, u, a in parameters],
+        "transistor": transistor,
+        "model": model,
+        "sweep": [{"pin_dbm": float(level), "gain_db": float(gain)} for level, gain in zip(levels, gains)],
+    }
+    with open(os.path.join(folder, "model_fit.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+
+    # figures
+    print(f"gain_error_db = {model['gain_error_db']:.6g}")
+    print(f"ip1db_dbm = {ip1db:.6g}")
+    print(f"gain_error_band_db = {band_error:.6g}")
+    print(f"nf_error_band_db = {nf_band_error:.6g}")
+    for name in ("sdd21_db", "sdd11_db", "nf_db"):
+        print(f"transistor_{name} = {transistor[name]:.6g}")
+        print(f"model_{name} = {model[name]:.6g}")
+    print(f"transistor_drop_db = {drive[0][1] - drive[1][1]:.6g}")
+    for name, value, _, _ in parameters:
+        print(f"param_{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

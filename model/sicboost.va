@@ -1,0 +1,89 @@
+// ============================================================================
+// sicboost.va           behavioural model of the sicboost LNA
+// ============================================================================
+`include "disciplines.vams"
+`include "constants.vams"
+
+module sicboost_lna(in_p, in_n, out_p, out_n);
+    inout in_p, in_n, out_p, out_n;
+    electrical in_p, in_n, out_p, out_n;
+
+    // internal states: inductor currents scaled by r_state, band node, noise
+    electrical l_in_state, l_out_state, band, band_l_state, noise_e;
+
+    // ------------------------------------------------------------------------
+    // Input port: G + C in parallel with L, differential
+    // ------------------------------------------------------------------------
+    parameter real g_in    = 10m   from [0:inf);    // S
+    parameter real c_in    = 10f   from [0:inf);    // F
+    parameter real l_in    = 1n    from (0:inf);    // H
+
+    // ------------------------------------------------------------------------
+    // Output port: G + C in parallel with L, differential
+    // ------------------------------------------------------------------------
+    parameter real g_out   = 10m   from [0:inf);    // S
+    parameter real c_out   = 10f   from [0:inf);    // F
+    parameter real l_out   = 1n    from (0:inf);    // H
+
+    // ------------------------------------------------------------------------
+    // Transfer: gm at the band centre, second-order band pass, limiter
+    // ------------------------------------------------------------------------
+    parameter real gm      = 50m   from (0:inf);    // S, output current per input volt
+    parameter real f_band  = 73.5G from (0:inf);    // Hz, band-pass centre
+    parameter real q_band  = 3     from (0:inf);    // band-pass quality factor
+    parameter real v_sat   = 0.1   from (0:inf);    // V, saturation of the input limiter
+    parameter real knee    = 1.75  from [0.5:10];   // sharpness of the limiter knee
+
+    // ------------------------------------------------------------------------
+    // Input-referred noise, white
+    // ------------------------------------------------------------------------
+    parameter real e_noise = 1n    from [0:inf);    // V/sqrt(Hz), series voltage
+    parameter real i_noise = 1p    from [0:inf);    // A/sqrt(Hz), shunt current
+
+    // ------------------------------------------------------------------------
+    // Common mode: each port's centre tap is grounded in the amplifier
+    // ------------------------------------------------------------------------
+    parameter real g_common = 20m from (0:inf);     // S, common-mode conductance a port
+
+    localparam real r_state = 1k;                   // ohm, scale of the state nodes
+    localparam real r_band  = 1.0;                  // ohm, band node impedance at f_band
+
+    real v_in, v_out, v_drive, u, c_band, l_band;
+
+    analog begin
+        v_in  = V(in_p, in_n);
+        v_out = V(out_p, out_n);
+
+        // input and output port admittances; each inductor current is a
+        // state node, i = V(state)/r_state, with L di/dt = v
+        I(in_p, in_n) <+ g_in*v_in + c_in*ddt(v_in) + V(l_in_state)/r_state;
+        I(l_in_state) <+ (l_in/r_state)*ddt(V(l_in_state)) - v_in;
+
+        I(out_p, out_n) <+ g_out*v_out + c_out*ddt(v_out) + V(l_out_state)/r_state;
+        I(l_out_state) <+ (l_out/r_state)*ddt(V(l_out_state)) - v_out;
+
+        // common-mode paths, which carry no differential current
+        I(in_p)  <+ 0.5*g_common*(V(in_p) + V(in_n));
+        I(in_n)  <+ 0.5*g_common*(V(in_p) + V(in_n));
+        I(out_p) <+ 0.5*g_common*(V(out_p) + V(out_n));
+        I(out_n) <+ 0.5*g_common*(V(out_p) + V(out_n));
+
+        // series noise voltage appears across 1 ohm at noise_e
+        I(noise_e) <+ V(noise_e);
+        I(noise_e) <+ white_noise(e_noise*e_noise, "e_noise");
+        I(in_p, in_n) <+ white_noise(i_noise*i_noise, "i_noise");
+
+        // smooth compression of the drive voltage (Rapp law)
+        v_drive = v_in + V(noise_e);
+        u = v_drive/pow(1 + pow(v_drive*v_drive/(v_sat*v_sat), knee), 1/(2*knee));
+
+        // band pass: parallel RLC driven by u/r_band, unity gain at f_band
+        c_band = q_band/(`M_TWO_PI*f_band*r_band);
+        l_band = r_band/(`M_TWO_PI*f_band*q_band);
+        I(band) <+ (V(band) - u)/r_band + c_band*ddt(V(band)) + V(band_l_state)/r_state;
+        I(band_l_state) <+ (l_band/r_state)*ddt(V(band_l_state)) - V(band);
+
+        // output current
+        I(out_p, out_n) <+ gm*V(band);
+    end
+endmodule

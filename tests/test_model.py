@@ -1,0 +1,176 @@
+# ============================================================================
+# test_model.py      model fit and the compiled Verilog-A model
+# ============================================================================
+import os
+import shutil
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from measure import MeasurementError, band
+from model import bench, fit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GHZ = 1e9
+
+
+def synthetic_sweep(v_sat, port_ratio, levels, gain_db=18.0):
+    """Gain at each level of a limiter with the model's law."""
+    amplitude = fit.source_emf(levels) * port_ratio
+    return np.array([gain_db + 20 * np.log10(fit.fundamental_gain(a / v_sat)) for a in amplitude])
+
+
+def ideal_one_db(v_sat, port_ratio):
+    ratio = brentq(lambda x: fit.fundamental_gain(x) - 10 ** (-1 / 20), 1e-3, 1e3)
+    amplitude = ratio * v_sat / port_ratio
+    return 10 * np.log10((amplitude / 2) ** 2 / (2 * fit.Z_DIFF) / 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+def test_source_emf_of_zero_dbm():
+    # 1 mW available from 100 ohm: 0.894 V peak EMF, half of it across a match
+    assert fit.source_emf(0.0) == pytest.approx(0.8944, rel=1e-3)
+
+
+def test_one_db_point_of_synthetic_sweep():
+    v_sat, port_ratio = 0.05, 0.55
+    levels = np.arange(-30, -5.9, 0.5)
+    found = fit.one_db_point(levels, synthetic_sweep(v_sat, port_ratio, levels))
+    assert found == pytest.approx(ideal_one_db(v_sat, port_ratio), abs=0.2)
+
+
+def test_limit_fit_recovers_one_db_point():
+    v_sat, port_ratio = 0.05, 0.55
+    levels = np.array([-40.0, -17.0])
+    gains = synthetic_sweep(v_sat, port_ratio, levels)
+    fitted = fit.fit_limit(list(zip(levels, gains)), port_ratio)
+    assert ideal_one_db(fitted, port_ratio) == pytest.approx(ideal_one_db(v_sat, port_ratio), abs=0.2)
+    assert fitted == pytest.approx(v_sat, rel=0.01)
+
+
+def test_limit_fit_takes_either_order():
+    levels = np.array([-40.0, -16.0])
+    gains = synthetic_sweep(0.04, 0.5, levels)
+    forward = fit.fit_limit(list(zip(levels, gains)), 0.5)
+    backward = fit.fit_limit(list(zip(levels[::-1], gains[::-1])), 0.5)
+    assert forward == backward
+
+
+def test_limit_fit_off_by_two_is_caught():
+    # a v_sat twice too large moves the 1 dB point up by 6 dB, far outside
+    # the 0.2 dB that the recovery test allows
+    v_sat, port_ratio = 0.05, 0.55
+    levels = np.array([-40.0, -17.0])
+    gains = synthetic_sweep(v_sat, port_ratio, levels)
+    fitted = fit.fit_limit(list(zip(levels, gains)), port_ratio)
+    wrong = ideal_one_db(2 * fitted, port_ratio) - ideal_one_db(v_sat, port_ratio)
+    assert abs(wrong) > 5
+    assert abs(ideal_one_db(fitted, port_ratio) - ideal_one_db(v_sat, port_ratio)) < 0.2
+
+
+def test_too_little_compression_stops_the_fit():
+    with pytest.raises(fit.FitError, match="unfitted"):
+        fit.fit_limit([(-40.0, 18.0), (-17.0, 17.9)], 0.5)
+
+
+@pytest.mark.parametrize("drive", [[(-40.0, 18.0)], [(-40.0, 18.0), ("x", 16.0)],
+                                   [(-40.0, 18.0), (-17.0, float("nan"))], None])
+def test_garbled_drive_points_fail_clearly(drive):
+    with pytest.raises(fit.FitError, match="drive points|two drive points"):
+        fit.fit_limit(drive, 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Ports, band shape, noise
+# ----------------------------------------------------------------------------
+def test_port_fit_recovers_parallel_gcl():
+    frequency = np.linspace(71, 76, 21) * GHZ
+    admittance = fit.port_model(frequency, 12e-3, 40e-15, 1 / 120e-12)
+    g, c, k = fit.fit_port(frequency, admittance)
+    assert (g, c, 1 / k) == pytest.approx((12e-3, 40e-15, 120e-12), rel=1e-6)
+
+
+def test_band_fit_recovers_band_pass():
+    frequency = np.linspace(66, 81, 61) * GHZ
+    magnitude = fit.band_pass(frequency, 0.2, 72 * GHZ, 2.5)
+    assert fit.fit_band(frequency, magnitude) == pytest.approx((0.2, 72 * GHZ, 2.5), rel=1e-4)
+
+
+def test_unilateral_round_trip():
+    y11, y22, s21 = 0.011 + 0.002j, 0.008 - 0.003j, 4.0 - 6.0j
+    y21 = fit.transfer_admittance(s21, y11, y22)
+    assert fit.s21_unilateral(y11, y21, y22) == pytest.approx(s21)
+
+
+def test_noise_fit_recovers_sources():
+    z_in = 1 / fit.port_model(np.linspace(71, 76, 21) * GHZ, 9e-3, 30e-15, 1 / 160e-12)
+    nf_db = 10 * np.log10(fit.noise_factor(z_in, 0.6e-9, 4e-12))
+    e_noise, i_noise = fit.fit_noise(z_in, nf_db)
+    assert (e_noise, i_noise) == pytest.approx((0.6e-9, 4e-12), rel=1e-3)
+
+
+def test_missing_and_garbled_bench_files_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no such"):
+        bench.differential(str(tmp_path / "absent.dat"))
+    garbled = tmp_path / "noise.dat"
+    garbled.write_text("7.1e10 4.6 9\n7.2e10 4.6 9\n7.3e10 4.7 9\n")
+    with pytest.raises(bench.BenchError, match="frequency and NF"):
+        bench.read_noise(str(garbled))
+    with pytest.raises(bench.BenchError, match="expected"):
+        bench.read_sweep("sweep -30 18.0\nsweep -29.5 18.0\n")
+
+
+# ----------------------------------------------------------------------------
+# The compiled model against its equations
+# ----------------------------------------------------------------------------
+PARAMETERS = [("g_in", 12e-3), ("c_in", 40e-15), ("l_in", 120e-12), ("g_out", 8e-3),
+              ("c_out", 100e-15), ("l_out", 45e-12), ("gm", 0.19), ("f_band", 70e9),
+              ("q_band", 2.5), ("v_sat", 0.05), ("knee", fit.KNEE), ("e_noise", 0.7e-9),
+              ("i_noise", 3e-12), ("g_common", 20e-3)]
+
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    if not (shutil.which("openvaf") and shutil.which("ngspice")):
+        pytest.fail("openvaf and ngspice are needed on PATH")
+    folder = str(tmp_path_factory.mktemp("model"))
+    osdi = os.path.join(folder, "sicboost.osdi")
+    assert os.system(f"openvaf {ROOT}/model/sicboost.va -o {osdi} > /dev/null") == 0
+    card = os.path.join(folder, "model_card.sp")
+    with open(card, "w") as handle:
+        handle.write(bench.model_card([(name, value, "", "") for name, value in PARAMETERS]))
+    decks = os.path.join(ROOT, "benches", "model")
+    bench.run_decks(folder, {name: bench.write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
+                             for name in bench.MODEL_DECKS})
+    return folder
+
+
+def test_model_s_parameters_follow_equations(model_run):
+    frequency, sdd = bench.differential(os.path.join(model_run, "model_sparam.dat"))
+    values = dict(PARAMETERS)
+    y11 = fit.port_model(frequency, values["g_in"], values["c_in"], 1 / values["l_in"])
+    y22 = fit.port_model(frequency, values["g_out"], values["c_out"], 1 / values["l_out"])
+    y21 = fit.band_pass(frequency, values["gm"], values["f_band"], values["q_band"])
+    expected = band.db20(fit.s21_unilateral(y11, y21, y22))
+    assert np.max(np.abs(band.db20(sdd[:, 1, 0]) - expected)) < 0.01
+    assert np.max(np.abs(band.db20(sdd[:, 0, 0]) - band.db20((1 - 100 * y11) / (1 + 100 * y11)))) < 0.01
+    assert np.max(np.abs(sdd[:, 0, 1])) < 1e-6
+
+
+def test_model_noise_follows_equations(model_run):
+    frequency, nf_db = bench.read_noise(os.path.join(model_run, "model_noise.dat"))
+    values = dict(PARAMETERS)
+    z_in = 1 / fit.port_model(frequency, values["g_in"], values["c_in"], 1 / values["l_in"])
+    expected = 10 * np.log10(fit.noise_factor(z_in, values["e_noise"], values["i_noise"]))
+    assert np.max(np.abs(nf_db - expected)) < 0.02
+
+
+def test_model_sweep_follows_describing_function(model_run):
+    levels, gains = bench.read_sweep(bench.read_log(model_run, "model_sweep"))
+    values = dict(PARAMETERS)
+    z_in = 1 / complex(fit.port_model(bench.TONE, values["g_in"], values["c_in"], 1 / values["l_in"]))
+    port_ratio = abs(z_in / (z_in + fit.Z_DIFF))
+    assert fit.one_db_point(levels, gains) == pytest.approx(ideal_one_db(values["v_sat"], port_ratio), abs=0.2)
