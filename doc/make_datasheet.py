@@ -1,0 +1,1417 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_datasheet.py    datasheet and curves from one signoff run
+# ============================================================================
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import struct
+import sys
+import textwrap
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.patches import FancyBboxPatch, Patch  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import MeasurementError, band, mixed_mode, sparam_bench, touchstone  # noqa: E402
+
+GENERATOR = "doc/make_datasheet.py"
+DPI = 100
+GHZ = 1e9
+BAND = sparam_bench.BAND
+CENTRE = sparam_bench.CENTRE
+STRETCH_BAND = sparam_bench.STRETCH_BAND
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+RECORD_KEYS = ("config", "commit", "uncommitted", "date", "report")
+WHOLE_RUN_VERDICTS = ("PASS", "OPEN", "FAIL")
+
+# The locked limits name the 1.8 V cascode supply vdd and the 1.2 V supply vdd_cb.
+SUPPLY_OF_CORNER = (("vcc_cas", "vdd"), ("vcc_cb", "vdd_cb"))
+SUPPLIES = ("vcc_cb", "vcc_cas")
+
+TOP_PORTS = {
+    "in_p": ("input", "RF input, positive side"),
+    "in_n": ("input", "RF input, negative side"),
+    "out_p": ("output", "RF output, positive side"),
+    "out_n": ("output", "RF output, negative side"),
+    "vcc_cb": ("supply", "common-base stage, bias mirror and T1 centre tap"),
+    "vcc_cas": ("supply", "cascode stage and T2 centre tap"),
+    "gnd": ("supply", "ground and substrate"),
+    "iref": ("input", "reference current into the pin"),
+    "en": ("input", "enable, high turns the bias on"),
+}
+
+BLOCKS = {
+    "xbalun": "input balun",
+    "xt1": "interstage transformer T1",
+    "xt2": "output transformer T2",
+    "xcore": "drawn core",
+    "xopdc": "OPDC common-base stage Q1",
+    "xcas": "cascode stage Q2/Q3",
+    "xout": "output match",
+    "xbias": "bias mirror",
+}
+
+
+class DatasheetError(Exception):
+    """An input that is missing, garbled or at odds with another."""
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+def read_text(path, what):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file ({what})")
+    with open(path, encoding="utf-8") as handle:
+        return handle.read()
+
+
+def read_json(path, what):
+    try:
+        return json.loads(read_text(path, what))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not readable JSON ({error})") from None
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path, "signoff configuration"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not readable TOML ({error})") from None
+
+
+def sha256(path):
+    with open(path, "rb") as handle:
+        return hashlib.sha256(handle.read()).hexdigest()
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{where}: expected a finite number, found {value!r}")
+    return float(value)
+
+
+def field(mapping, key, where):
+    if not isinstance(mapping, dict):
+        raise DatasheetError(f"{where}: expected a table, found {type(mapping).__name__}")
+    if key not in mapping:
+        raise DatasheetError(f"{where}: no {key}")
+    return mapping[key]
+
+
+def text_field(mapping, key, where):
+    value = field(mapping, key, where)
+    if not isinstance(value, str) or not value.strip():
+        raise DatasheetError(f"{where}: {key} must be non-empty text")
+    return value
+
+
+def project_path(path):
+    absolute = os.path.abspath(path)
+    if absolute.startswith(ROOT + os.sep):
+        return os.path.relpath(absolute, ROOT)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Configuration with its included limits
+# ----------------------------------------------------------------------------
+class Configuration:
+    def __init__(self, path):
+        self.path = path
+        own = read_toml(os.path.join(ROOT, path))
+        included = {}
+        if "include" in own:
+            included = read_toml(os.path.join(ROOT, own["include"]))
+        self.name = own.get("name", os.path.splitext(os.path.basename(path))[0])
+        self.kind = own.get("kind", included.get("kind"))
+        self.library = own.get("library", {})
+        self.corners = included.get("corner", []) + own.get("corner", [])
+        if not self.corners:
+            raise DatasheetError(f"{path}: no [[corner]]")
+        self.corner_names = [text_field(corner, "name", f"{path}: [[corner]]") for corner in self.corners]
+        if "tt" not in self.corner_names:
+            raise DatasheetError(f"{path}: no corner named tt, so no typical figure")
+
+        self.rows = []
+        for origin, table in (("specification", included), ("own", own)):
+            for row in table.get("spec", []):
+                self.rows.append(self.checked_row(row, origin))
+        names = [row["name"] for row in self.rows]
+        if len(set(names)) != len(names):
+            raise DatasheetError(f"{path}: a [[spec]] name is used twice")
+
+    def checked_row(self, row, origin):
+        where = f"{self.path}: [[spec]] {row.get('name', '?')}"
+        text_field(row, "name", where)
+        text_field(row, "figure", where)
+        if "min" not in row and "max" not in row:
+            raise DatasheetError(f"{where}: neither min nor max")
+        for key in ("min", "max"):
+            if key in row:
+                number(row[key], f"{where}: {key}")
+        for corner in row.get("corners", []):
+            if corner not in self.corner_names:
+                raise DatasheetError(f"{where}: corner {corner} is not a [[corner]]")
+        return dict(row, origin=origin, unit=row.get("unit", ""), about=row.get("about", row["name"]))
+
+    def cell_figure(self, row):
+        return row["figure"].split(".")[0] in self.library.get("cells", [])
+
+    def expected_places(self, row):
+        if self.cell_figure(row):
+            return None
+        corners = row.get("corners") or (["tt"] if "samples" in row else self.corner_names)
+        if "samples" in row:
+            return [f"{corner} sample {index}" for corner in corners for index in range(1, row["samples"] + 1)]
+        return list(corners)
+
+    def rows_of_figure(self, figure):
+        return [row for row in self.rows if row["figure"] == figure]
+
+
+# ----------------------------------------------------------------------------
+# One signoff run: record, report and values
+# ----------------------------------------------------------------------------
+class Run:
+    def __init__(self, folder):
+        self.folder = folder.rstrip("/")
+        self.label = project_path(self.folder)
+        self.record = self.read_record(self.folder + ".run")
+        self.config = Configuration(self.record["config"])
+
+        report_path = os.path.join(self.folder, "report.json")
+        self.report = read_json(report_path, "signoff report")
+        if sha256(report_path) != self.record["report"]:
+            raise DatasheetError(
+                f"{report_path} is not the report that {self.folder}.run recorded, "
+                "so the run record names another run; run make signoff again")
+        verdict = text_field(self.report, "verdict", report_path)
+        if verdict not in WHOLE_RUN_VERDICTS:
+            raise DatasheetError(
+                f"{report_path}: verdict {verdict}, but the datasheet needs a whole signoff run "
+                f"(one of {', '.join(WHOLE_RUN_VERDICTS)}); run make signoff")
+        if self.report.get("name") != self.config.name:
+            raise DatasheetError(
+                f"{report_path}: the run is named {self.report.get('name')!r}, "
+                f"but {self.config.path} is {self.config.name!r}")
+        self.checks = field(self.report, "checks", report_path)
+        self.inputs = field(self.report, "inputs", report_path)
+        if not isinstance(self.inputs, dict):
+            raise DatasheetError(f"{report_path}: inputs is not a table")
+        self.values = self.read_values()
+
+    def read_record(self, path):
+        record = {}
+        for number_, line in enumerate(read_text(path, "run record from make signoff").splitlines(), 1):
+            if not line.strip():
+                continue
+            key, sign, value = line.partition("=")
+            if not sign or not value.strip():
+                raise DatasheetError(f"{path}: line {number_} is not 'key = value': {line!r}")
+            record[key.strip()] = value.strip()
+        for key in RECORD_KEYS:
+            if key not in record:
+                reason = " (the run did not finish)" if key == "report" else ""
+                raise DatasheetError(f"{path}: no {key}{reason}")
+        if not re.fullmatch(r"[0-9a-f]{4,40}", record["commit"]):
+            raise DatasheetError(f"{path}: commit {record['commit']!r} is not a git commit")
+        if record["uncommitted"] not in ("yes", "no"):
+            raise DatasheetError(f"{path}: uncommitted must be yes or no, found {record['uncommitted']!r}")
+        try:
+            record["when"] = datetime.datetime.strptime(record["date"], "%Y-%m-%dT%H:%M:%SZ")
+        except ValueError:
+            raise DatasheetError(f"{path}: date {record['date']!r} is not YYYY-MM-DDTHH:MM:SSZ") from None
+        if not re.fullmatch(r"[0-9a-f]{64}", record["report"]):
+            raise DatasheetError(f"{path}: report {record['report']!r} is not a sha256 digest")
+        return record
+
+    def read_values(self):
+        path = os.path.join(self.folder, "spec", "values.csv")
+        lines = read_text(path, "row values of the run").splitlines()
+        table = list(csv.reader(lines))
+        if not table or table[0] != VALUES_HEADER:
+            raise DatasheetError(f"{path}: header must be {','.join(VALUES_HEADER)}")
+        rows = {row["name"]: row for row in self.config.rows}
+        values = {}
+        for line_number, entry in enumerate(table[1:], 2):
+            if len(entry) != len(VALUES_HEADER):
+                raise DatasheetError(f"{path}: line {line_number} has {len(entry)} fields, not 5")
+            name, place, text, unit, netlist = entry
+            if name not in rows:
+                raise DatasheetError(f"{path}: line {line_number}: row {name} is not in {self.config.path}")
+            if unit != rows[name]["unit"]:
+                raise DatasheetError(
+                    f"{path}: line {line_number}: row {name} in {unit!r}, but the configuration says "
+                    f"{rows[name]['unit']!r}")
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: line {line_number}: {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: line {line_number}: row {name} is {text}")
+            if place in values.setdefault(name, {}):
+                raise DatasheetError(f"{path}: row {name} at {place} is given twice")
+            values[name][place] = (value, netlist)
+
+        for row in self.config.rows:
+            found = values.get(row["name"], {})
+            expected = self.config.expected_places(row)
+            if expected is None:
+                if len(found) != 1:
+                    raise DatasheetError(f"{path}: row {row['name']} needs exactly one value, found {len(found)}")
+                continue
+            missing = [place for place in expected if place not in found]
+            if missing:
+                raise DatasheetError(f"{path}: row {row['name']} has no value at {', '.join(missing)}")
+            extra = [place for place in found if place not in expected]
+            if extra:
+                raise DatasheetError(f"{path}: row {row['name']} has values at {', '.join(extra)}, "
+                                     "which its configuration does not name")
+        return values
+
+    # run figures
+    def value(self, row, place):
+        return self.values[row["name"]][place][0]
+
+    def row_values(self, row):
+        return [entry[0] for entry in self.values[row["name"]].values()]
+
+    def source(self, row):
+        if row["figure"].startswith("model."):
+            return "model"
+        if self.config.cell_figure(row):
+            return "layout"
+        netlists = {entry[1] for entry in self.values[row["name"]].values()}
+        if len(netlists) != 1:
+            raise DatasheetError(f"{self.folder}: row {row['name']} mixes netlists {sorted(netlists)}")
+        netlist = netlists.pop()
+        if netlist == "schematic":
+            return "schematic"
+        if netlist in ("configured", "layout") and self.config.library.get("layout"):
+            return "extracted"
+        if netlist == "configured":
+            return "schematic"
+        raise DatasheetError(f"{self.folder}: row {row['name']} on netlist {netlist!r}, which is not known here")
+
+    def spec_item(self, name):
+        for item in field(self.checks, "spec", f"{self.folder}/report.json: checks").get("items", []):
+            if item.get("name") == name:
+                return item
+        return None
+
+    def stretch_note(self, name):
+        notes = field(self.checks, "spec", f"{self.folder}/report.json: checks").get("notes", [])
+        for note in notes:
+            match = re.match(rf"stretch row {re.escape(name)}, (met|missed)", note)
+            if match:
+                return match.group(1), note
+        return None
+
+    def describe(self):
+        record = self.record
+        changes = " with uncommitted changes" if record["uncommitted"] == "yes" else ""
+        return (f"signoff run {self.config.path} at commit {record['commit']}{changes}, "
+                f"{record['when']:%Y-%m-%d %H:%M} UTC")
+
+
+# ============================================================================
+# Judging rows against the configuration and the report
+# ============================================================================
+LIMIT_IN_TEXT = re.compile(r"\((at least|at most) (-?[0-9.]+(?:e[-+]?[0-9]+)?)\)")
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def within(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def status(run, row):
+    """met or missed, checked against what signoff said of the row."""
+    met = all(within(row, value) for value in run.row_values(row))
+    where = f"{run.folder}/report.json"
+    if row.get("stretch"):
+        note = run.stretch_note(row["name"])
+        if note is None:
+            raise DatasheetError(f"{where}: no note on stretch row {row['name']}")
+        said, text = note
+        check_limit_text(run, row, text)
+        if (said == "met") != met:
+            raise DatasheetError(f"{where}: signoff says stretch row {row['name']} {said}, its values say otherwise")
+        return ("met" if met else "missed") + " (stretch)"
+
+    item = run.spec_item(row["name"])
+    if item is None:
+        raise DatasheetError(f"{where}: the spec check has no item {row['name']}")
+    check_limit_text(run, row, item.get("text", ""))
+    passed = item.get("status") == "pass"
+    if passed != met:
+        raise DatasheetError(
+            f"{where}: signoff says row {row['name']} {item.get('status')}, but its values in "
+            f"values.csv are {'within' if met else 'outside'} {limit_text(row)}")
+    if met:
+        return "met"
+    return "missed, pending" if item.get("pending") else "missed"
+
+
+def check_limit_text(run, row, text):
+    for word, limit in LIMIT_IN_TEXT.findall(text):
+        key = "min" if word == "at least" else "max"
+        if key not in row or not math.isclose(float(limit), row[key], rel_tol=1e-9, abs_tol=1e-12):
+            raise DatasheetError(
+                f"{run.folder}/report.json: row {row['name']} was judged {word} {limit}, "
+                f"but {run.config.path} gives {limit_text(row)}")
+
+
+# ============================================================================
+# Bench data of the run
+# ============================================================================
+def same(a, b):
+    return math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-6)
+
+
+def cross_check(run, figure, corner, value, source):
+    for row in run.config.rows_of_figure(figure):
+        places = run.config.expected_places(row)
+        if "samples" in row or places is None or corner not in places:
+            continue
+        recorded = run.value(row, corner)
+        if not same(value, recorded):
+            raise DatasheetError(
+                f"{source} gives {figure} = {value:.6g} at {corner}, but values.csv holds "
+                f"{recorded:.6g} for row {row['name']}, so the data and the table are not of one run")
+
+
+def read_sparam(run, corner):
+    path = os.path.join(run.folder, "spec", "sparam", corner, "sparam.dat")
+    try:
+        network = touchstone.from_wrdata(path, 4)
+        figures, problems, _ = sparam_bench.figures(network)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    if problems:
+        raise DatasheetError(f"{path}: {'; '.join(problems)}")
+    for name, value in figures.items():
+        cross_check(run, f"sparam.{name}", corner, value, path)
+    sdd, _ = mixed_mode.split(network)
+    return {
+        "frequency": sdd.f,
+        "sdd21_db": band.db20(sdd.s[:, 1, 0]),
+        "sdd11_db": band.db20(sdd.s[:, 0, 0]),
+        "sdd22_db": band.db20(sdd.s[:, 1, 1]),
+        "z0": float(np.real(network.z0[0, 0])),
+    }
+
+
+def read_noise(run, corner):
+    path = os.path.join(run.folder, "spec", "noise", corner, "noise.dat")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file (NF of the noise bench)")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise DatasheetError(f"{path}: unreadable number ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != 2:
+        raise DatasheetError(f"{path}: expected two columns (frequency, NF in dB), found {table.shape}")
+    frequency, nf_db = table[:, 0], table[:, 1]
+    if not np.all(np.diff(frequency) > 0):
+        raise DatasheetError(f"{path}: frequencies are not increasing")
+    try:
+        inside = band.window(frequency, nf_db, *BAND)
+    except MeasurementError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    cross_check(run, "noise.nf_max_db", corner, float(inside.max()), path)
+    return {"frequency": frequency, "nf_db": nf_db, "nf_min_db": float(inside.min())}
+
+
+def read_model(run, corner):
+    path = os.path.join(run.folder, "spec", "model", corner, "model_fit.json")
+    data = read_json(path, "model fit of the model bench")
+    if field(data, "corner", path) != corner:
+        raise DatasheetError(f"{path}: fit of corner {data['corner']!r}, found in the folder of {corner}")
+    tone = number(field(data, "ftone_ghz", path), f"{path}: ftone_ghz")
+    if not math.isclose(tone * GHZ, CENTRE, rel_tol=1e-9):
+        raise DatasheetError(f"{path}: figures at {tone} GHz, but the rows are judged at {CENTRE / GHZ:g} GHz")
+
+    parameters = field(data, "parameters", path)
+    if not isinstance(parameters, list) or not parameters:
+        raise DatasheetError(f"{path}: parameters must be a non-empty list")
+    checked = []
+    for index, parameter in enumerate(parameters):
+        where = f"{path}: parameters[{index}]"
+        checked.append({
+            "name": text_field(parameter, "name", where),
+            "value": number(field(parameter, "value", where), f"{where}: value"),
+            "unit": field(parameter, "unit", where),
+            "about": text_field(parameter, "about", where),
+        })
+        if not isinstance(checked[-1]["unit"], str):
+            raise DatasheetError(f"{where}: unit must be text")
+    if len({parameter["name"] for parameter in checked}) != len(checked):
+        raise DatasheetError(f"{path}: a parameter name is used twice")
+
+    figures = {}
+    for part, keys in (("transistor", ("sdd21_db", "sdd11_db", "nf_db")),
+                       ("model", ("sdd21_db", "sdd11_db", "nf_db", "ip1db_dbm", "gain_error_db"))):
+        table = field(data, part, path)
+        figures[part] = {key: number(field(table, key, f"{path}: {part}"), f"{path}: {part}.{key}") for key in keys}
+
+    def levels(entries, where, least):
+        if not isinstance(entries, list) or len(entries) < least:
+            raise DatasheetError(f"{where}: needs at least {least} points")
+        points = [(number(field(entry, "pin_dbm", where), f"{where}: pin_dbm"),
+                   number(field(entry, "gain_db", where), f"{where}: gain_db")) for entry in entries]
+        if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise DatasheetError(f"{where}: input powers are not increasing")
+        return np.array(points)
+
+    drive = levels(field(data["transistor"], "drive", f"{path}: transistor"), f"{path}: transistor.drive", 2)
+    if len(drive) != 2:
+        raise DatasheetError(f"{path}: transistor.drive must hold exactly two levels, found {len(drive)}")
+    sweep = levels(field(data, "sweep", path), f"{path}: sweep", 3)
+
+    model = figures["model"]
+    if not sweep[0, 0] <= model["ip1db_dbm"] <= sweep[-1, 0]:
+        raise DatasheetError(f"{path}: IP1dB {model['ip1db_dbm']:g} dBm lies outside the model's sweep")
+    difference = abs(model["sdd21_db"] - figures["transistor"]["sdd21_db"])
+    if not math.isclose(difference, abs(model["gain_error_db"]), abs_tol=0.01):
+        raise DatasheetError(
+            f"{path}: gain_error_db {model['gain_error_db']:g} is not the Sdd21 difference "
+            f"of model and transistors ({difference:.3f} dB)")
+    cross_check(run, "model.ip1db_dbm", corner, model["ip1db_dbm"], path)
+    cross_check(run, "model.gain_error_db", corner, abs(model["gain_error_db"]), path)
+    return {"parameters": checked, "transistor": figures["transistor"], "model": model,
+            "drive": drive, "sweep": sweep}
+
+
+def png_text(path):
+    """tEXt chunks of a PNG file."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    if data[:8] != b"\x89PNG\r\n\x1a\n":
+        raise DatasheetError(f"{path}: not a PNG file")
+    texts, offset = {}, 8
+    while offset + 8 <= len(data):
+        length, kind = struct.unpack(">I4s", data[offset:offset + 8])
+        body = data[offset + 8:offset + 8 + length]
+        if kind == b"tEXt" and b"\0" in body:
+            keyword, _, text = body.partition(b"\0")
+            texts[keyword.decode("latin-1")] = text.decode("latin-1")
+        if kind in (b"IDAT", b"IEND"):
+            break
+        offset += 12 + length
+    return texts
+
+
+# ============================================================================
+# Netlists of the top level and the core
+# ============================================================================
+def spice_statements(path):
+    statements = []
+    for line in read_text(path, "circuit").splitlines():
+        line = line.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith(("*", "$")):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise DatasheetError(f"{path}: continuation before any statement")
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line.strip())
+    return statements
+
+
+def read_circuits(run):
+    """Subcircuits of circuit/*.sp, each file checked against the run's inputs."""
+    folder = os.path.join(ROOT, "circuit")
+    subcircuits = {}
+    for name in sorted(os.listdir(folder)):
+        if not name.endswith(".sp"):
+            continue
+        relative = f"circuit/{name}"
+        recorded = run.inputs.get(relative)
+        if recorded is None:
+            raise DatasheetError(f"{relative} is not among the inputs of {run.label}")
+        if sha256(os.path.join(ROOT, relative)) != recorded:
+            raise DatasheetError(f"{relative} differs from the file that {run.label} simulated "
+                                 f"at commit {run.record['commit']}; make the datasheet from that tree")
+        current = None
+        for statement in spice_statements(os.path.join(folder, name)):
+            words = statement.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = {
+                    "file": relative,
+                    "ports": [word for word in words[2:] if "=" not in word],
+                    "params": dict(word.split("=", 1) for word in words[2:] if "=" in word),
+                    "instances": [],
+                }
+                subcircuits[words[1].lower()] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and head.startswith("x"):
+                plain = [word for word in words[1:] if "=" not in word]
+                current["instances"].append({
+                    "name": words[0].lower(),
+                    "nodes": plain[:-1],
+                    "of": plain[-1],
+                    "params": dict(word.split("=", 1) for word in words[1:] if "=" in word),
+                })
+    for needed in ("sicboost", "core"):
+        if needed not in subcircuits:
+            raise DatasheetError(f"circuit/*.sp: no .subckt {needed}")
+    return subcircuits
+
+
+def describe_blocks(subcircuits):
+    """Blocks of the top level and the core, in signal order, with their devices."""
+    top = subcircuits["sicboost"]
+    core = subcircuits["core"]
+    instances = {instance["name"]: instance for instance in top["instances"] + core["instances"]}
+    for name in instances:
+        if name not in BLOCKS:
+            raise DatasheetError(f"instance {name} of the top level or the core has no place in the block diagram")
+    for name in BLOCKS:
+        if name not in instances:
+            raise DatasheetError(f"the top level and the core hold no instance {name}")
+
+    blocks = {}
+    for name, instance in instances.items():
+        if name == "xcore":
+            continue
+        definition = subcircuits.get(instance["of"].lower())
+        if definition is None:
+            raise DatasheetError(f"{name}: subcircuit {instance['of']} is not defined in circuit/*.sp")
+        params = dict(definition["params"], **instance["params"])
+        devices = {}
+        for device in definition["instances"]:
+            devices[device["of"]] = devices.get(device["of"], 0) + 1
+        blocks[name] = {
+            "title": BLOCKS[name],
+            "of": instance["of"],
+            "file": definition["file"],
+            "nodes": instance["nodes"],
+            "params": params,
+            "devices": devices,
+            "ports": definition["ports"],
+            "supplies": [net for net in SUPPLIES if net in instance["nodes"]],
+        }
+        if len(definition["ports"]) != len(instance["nodes"]):
+            raise DatasheetError(f"{name}: {len(instance['nodes'])} nodes on {len(definition['ports'])} ports "
+                                 f"of {instance['of']}")
+
+    # Collectors reach their supply through a winding's centre tap.
+    fed = {}
+    for name, block in blocks.items():
+        if not is_coil(block):
+            continue
+        node_of = dict(zip(block["ports"], block["nodes"]))
+        for letter in sorted({port[0] for port in block["ports"] if re.fullmatch(r"[a-z][1c2]", port)}):
+            tap = node_of.get(letter + "c")
+            if tap in SUPPLIES:
+                for end in (letter + "1", letter + "2"):
+                    fed[node_of[end]] = f"{tap} through {block['title']}"
+    for name, block in blocks.items():
+        through = sorted({fed[node] for node in block["nodes"] if node in fed})
+        block["feeds"] = block["supplies"] + [text for text in through
+                                              if not is_coil(block) and text.split()[0] not in block["supplies"]]
+    return blocks
+
+
+def is_coil(block):
+    return block["of"] in ("balun", "xfmr2")
+
+
+def spread(names, centre, pitch):
+    offsets = centre + pitch * (np.arange(len(names)) - (len(names) - 1) / 2)
+    return list(zip(offsets, names))
+
+
+def coil_summary(block):
+    params = block["params"]
+    keys = [key for key in ("k12", "k13", "k") if key in params]
+    if not keys or "q" not in params:
+        raise DatasheetError(f"{block['file']}: {block['of']} gives no coupling or Q")
+    return ", ".join(f"{key} {params[key]}" for key in keys) + f", Q {params['q']}"
+
+
+def device_summary(block):
+    return ", ".join(f"{count} {model}" for model, count in sorted(block["devices"].items(), key=lambda item: -item[1]))
+
+
+def unit_pairs(subcircuits, block_name, prefixes):
+    """Units of each side of a pair, e.g. xq1a_1 to xq1a_5 give 5."""
+    instances = subcircuits[block_name]["instances"]
+    counts = []
+    for prefix in prefixes:
+        side_a = sum(1 for device in instances if device["name"].startswith(prefix + "a_"))
+        side_b = sum(1 for device in instances if device["name"].startswith(prefix + "b_"))
+        if side_a == 0 or side_a != side_b:
+            raise DatasheetError(f"{block_name}: {prefix}a and {prefix}b units do not pair up ({side_a}, {side_b})")
+        counts.append(side_a)
+    return counts
+
+
+def reference_current():
+    path = os.path.join(ROOT, "benches", "fixtures.sp")
+    text = read_text(path, "bench fixtures")
+    match = re.search(r"^bsource\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\b", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{path}: no reference current source (bsource ... i = N u)")
+    return float(match.group(1)), "benches/fixtures.sp"
+
+
+# ============================================================================
+# Figure of merit
+# ============================================================================
+def bandwidth_3db(frequency, gain_db):
+    """Edges where the gain falls 3 dB below its peak, interpolated linearly."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    peak = int(np.argmax(gain_db))
+    level = gain_db[peak] - 3.0
+
+    def edge(step):
+        index = peak
+        while 0 <= index + step < len(gain_db) and gain_db[index + step] >= level:
+            index += step
+        outer = index + step
+        if not 0 <= outer < len(gain_db):
+            side = "low" if step < 0 else "high"
+            raise DatasheetError(f"Sdd21 does not fall 3 dB below its peak at the {side} end of the sweep")
+        fraction = (gain_db[index] - level) / (gain_db[index] - gain_db[outer])
+        return frequency[index] + fraction * (frequency[outer] - frequency[index])
+
+    return edge(-1), edge(+1), float(frequency[peak]), float(gain_db[peak])
+
+
+def figure_of_merit(gain_db, bandwidth_mhz, ip1db_dbm, power_mw, nf_db):
+    """Equation (5) of the OPDC E-band LNA paper, gain as a voltage ratio."""
+    gain = 10 ** (gain_db / 20)
+    ip1db_mw = 10 ** (ip1db_dbm / 10)
+    factor = 10 ** (nf_db / 10)
+    return gain * bandwidth_mhz * ip1db_mw / (power_mw * (factor - 1))
+
+
+# ============================================================================
+# Text
+# ============================================================================
+def fmt(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:,.0f}"
+    text = f"{value:#.3g}"
+    return text.rstrip(".")
+
+
+def plain(value):
+    """A value set by the configuration or a netlist, as given."""
+    return f"{value:g}"
+
+
+def escape(text):
+    text = str(text).replace("\\", "\\\\")
+    for mark in ("*", "`", "|"):
+        text = text.replace(mark, "\\" + mark)
+    return re.sub(r"(\w)_(?=\W|$)", r"\1\\_", text)
+
+
+def wrap(text, indent):
+    return textwrap.wrap(text, 78 - len(indent), break_long_words=False, break_on_hyphens=False) or [""]
+
+
+class Document:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, *paragraphs):
+        for paragraph in paragraphs:
+            self.lines.extend(wrap(paragraph, ""))
+            self.lines.append("")
+
+    def heading(self, title, mark):
+        self.lines.extend([title, mark * len(title), ""])
+
+    def table(self, intro, header, rows, widths):
+        self.add(intro)
+        self.lines.extend([".. list-table::", "   :header-rows: 1", "   :widths: " + " ".join(map(str, widths)), ""])
+        for row in [header] + rows:
+            if len(row) != len(header):
+                raise DatasheetError(f"table row of {len(row)} cells under {len(header)} columns")
+            for index, cell in enumerate(row):
+                paragraphs = cell if isinstance(cell, list) else [cell]
+                lead = "   * - " if index == 0 else "     - "
+                for number_, paragraph in enumerate(paragraphs):
+                    if not str(paragraph).strip():
+                        raise DatasheetError("a table cell came out empty")
+                    if number_:
+                        self.lines.append("")
+                    for line_number, line in enumerate(wrap(str(paragraph), " " * 7)):
+                        prefix = lead if number_ == 0 and line_number == 0 else " " * 7
+                        self.lines.append(prefix + line)
+        self.lines.append("")
+
+    def figure(self, name, caption):
+        self.lines.extend([f".. figure:: {name}", "   :align: center", ""])
+        self.lines.extend("   " + line for line in wrap(caption, "   "))
+        self.lines.append("")
+
+    def text(self):
+        return "\n".join(self.lines).rstrip() + "\n"
+
+
+# ============================================================================
+# Curves
+# ============================================================================
+def corner_colours(names):
+    palette = plt.get_cmap("tab10")
+    return {name: palette(index) for index, name in enumerate(names)}
+
+
+def save(figure, path, run, comment, source="extracted core"):
+    figure.text(0.01, 0.01, f"{run.describe()}, {source}", fontsize=7, color="0.35")
+    figure.savefig(path, dpi=DPI, metadata={
+        "Software": None,
+        "Comment": f"Generated by {GENERATOR} from {run.label}. Do not edit.",
+        "Description": comment,
+    })
+    plt.close(figure)
+
+
+def limit_segment(axis, config, figure, low, high):
+    values = []
+    for row in config.rows_of_figure(figure):
+        if "samples" in row:
+            continue
+        value = row.get("max", row.get("min"))
+        style = ":" if row.get("stretch") else "--"
+        word = "stretch" if row.get("stretch") else "limit"
+        span = f"at {plain(low / GHZ)} GHz" if high - low < 2.5 * GHZ else \
+            f"over {plain(low / GHZ)} to {plain(high / GHZ)} GHz"
+        if high - low < 2.5 * GHZ:
+            low, high = CENTRE - GHZ, CENTRE + GHZ
+        only = f" ({', '.join(row['corners'])})" if row.get("corners") else ""
+        axis.plot([low / GHZ, high / GHZ], [value, value], style, color="0.2", linewidth=1.2,
+                  label=f"{word} {span}, {limit_text(row)} {row['unit']}".rstrip() + only)
+        values.append(value)
+    return values
+
+
+def finish(figure, axis, title, ylabel, xlabel="frequency (GHz)"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+
+
+def plot_sparam(path, run, sparam, key, title, limits):
+    config = run.config
+    colours = corner_colours(config.corner_names)
+    figure, axis = plt.subplots(figsize=(8.0, 3.6))
+    low, high = 40, 110
+    shown = []
+    for corner in config.corner_names:
+        data = sparam[corner]
+        ghz = data["frequency"] / GHZ
+        axis.plot(ghz, data[key], color=colours[corner], linewidth=1.2, label=corner)
+        shown.append(data[key][(ghz >= low) & (ghz <= high)])
+    for figure_name, start, stop in limits:
+        shown.append(np.array(limit_segment(axis, config, figure_name, start, stop)))
+    shown = np.concatenate(shown)
+    axis.axvspan(BAND[0] / GHZ, BAND[1] / GHZ, color="0.92", zorder=0)
+    axis.set_xlim(low, high)
+    axis.set_ylim(max(shown.min(), -40) - 2, shown.max() + 2)
+    finish(figure, axis, f"{title} at every corner, extracted core", f"{title} (dB)")
+    save(figure, path, run, f"{title} against frequency")
+
+
+def plot_noise(path, run, noise):
+    config = run.config
+    colours = corner_colours(config.corner_names)
+    figure, axis = plt.subplots(figsize=(8.0, 3.2))
+    for corner in config.corner_names:
+        axis.plot(noise[corner]["frequency"] / GHZ, noise[corner]["nf_db"], color=colours[corner], label=corner)
+    limit_segment(axis, config, "noise.nf_max_db", *BAND)
+    finish(figure, axis, "NF from .noise at every corner, extracted core", "NF (dB)")
+    save(figure, path, run, "NF against frequency")
+
+
+def plot_compression(path, run, fit):
+    figure, axis = plt.subplots(figsize=(8.0, 3.4))
+    sweep, drive, model = fit["sweep"], fit["drive"], fit["model"]
+    axis.plot(sweep[:, 0], sweep[:, 1], color="C0", label="model, transient sweep")
+    axis.plot(drive[:, 0], drive[:, 1], "o", color="C3", label="transistors, extracted core")
+    axis.axvline(model["ip1db_dbm"], color="C0", linestyle=":", linewidth=1.2,
+                 label=f"model IP1dB, {fmt(model['ip1db_dbm'])} dBm")
+    for row in run.config.rows_of_figure("model.ip1db_dbm"):
+        axis.axvline(row["min"], color="0.2", linestyle="--", linewidth=1.2,
+                     label=f"limit, IP1dB {limit_text(row)} {row['unit']}")
+    finish(figure, axis, f"Gain at {plain(CENTRE / GHZ)} GHz against input power, tt", "Sdd21 (dB)",
+           "input power (dBm)")
+    save(figure, path, run, "compression of the model with the transistor drive levels",
+         "model, drive levels on the extracted core")
+
+
+def plot_blocks(path, run, blocks, subcircuits):
+    figure, axis = plt.subplots(figsize=(10, 4.2))
+    axis.set_xlim(0, 12.5)
+    axis.set_ylim(-0.25, 4.75)
+    axis.axis("off")
+    core_colour, coil_colour = "#dbe8f5", "#f5e6cc"
+    q1_units, = unit_pairs(subcircuits, "opdc_stage", ["xq1"])
+    q2_units, q3_units = unit_pairs(subcircuits, "cascode_stage", ["xq2", "xq3"])
+    ports = subcircuits["sicboost"]["ports"]
+
+    def box(x, y, width, height, title, detail, colour):
+        axis.add_patch(FancyBboxPatch((x, y), width, height, boxstyle="round,pad=0.03",
+                                      facecolor=colour, edgecolor="0.2", linewidth=1.0))
+        axis.text(x + width / 2, y + height * 0.72, title, ha="center", va="center", fontsize=8, weight="bold")
+        axis.text(x + width / 2, y + height * 0.32, "\n".join(textwrap.wrap(detail, int(width * 10))),
+                  ha="center", va="center", fontsize=7)
+
+    def arrow(x0, y0, x1, y1, label=None, side="right"):
+        axis.annotate("", xy=(x1, y1), xytext=(x0, y0),
+                      arrowprops={"arrowstyle": "->", "color": "0.2", "linewidth": 1.0})
+        if label:
+            axis.text((x0 + x1) / 2 + (0.06 if side == "right" else -0.06), (y0 + y1) / 2, label,
+                      fontsize=7, va="center", ha="left" if side == "right" else "right")
+
+    # signal path
+    row_y, height, width = 2.6, 1.2, 1.55
+    order = ["xbalun", "xopdc", "xt1", "xcas", "xout", "xt2"]
+    titles = {"xbalun": "Input balun", "xopdc": "OPDC CB stage", "xt1": "T1", "xcas": "Cascode stage",
+              "xout": "Output match", "xt2": "T2"}
+    details = {
+        "xbalun": coil_summary(blocks["xbalun"]),
+        "xopdc": f"Q1: 2 x {q1_units} npn13G2",
+        "xt1": coil_summary(blocks["xt1"]),
+        "xcas": f"Q2: 2 x {q2_units}, Q3: 2 x {q3_units} npn13G2",
+        "xout": device_summary(blocks["xout"]),
+        "xt2": coil_summary(blocks["xt2"]),
+    }
+    left = {name: 0.75 + index * (width + 0.35) for index, name in enumerate(order)}
+    centre = {name: x + width / 2 for name, x in left.items()}
+    for name in order:
+        colour = coil_colour if is_coil(blocks[name]) else core_colour
+        box(left[name], row_y, width, height, titles[name], details[name], colour)
+        for offset, net in spread(blocks[name]["supplies"], centre[name], 0.3):
+            axis.text(offset, 4.45, net, ha="center", fontsize=7)
+            arrow(offset, 4.4, offset, row_y + height + 0.05)
+    for name, next_name in zip(order, order[1:]):
+        arrow(left[name] + width + 0.05, row_y + height / 2, left[next_name] - 0.05, row_y + height / 2)
+
+    # ports
+    inputs = [port for port in ports if port.startswith("in_")]
+    outputs = [port for port in ports if port.startswith("out_")]
+    axis.text(0.05, row_y + height / 2, "\n".join(inputs), ha="left", va="center", fontsize=8)
+    arrow(0.45, row_y + height / 2, 0.7, row_y + height / 2)
+    end = left["xt2"] + width
+    arrow(end + 0.05, row_y + height / 2, end + 0.3, row_y + height / 2)
+    axis.text(end + 0.35, row_y + height / 2, "\n".join(outputs), ha="left", va="center", fontsize=8)
+
+    # bias mirror, its feeds and its pins
+    bias = blocks["xbias"]
+    bias_left, bias_right = left["xopdc"], left["xcas"] + width
+    box(bias_left, 0.75, bias_right - bias_left, 0.95, "Bias mirror", device_summary(bias), core_colour)
+    for name in ("xopdc", "xcas"):
+        nets = [net for net in bias["nodes"] if net in blocks[name]["nodes"] and net not in ports]
+        for index, (offset, net) in enumerate(spread(nets, centre[name], 0.5)):
+            arrow(offset, 1.74, offset, row_y - 0.05, net, "left" if index == 0 and len(nets) > 1 else "right")
+    pins = [port for port in ports if port in bias["nodes"] and port not in bias["supplies"] and port != "gnd"]
+    for offset, pin in spread(pins, (bias_left + bias_right) / 2, 1.4):
+        axis.text(offset, 0.15, pin, ha="center", fontsize=8)
+        arrow(offset, 0.35, offset, 0.71)
+    axis.text(bias_right + 0.45, 1.22, "\n".join(bias["supplies"]), ha="left", va="center", fontsize=7)
+    arrow(bias_right + 0.42, 1.22, bias_right + 0.07, 1.22)
+
+    axis.legend(handles=[Patch(facecolor=core_colour, edgecolor="0.2", label="drawn core (circuit/core.sp)"),
+                         Patch(facecolor=coil_colour, edgecolor="0.2", label="coil models, outside the core")],
+                loc="lower right", fontsize=7, frameon=False)
+    axis.text(12.45, 0.75, "gnd reaches every block", ha="right", fontsize=7)
+    save(figure, path, run, "block diagram from circuit/sicboost.sp and circuit/core.sp", "schematic netlists")
+
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+class Datasheet:
+    def __init__(self, run, core_run, out):
+        self.run = run
+        self.core = core_run
+        self.out = out
+        self.check_runs_agree()
+
+        config = run.config
+        self.sparam = {corner: read_sparam(run, corner) for corner in config.corner_names}
+        self.noise = {corner: read_noise(run, corner) for corner in config.corner_names}
+        self.model = {corner: read_model(run, corner) for corner in config.corner_names}
+        first = [(parameter["name"], parameter["unit"]) for parameter in self.model["tt"]["parameters"]]
+        for corner, fit in self.model.items():
+            if [(parameter["name"], parameter["unit"]) for parameter in fit["parameters"]] != first:
+                raise DatasheetError(f"{run.folder}: the model's parameters at {corner} differ from those at tt")
+
+        self.subcircuits = read_circuits(run)
+        self.blocks = describe_blocks(self.subcircuits)
+        for port in self.subcircuits["sicboost"]["ports"]:
+            if port not in TOP_PORTS:
+                raise DatasheetError(f"circuit/sicboost.sp: port {port} has no description here")
+        for port in TOP_PORTS:
+            if port not in self.subcircuits["sicboost"]["ports"]:
+                raise DatasheetError(f"circuit/sicboost.sp: no port {port}")
+
+        fixtures = "benches/fixtures.sp"
+        if run.inputs.get(fixtures) != sha256(os.path.join(ROOT, fixtures)):
+            raise DatasheetError(f"{fixtures} differs from the file that {run.label} simulated "
+                                 f"at commit {run.record['commit']}; make the datasheet from that tree")
+        self.iref_ua, _ = reference_current()
+
+        self.statuses = {row["name"]: status(run, row) for row in config.rows}
+        self.core_statuses = {row["name"]: status(core_run, row) for row in core_run.config.rows}
+        self.pending = self.read_pending()
+        self.layout = self.check_layout_image()
+        self.fom = self.figure_of_merit()
+
+    # cross-checks
+    def check_runs_agree(self):
+        run, core = self.run, self.core
+        for key in ("commit", "uncommitted"):
+            if run.record[key] != core.record[key]:
+                raise DatasheetError(
+                    f"{run.folder}.run and {core.folder}.run name different trees "
+                    f"({key} {run.record[key]} and {core.record[key]}); the datasheet takes one make signoff")
+        for path in sorted(set(run.inputs) & set(core.inputs)):
+            if run.inputs[path] != core.inputs[path]:
+                raise DatasheetError(f"{run.label} and {core.label} judged different versions of {path}")
+        if core.config.kind != "analog":
+            raise DatasheetError(f"{core.config.path} is of kind {core.config.kind}, not a drawn block")
+        for check in ("drc", "lvs", "pex"):
+            field(core.checks, check, f"{core.folder}/report.json: checks")
+
+    def check_layout_image(self):
+        path = os.path.join(self.out, "core_layout.png")
+        gds = self.core.config.library.get("layout", "")
+        if not gds:
+            raise DatasheetError(f"{self.core.config.path}: no layout")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: no such file; doc/layout_image.py writes it (make datasheet)")
+        recorded = self.core.inputs.get(gds)
+        if recorded is None:
+            raise DatasheetError(f"{gds} is not among the inputs of {self.core.label}")
+        source = png_text(path).get("Source", "")
+        if source != f"{gds} sha256 {recorded}":
+            raise DatasheetError(
+                f"{path} does not show the layout that {self.core.label} judged "
+                f"({gds} sha256 {recorded[:12]}, image from {source or 'an unknown layout'}); "
+                "the layout was rewritten after the run, so run make signoff again")
+        return gds
+
+    def read_pending(self):
+        path = os.path.join(ROOT, "signoff", "pending")
+        rows = []
+        for line_number, line in enumerate(read_text(path, "pending list").splitlines(), 1):
+            if not line.strip():
+                continue
+            words = line.split(None, 1)
+            if len(words) != 2:
+                raise DatasheetError(f"{path}: line {line_number} gives {words[0]} no reason")
+            rows.append((words[0], words[1].strip()))
+        return rows
+
+    def figure_of_merit(self):
+        config = self.run.config
+        sparam = self.sparam["tt"]
+        low, high, peak_frequency, peak_db = bandwidth_3db(sparam["frequency"], sparam["sdd21_db"])
+        bandwidth_mhz = (high - low) / 1e6
+
+        def typical(figure):
+            rows = [row for row in config.rows_of_figure(figure) if "samples" not in row and not row.get("stretch")]
+            if not rows:
+                raise DatasheetError(f"{config.path}: no row of figure {figure}")
+            return rows[0], self.run.value(rows[0], "tt")
+
+        ip1db_row, ip1db = typical("model.ip1db_dbm")
+        power_row, power = typical("bias.supply_mw")
+        nf = self.noise["tt"]["nf_min_db"]
+        return {
+            "peak_db": peak_db, "peak_ghz": peak_frequency / GHZ,
+            "low_ghz": low / GHZ, "high_ghz": high / GHZ, "bandwidth_mhz": bandwidth_mhz,
+            "ip1db_dbm": ip1db, "ip1db_row": ip1db_row["name"],
+            "power_mw": power, "power_row": power_row["name"],
+            "nf_db": nf,
+            "value": figure_of_merit(peak_db, bandwidth_mhz, ip1db, power, nf),
+        }
+
+    # writing
+    def write(self):
+        run = self.run
+        names = {
+            "blocks": "block_diagram.png", "sdd21": "curve_sdd21.png", "sdd11": "curve_sdd11.png",
+            "sdd22": "curve_sdd22.png", "nf": "curve_nf.png", "compression": "curve_compression.png",
+        }
+        paths = {key: os.path.join(self.out, name) for key, name in names.items()}
+        text = self.document(names)
+
+        plot_blocks(paths["blocks"], run, self.blocks, self.subcircuits)
+        plot_sparam(paths["sdd21"], run, self.sparam, "sdd21_db", "Sdd21",
+                    [("sparam.sdd21_db", CENTRE, CENTRE), ("sparam.sdd21_min_86_db", *STRETCH_BAND)])
+        plot_sparam(paths["sdd11"], run, self.sparam, "sdd11_db", "Sdd11", [("sparam.sdd11_max_db", *BAND)])
+        plot_sparam(paths["sdd22"], run, self.sparam, "sdd22_db", "Sdd22", [("sparam.sdd22_max_db", *BAND)])
+        plot_noise(paths["nf"], run, self.noise)
+        plot_compression(paths["compression"], run, self.model["tt"])
+        with open(os.path.join(self.out, "datasheet.rst"), "w", encoding="utf-8") as handle:
+            handle.write(text)
+        return [os.path.join(self.out, "datasheet.rst")] + list(paths.values())
+
+    def document(self, names):
+        run, core = self.run, self.core
+        doc = Document()
+        doc.lines.extend([
+            f".. Generated by {GENERATOR} from {run.label} and {core.label}.",
+            ".. Do not edit. Run make datasheet.",
+            "",
+        ])
+        title = "sicboost datasheet"
+        doc.lines.extend(["=" * len(title), title, "=" * len(title), ""])
+        doc.add(f"Every figure below comes from {run.describe()}, with the drawn core extracted "
+                f"between the coil models, and from {core.describe()} for the drawn core alone. "
+                f"The runs gave the verdicts SIGNOFF {run.report['verdict']} and "
+                f"SIGNOFF {core.report['verdict']}.")
+        self.description(doc)
+        self.block_section(doc, names)
+        self.port_section(doc)
+        self.electrical_section(doc)
+        self.curve_section(doc, names)
+        self.model_section(doc)
+        self.layout_section(doc)
+        self.merit_section(doc)
+        self.status_section(doc)
+        return doc.text()
+
+    def supply_range(self, net):
+        key = dict(SUPPLY_OF_CORNER)[net]
+        levels = []
+        for corner in self.run.config.corners:
+            value = corner.get(key, corner.get("params", {}).get(key))
+            if value is None:
+                raise DatasheetError(f"{self.run.config.path}: corner {corner['name']} gives no {key}")
+            levels.append(number(value, f"{self.run.config.path}: {corner['name']}.{key}"))
+        typical = levels[self.run.config.corner_names.index("tt")]
+        return typical, min(levels), max(levels)
+
+    def description(self, doc):
+        config = self.run.config
+        low, high = BAND[0] / GHZ, BAND[1] / GHZ
+        cb, cb_low, cb_high = self.supply_range("vcc_cb")
+        cas, cas_low, cas_high = self.supply_range("vcc_cas")
+        temperatures = [number(corner["temp"], f"{config.path}: temp") for corner in config.corners]
+        differential = 2 * self.sparam["tt"]["z0"]
+        q = self.blocks["xbalun"]["params"]["q"]
+        doc.heading("1. Description", "=")
+        doc.add(
+            f"sicboost is a differential low-noise amplifier for {plain(low)} to {plain(high)} GHz, for the "
+            "receive path of an E-band point-to-point backhaul radio on IHP SG13G2. Its input stage is an "
+            "npn13G2 common-base pair driven by a three-winding balun. The balun drives each emitter and, "
+            "in antiphase, the base of the same device, which raises the effective transconductance "
+            "(out-of-phase dual coupling, OPDC, after \"A 74.8-88.8 GHz Wideband CMOS LNA Achieving "
+            "+4.73 dBm OP1dB and 6.39 dB Minimum NF\", Section II.C). An interstage transformer T1 feeds "
+            f"an npn13G2 cascode pair, and an output transformer T2 drives the {plain(differential)} ohm "
+            "differential output.",
+            f"The common-base stage runs from vcc_cb at {plain(cb)} V and the cascode stage from vcc_cas "
+            f"at {plain(cas)} V. The corners take vcc_cb from {plain(cb_low)} to {plain(cb_high)} V, vcc_cas "
+            f"from {plain(cas_low)} to {plain(cas_high)} V and the temperature from {plain(min(temperatures))} "
+            f"to {plain(max(temperatures))} C. A current mirror fed from the reference current at iref "
+            "biases both stages, and the en pin turns the bias off. The IP holds no logic, and the "
+            "enable is a pin.",
+            f"The balun, T1 and T2 are lumped coupled-inductor models with a Q of {q}, placed outside the "
+            "drawn core because extraction carries capacitance but no inductance. The core holds every "
+            "transistor, the bias resistors and the coupling and decoupling MIM capacitors.",
+        )
+
+    def block_section(self, doc, names):
+        doc.heading("2. Block diagram", "=")
+        doc.figure(names["blocks"],
+                   "Block diagram, from the schematic netlists circuit/sicboost.sp and circuit/core.sp "
+                   f"({self.run.describe()}, schematic netlists).")
+        rows = []
+        for name in ("xbalun", "xopdc", "xt1", "xcas", "xout", "xt2", "xbias"):
+            block = self.blocks[name]
+            contents = coil_summary(block) if is_coil(block) else device_summary(block)
+            rows.append([block["title"], f"{name} ({block['of']})", block["file"], contents,
+                         ", ".join(block["feeds"]) or "none"])
+        doc.table("The blocks of the top level and of the drawn core are listed below, as the netlists hold them.",
+                  ["Block", "Instance", "File", "Contents", "Supply"], rows, [22, 16, 20, 30, 12])
+
+    def port_section(self, doc):
+        cb, cb_low, cb_high = self.supply_range("vcc_cb")
+        cas, cas_low, cas_high = self.supply_range("vcc_cas")
+        differential = plain(2 * self.sparam["tt"]["z0"])
+        extra = {
+            "in_p": f", {differential} ohm differential, balun primary with its centre tap at ground",
+            "in_n": f", {differential} ohm differential",
+            "out_p": f", {differential} ohm differential, T2 secondary with its centre tap at ground",
+            "out_n": f", {differential} ohm differential",
+            "vcc_cb": f", {plain(cb)} V ({plain(cb_low)} to {plain(cb_high)} V)",
+            "vcc_cas": f", {plain(cas)} V ({plain(cas_low)} to {plain(cas_high)} V)",
+            "gnd": "",
+            "iref": f", {plain(self.iref_ua)} uA from a source on vcc_cb in the testbenches",
+            "en": f" (vcc_cb level), low turns it off",
+        }
+        rows = [[port, TOP_PORTS[port][0], TOP_PORTS[port][1] + extra[port]]
+                for port in self.subcircuits["sicboost"]["ports"]]
+        doc.heading("3. Ports", "=")
+        doc.table("The ports of the top level (subcircuit sicboost in circuit/sicboost.sp) are listed below.",
+                  ["Port", "Direction", "Description"], rows, [14, 14, 72])
+
+    def corner_rows(self, config):
+        rows = []
+        for corner in config.corners:
+            devices = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner) or "typical"
+            supplies = []
+            for net, key in SUPPLY_OF_CORNER:
+                value = corner.get(key, corner.get("params", {}).get(key))
+                if value is not None:
+                    supplies.append(f"{net} {plain(value)} V")
+            rows.append([corner["name"], corner.get("process", "-"), devices, ", ".join(supplies),
+                         plain(corner["temp"])])
+        return rows
+
+    def row_line(self, run, row, statuses):
+        places = run.config.expected_places(row)
+        if places is None:
+            values = run.row_values(row)
+            least = typical = greatest = values[0]
+        else:
+            values = [run.value(row, place) for place in places]
+            least, greatest = min(values), max(values)
+            typical = run.value(row, "tt") if "tt" in places else None
+        judged = "one value" if places is None else ("every corner" if len(places) == len(run.config.corner_names)
+                                                      else ", ".join(places))
+        return [escape(row["name"]), escape(row["about"]), limit_text(row), fmt(least),
+                fmt(typical) if typical is not None else "not at tt", fmt(greatest), row["unit"] or "-",
+                judged, run.source(row), statuses[row["name"]]]
+
+    def electrical_section(self, doc):
+        run, core, config = self.run, self.core, self.run.config
+        doc.heading("4. Electrical characteristics", "=")
+        doc.add(f"The rows below are the specification's and the project's own, as judged in {run.describe()}. "
+                "Min and max are taken over the corners at which a row is judged, and typ is the tt corner. "
+                "Source names the netlist that was simulated, the extracted core between the coil models "
+                "or the behavioural model fitted to it.")
+        doc.heading("4.1 Corners", "-")
+        doc.table(f"Every row is simulated at the corners of {config.path} listed below.",
+                  ["Corner", "Process", "Devices", "Supplies", "Temperature (C)"],
+                  self.corner_rows(config), [14, 10, 26, 34, 16])
+
+        header = ["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Judged at", "Source", "Status"]
+        widths = [12, 24, 9, 7, 7, 7, 6, 10, 8, 10]
+        groups = [
+            ("4.2 Specification", "The binding rows of the specification are listed below.",
+             lambda row: row["origin"] == "specification" and not row.get("stretch")),
+            ("4.3 Stretch rows", "The specification's stretch rows, which gate nothing, are listed below.",
+             lambda row: row["origin"] == "specification" and row.get("stretch")),
+            ("4.4 Rows of the project's own", "The rows that the project added to the specification's are "
+             "listed below.", lambda row: row["origin"] == "own"),
+        ]
+        for heading, intro, chosen in groups:
+            rows = [self.row_line(run, row, self.statuses) for row in config.rows
+                    if chosen(row) and "samples" not in row]
+            if rows:
+                doc.heading(heading, "-")
+                doc.table(intro, header, rows, widths)
+
+        mismatch = [row for row in config.rows if "samples" in row]
+        if mismatch:
+            places = config.expected_places(mismatch[0])
+            for row in mismatch[1:]:
+                if config.expected_places(row) != places:
+                    raise DatasheetError(f"{config.path}: mismatch rows differ in their samples")
+            lines = [[place] + [fmt(run.value(row, place)) for row in mismatch] for place in places]
+            lines.append(["least"] + [fmt(min(run.row_values(row))) for row in mismatch])
+            lines.append(["greatest"] + [fmt(max(run.row_values(row))) for row in mismatch])
+            lines.append(["limit"] + [f"{limit_text(row)} {row['unit']}".rstrip() for row in mismatch])
+            lines.append(["status"] + [self.statuses[row["name"]] for row in mismatch])
+            doc.heading("4.5 Mismatch", "-")
+            doc.table(f"Each mismatch row is judged on {len(places)} fixed-seed samples at tt, listed below "
+                      f"({', '.join(escape(row['name']) + ': ' + escape(row['about']) for row in mismatch)}).",
+                      ["Sample"] + [escape(row["name"]) for row in mismatch], lines,
+                      [16] + [84 // len(mismatch)] * len(mismatch))
+
+        doc.heading("4.6 Drawn core", "-")
+        doc.table(f"The rows of the drawn core alone come from {core.describe()}, at the corners "
+                  f"{', '.join(core.config.corner_names)}, and are listed below.",
+                  header, [self.row_line(core, row, self.core_statuses) for row in core.config.rows], widths)
+
+    def curve_section(self, doc, names):
+        run = self.run
+        doc.heading("5. Typical curves", "=")
+        doc.add(f"The curves are drawn from the bench data of {run.describe()}. The S-parameters are "
+                f"mixed-mode with {plain(2 * self.sparam['tt']['z0'])} ohm differential ports, and the "
+                f"band of {plain(BAND[0] / GHZ)} to {plain(BAND[1] / GHZ)} GHz is shaded.")
+        for key, what in (("sdd21", "Sdd21"), ("sdd11", "Sdd11"), ("sdd22", "Sdd22")):
+            doc.figure(names[key], f"{what} against frequency at every corner, from the extracted layout "
+                       f"({run.describe()}, extracted core).")
+        doc.figure(names["nf"], f"NF from .noise against frequency at every corner, from the extracted "
+                   f"layout ({run.describe()}, extracted core).")
+        doc.figure(names["compression"],
+                   f"Gain against input power at tt, from the model's transient sweep, with the two "
+                   f"transistor drive levels of the extracted layout that the model was fitted to "
+                   f"({run.describe()}, model fitted to the extracted core).")
+
+    def model_section(self, doc):
+        run, config = self.run, self.run.config
+        corners = config.corner_names
+        doc.heading("6. Model", "=")
+        drive = self.model["tt"]["drive"]
+        doc.add(f"The behavioural model is a differential two-port whose parameters are fitted at each corner "
+                f"to transistor runs of the extracted core, made by the model bench of {run.describe()}. "
+                "Compression is fitted from two transistor drive levels "
+                f"({plain(drive[0, 0])} and {plain(drive[1, 0])} dBm at tt) and then swept on the model, "
+                "because ngspice has no harmonic balance. IP1dB is therefore a figure of the model. Every NF "
+                "comes from .noise.")
+        rows = [[escape(parameter["name"]), escape(parameter["about"]), parameter["unit"] or "-"]
+                + [fmt(self.model[corner]["parameters"][index]["value"]) for corner in corners]
+                for index, parameter in enumerate(self.model["tt"]["parameters"])]
+        doc.table("The fitted parameters at each corner are listed below.",
+                  ["Parameter", "About", "Unit"] + corners, rows, [14, 30, 8] + [48 // len(corners)] * len(corners))
+
+        lines = []
+        for label, part, key, unit in (("Sdd21", "transistor", "sdd21_db", "dB"), ("Sdd21", "model", "sdd21_db", "dB"),
+                                        ("Sdd11", "transistor", "sdd11_db", "dB"), ("Sdd11", "model", "sdd11_db", "dB"),
+                                        ("NF", "transistor", "nf_db", "dB"), ("NF", "model", "nf_db", "dB")):
+            source = "transistors, extracted" if part == "transistor" else "model"
+            lines.append([label, source, unit] + [fmt(self.model[corner][part][key]) for corner in corners])
+        for index in range(2):
+            level = plain(self.model["tt"]["drive"][index, 0])
+            lines.append([f"Sdd21 at {level} dBm", "transistors, extracted", "dB"]
+                         + [fmt(self.model[corner]["drive"][index, 1]) for corner in corners])
+        lines.append(["Gain error, magnitude", "model against transistors", "dB"]
+                     + [fmt(abs(self.model[corner]["model"]["gain_error_db"])) for corner in corners])
+        lines.append(["IP1dB", "model", "dBm"] + [fmt(self.model[corner]["model"]["ip1db_dbm"]) for corner in corners])
+        doc.table(f"The model's figures at {CENTRE / GHZ:g} GHz are set against the transistors' below.",
+                  ["Figure", "Source", "Unit"] + corners, lines, [20, 24, 8] + [48 // len(corners)] * len(corners))
+        for figure in ("model.ip1db_dbm", "model.gain_error_db"):
+            for row in config.rows_of_figure(figure):
+                doc.add(f"Row {escape(row['name'])} ({escape(row['about'])}) asks {limit_text(row)} {row['unit']} "
+                        f"and is {self.statuses[row['name']]}.")
+
+    def layout_section(self, doc):
+        core = self.core
+        area_rows = [row for row in core.config.rows if row["figure"].endswith(".area_um2")]
+        if not area_rows:
+            raise DatasheetError(f"{core.config.path}: no area row")
+        area = core.row_values(area_rows[0])[0]
+        doc.heading("7. Layout", "=")
+        doc.figure("core_layout.png", f"Drawn core without the coils, from the layout {self.layout} "
+                   f"({core.describe()}, layout).")
+        lines = [["area", f"{fmt(area)} {area_rows[0]['unit']}", self.core_statuses[area_rows[0]["name"]]]]
+        for check in ("drc", "lvs", "pex"):
+            result = core.checks[check]
+            texts = [f"{escape(item.get('name', '?'))}: {escape(item.get('text', ''))}" for item in result.get("items", [])]
+            lines.append([check.upper() if check != "pex" else "extraction", "; ".join(texts) or "no item",
+                          result.get("status", "no status")])
+        doc.table(f"The drawn core's area and checks, from {core.describe()}, are listed below.",
+                  ["Check", "Result", "Status"], lines, [16, 68, 16])
+
+    def merit_section(self, doc):
+        fom = self.fom
+        run = self.run
+        doc.heading("8. Figure of merit", "=")
+        doc.add("The figure of merit is equation (5) of \"A 74.8-88.8 GHz Wideband CMOS LNA Achieving +4.73 dBm "
+                "OP1dB and 6.39 dB Minimum NF\" (Table 1), FOM = Gain[lin] BW-3dB[MHz] IP1dB[lin] / "
+                "(Pdc[mW] (F[lin] - 1)), with the gain taken as a voltage ratio as in that table and IP1dB "
+                "in mW. It is evaluated at tt.")
+        gain_ratio = 10 ** (fom["peak_db"] / 20)
+        lines = [
+            ["Gain, peak Sdd21", f"{fmt(fom['peak_db'])} dB at {plain(fom['peak_ghz'])} GHz, {fmt(gain_ratio)} "
+             "as a voltage ratio", "tt sparam.dat, extracted layout"],
+            ["BW-3dB", f"{fmt(fom['bandwidth_mhz'])} MHz ({fmt(fom['low_ghz'])} to {fmt(fom['high_ghz'])} GHz)",
+             "tt sparam.dat, 3 dB below the peak, interpolated between points"],
+            ["IP1dB", f"{fmt(fom['ip1db_dbm'])} dBm, {fmt(10 ** (fom['ip1db_dbm'] / 10))} mW",
+             f"model at tt, row {escape(fom['ip1db_row'])}"],
+            ["Pdc", f"{fmt(fom['power_mw'])} mW", f"bias.supply_mw at tt, row {escape(fom['power_row'])}"],
+            ["F", f"{fmt(fom['nf_db'])} dB, {fmt(10 ** (fom['nf_db'] / 10))} as a ratio",
+             f"least NF of {plain(BAND[0] / GHZ)} to {plain(BAND[1] / GHZ)} GHz, tt noise.dat, extracted layout"],
+            ["FOM", fmt(fom["value"]), "equation (5)"],
+        ]
+        doc.table(f"The inputs, all from {run.describe()}, are listed below.",
+                  ["Input", "Value", "Source"], lines, [18, 42, 40])
+
+    def status_section(self, doc):
+        doc.heading("9. Verification status", "=")
+        for number_, run in enumerate((self.run, self.core), 1):
+            doc.heading(f"9.{number_} {run.config.path}", "-")
+            doc.add(f"{run.describe()} gave the verdict SIGNOFF {run.report['verdict']}.")
+            not_run = run.report.get("not_run", [])
+            if not_run:
+                doc.add("These checks were not run: " + ", ".join(escape(name) for name in not_run) + ".")
+            lines = []
+            for check, result in run.checks.items():
+                items = result.get("items", [])
+                notes = [f"note: {escape(note)}" for note in result.get("notes", [])]
+                if check == "spec":
+                    passed = sum(1 for item in items if item.get("status") == "pass")
+                    failed = [item for item in items if item.get("status") != "pass"]
+                    detail = [f"{passed} of {len(items)} items passed"]
+                    detail += [f"{escape(item.get('name', '?'))}: {item.get('status')}, {escape(item.get('text', ''))}"
+                               + (" (pending)" if item.get("pending") else "") for item in failed]
+                else:
+                    detail = [f"{escape(item.get('name', '?'))}: {item.get('status')}, {escape(item.get('text', ''))}"
+                              for item in items]
+                detail += notes
+                lines.append([check, result.get("status", "no status"), detail or ["nothing to report"]])
+            doc.table(f"Each check of {run.config.path} gave the result below.",
+                      ["Check", "Status", "Result"], lines, [12, 10, 78])
+        doc.heading("9.3 Pending", "-")
+        doc.table("Each row of signoff/pending, printed as it stands, is listed below.",
+                  ["Key", "Reason"], [[escape(key), escape(reason)] for key, reason in self.pending], [24, 76])
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet from one signoff run")
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "sicboost"),
+                        help="run folder of the whole amplifier")
+    parser.add_argument("--core-run", default=os.path.join(ROOT, "build", "signoff", "core"),
+                        help="run folder of the drawn core")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for datasheet.rst and the PNGs")
+    args = parser.parse_args(argv)
+    try:
+        if not os.path.isdir(args.out):
+            raise DatasheetError(f"{args.out}: no such folder")
+        sheet = Datasheet(Run(args.run), Run(args.core_run), args.out)
+        written = sheet.write()
+    except DatasheetError as error:
+        print(f"make_datasheet: {error}", file=sys.stderr)
+        print("make_datasheet: no datasheet written", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"make_datasheet: wrote {project_path(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
