@@ -9,7 +9,7 @@ CONFIG  := signoff/sicboost.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passives_fast_hot hbt_fast_passives_slow_cold
 
-.PHONY: setup typ plots corners layout core pex sweep crossings check test signoff design clean
+.PHONY: setup typ corners layout core pex sweep crossings check test signoff datasheet design clean
 
 # ----------------------------------------------------------------------------
 # Python environment with the pinned packages
@@ -34,9 +34,6 @@ typ: setup layout
 	@$(SIM); sim $(CONFIG) sparam tt && sim $(CONFIG) noise tt
 	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
 	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
-
-plots: typ
-	$(VPY) doc/plot_typ.py
 
 corners: setup layout
 	@$(SIM); for corner in $(CORNERS); do \
@@ -83,11 +80,28 @@ design: setup
 test: setup
 	$(VPY) -m pytest -q tests
 
+# Each run leaves build/signoff/NAME.run, which names the tree that was judged
+# and, once the run ends, the digest of its report. The datasheet reads it.
+RECORD = record() { \
+	  echo "config      = $$1"; \
+	  echo "commit      = $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	  if changes=$$(git status --porcelain 2>/dev/null); then \
+	    if [ -n "$$changes" ]; then echo "uncommitted = yes"; else echo "uncommitted = no"; fi; \
+	  else echo "uncommitted = unknown"; fi; \
+	  echo "date        = $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; }
+
 signoff: setup
-	@status=0; \
+	@$(RECORD); status=0; mkdir -p build/signoff; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
+	  record $$config > build/signoff/$$name.run; \
+	  rm -f build/signoff/$$name/report.json; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
+	  if [ -f build/signoff/$$name/report.json ]; then \
+	    echo "report      = $$(sha256sum build/signoff/$$name/report.json | cut -d' ' -f1)" \
+	      >> build/signoff/$$name.run; \
+	  fi; \
 	done; \
 	exit $$status
 
@@ -97,6 +111,16 @@ check: setup layout
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet from the last signoff run, with no simulation
+# ----------------------------------------------------------------------------
+SICBOOST_RUN ?= build/signoff/sicboost
+CORE_RUN     ?= build/signoff/core
+
+datasheet: setup
+	$(KLAYOUT_PYTHON) doc/layout_image.py build/layout/core.gds doc/core_layout.png
+	$(VPY) doc/make_datasheet.py --run $(SICBOOST_RUN) --core-run $(CORE_RUN)
 
 clean:
 	rm -rf build

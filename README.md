@@ -69,7 +69,7 @@ Under mismatch (10 fixed-seed samples at tt, extracted) the spreads are listed b
 
 Outside CI, the transistor drive sweep on the extracted core puts the 1 dB compression point at -18.7 dBm (tt), -17.1 dBm (slow_hot), -17.3 dBm (slow_cold) and -19.6 dBm (fast_cold), and between -17.7 and -19.3 dBm at the four corner crossings, where every binding row also holds (doc/design_review.rst, section 3).
 
-The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, covers 25,538 um2, and draws 29.3 mW from its supplies alone at tt (26.2 to 31.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. The curves in `doc/typ_sparam.png` and `doc/typ_nf.png` are written by `make plots` from the extracted core at tt.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, covers 25,538 um2, and draws 29.3 mW from its supplies alone at tt (26.2 to 31.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the last `make signoff` run, and simulates nothing.
 
 ## 3. Ports
 
@@ -94,7 +94,7 @@ make typ      # mixed-mode S-parameters and NF at typical, 100 ohm differential 
 make check    # the tests, signoff run on every configuration in signoff/, and signoff/pending
 ```
 
-`make corners` repeats `make typ` at every corner, `make design` runs the OPDC design script, and `make plots` writes the curves of section 2. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make corners` repeats `make typ` at every corner, `make design` runs the OPDC design script, and `make datasheet` writes the datasheet and its curves from the runs that `make signoff` leaves in `build/signoff`. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 The project needs these tools on PATH: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module for the layout script (`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` on the make command line), and `signoff`, the sign-off command of this machine. Both commands above first draw the core into `build/layout/core.gds`, because every row simulates the extracted core. `signoff run` judges every row of the specification and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints.
 
