@@ -677,7 +677,7 @@ def reference_current():
     match = re.search(r"^bsource\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\b", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise DatasheetError(f"{path}: no reference current source (bsource ... i = N u)")
-    return float(match.group(1)), "benches/fixtures.sp"
+    return float(match.group(1))
 
 
 # ============================================================================
@@ -985,7 +985,7 @@ class Datasheet:
         if run.inputs.get(fixtures) != sha256(os.path.join(ROOT, fixtures)):
             raise DatasheetError(f"{fixtures} differs from the file that {run.label} simulated "
                                  f"at commit {run.record['commit']}; make the datasheet from that tree")
-        self.iref_ua, _ = reference_current()
+        self.iref_ua = reference_current()
 
         self.statuses = {row["name"]: status(run, row) for row in config.rows}
         self.core_statuses = {row["name"]: status(core_run, row) for row in core_run.config.rows}
