@@ -9,7 +9,7 @@ CONFIG  := signoff/sicboost.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passives_fast_hot hbt_fast_passives_slow_cold
 
-.PHONY: setup typ corners layout core pex sweep crossings check test signoff datasheet design clean
+.PHONY: setup typ corners layout core pex model sweep crossings check test signoff datasheet design clean
 
 # ----------------------------------------------------------------------------
 # Python environment with the pinned packages
@@ -53,6 +53,17 @@ core: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
 
 pex: core typ
+
+# ----------------------------------------------------------------------------
+# Behavioural model: compiled, fitted and simulated at typical
+# ----------------------------------------------------------------------------
+# The model bench compiles its own copy in its run folder; this one is only
+# to stop early on a Verilog-A error.
+model: setup layout
+	mkdir -p build/model
+	openvaf model/sicboost.va -o build/model/sicboost.osdi
+	@$(SIM); sim $(CONFIG) model tt
+	$(VPY) -m model.report build/signoff/sicboost.sim.model/spec/model/tt/model_fit.json
 
 # ----------------------------------------------------------------------------
 # Records outside CI: drive sweep and corner crossings

@@ -412,3 +412,71 @@ loads, put Sdd21 at 9.6 dB at the third crossing, because the gain peak lay
 at 80 GHz. The coil retune after extraction (failure 14) mended it. No row
 of the sign-off runs at this crossing. It is recorded here, 0.5 dB above the
 gain row and 0.6 dB inside the noise row.
+
+3.4 Behavioural model against the transistors
+---------------------------------------------
+
+The model bench fits the Verilog-A model at each corner from its own
+transistor runs on the extracted core (S-parameters from 60 to 90 GHz,
+.noise from 71 to 76 GHz, and one transient with two copies of the amplifier
+at -40 and -17 dBm) and then sweeps the model from -30 to -6 dBm. The runs
+below were made once each, as ``signoff sim signoff/sicboost.toml model
+--corner CORNER`` with the circuits of commit 7d94831, which this model
+leaves unchanged. The transistor 1 dB points are those of the drive sweep
+of section 3.2, which was run again at tt and fast_cold with levels from -22
+to -14 dBm and gave the same drops (2.92 and 4.25 dB at -14 dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor drop at -17 dBm
+     - Model IP1dB
+     - Transistor 1 dB point
+     - Model minus transistors
+     - Sdd21 error
+   * - tt
+     - 1.52 dB
+     - -18.36 dBm
+     - -18.7 dBm
+     - +0.3 dB
+     - 0.016 dB
+   * - slow_hot
+     - 1.01 dB
+     - -16.99 dBm
+     - -17.1 dBm
+     - +0.1 dB
+     - 0.011 dB
+   * - slow_cold
+     - 1.06 dB
+     - -17.15 dBm
+     - -17.3 dBm
+     - +0.1 dB
+     - 0.012 dB
+   * - fast_cold
+     - 2.14 dB
+     - -19.59 dBm
+     - -19.6 dBm
+     - 0.0 dB
+     - 0.062 dB
+
+The model's IP1dB lies within 0.4 dB of the transistors' 1 dB point at both
+corners that were swept again, so the compression law was kept. The law is a
+Rapp limiter on the drive voltage with its knee fixed at 1.75 and its
+saturation voltage fitted at each corner. The knee was chosen from the
+recorded drops of section 3.2, by working out, for each law, how far the
+1 dB point predicted from a fit at -17 dBm lies from the swept one. A tanh
+law, which compresses more softly beyond 1 dB than these transistors, gave
+-0.4, 0.0, -0.2 and -1.3 dB at tt, slow_hot, slow_cold and fast_cold. A knee
+of 1.5 gave +0.1 to -0.4 dB, 1.75 gave +0.25 to -0.12 dB, and 2 gave up to
++0.4 dB. These were calculations on the recorded figures with the limiter's
+describing function, not simulations. Note that with a knee of 1.5 the
+fast_cold point would read about -20.0 dBm, so the row's margin there rests
+on the law as much as on the circuit.
+
+The second planted fault feeds the T2 centre tap from vcc_cb. In one model
+bench run at fast_cold it moved the model's IP1dB from -19.59 to -20.42 dBm,
+which fails the ip1db row, while Sdd21 stayed at 21.2 dB in a sparam run of
+the same copy, so the gain row held. The 0.8 dB shift is small for 0.6 V of
+lost collector headroom, which agrees with section 3.2: the swing at the Q2
+bases sets the compression, not the output.

@@ -215,3 +215,31 @@ apply, which the faults check counts as a failure, and CI at commit 5c92c8e
 would have failed there. The patch was made again against the retuned top
 level, and a run confirmed the catch (Sdd11 -1.6 dB at tt and +1.3 dB at
 fast_cold).
+
+19. Model sweep stalled on a floating source
+============================================
+
+The first drive sweep of the model ran for 11 minutes, grew to 2.9 GB and
+printed no level. The model held only differential elements, so the source
+loop of the sweep deck had no DC path to ground, the matrix was singular at
+in_n, and each transient stalled on "timestep too small". The S-parameter
+deck had hidden it, because its port sources are grounded.
+
+Fix: the model carries a common-mode conductance at each port, taken from
+the sum of the two pin voltages, which stands for the grounded centre taps
+of the balun and T2 and carries no differential current. The whole sweep of
+45 levels now takes about 8 s.
+
+20. tanh compression law too soft
+=================================
+
+The first model used tanh on the drive voltage. Worked out with the
+limiter's describing function on the recorded drive sweep (design review,
+section 3.2), a tanh fitted at one compressing level put the 1 dB point
+1.3 dB below the transistors' at fast_cold, because these transistors
+compress harder than tanh beyond 1 dB. The model would then have failed the
+ip1db row where the transistors meet it.
+
+Fix: a Rapp limiter with its knee fixed at 1.75, which the same working put
+within 0.25 dB of the swept points at every corner, and which the model
+bench runs confirmed (design review, section 3.4).
