@@ -460,6 +460,10 @@ to -14 dBm and gave the same drops (2.92 and 4.25 dB at -14 dBm).
      - 0.0 dB
      - 0.062 dB
 
+At tt and slow_cold the input admittance needs no inductor in the band, and
+the fit holds it at its ceiling of 1 uH, whose susceptance at 73.5 GHz is
+2 uS. The datasheet's parameter table shows these as 1.00e-06 H.
+
 The model's IP1dB lies within 0.4 dB of the transistors' 1 dB point at both
 corners that were swept again, so the compression law was kept. The law is a
 Rapp limiter on the drive voltage with its knee fixed at 1.75 and its
