@@ -13,8 +13,8 @@ code. C1 to C6 come from runs of the first cut after it landed. F1 to F9
 come from an independent review of the rebalanced schematic, made from the
 specification, the netlists and the new budgets alone, in which every
 finding was shown by a run. The table below gives each failing case, its severity, the fix and the
-test or run that covers it. Findings that belong to parts not built yet are
-marked open and stand in ``signoff/pending``.
+test or run that covers it. Findings whose figures are still missed stand
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,9 @@ marked open and stand in ``signoff/pending``.
      - serious
      - The fault connects the T2 centre tap to vcc_cb and is aimed at
        ip1db; the fit exits non-zero below 0.3 dB of compression.
-     - open: comes with the model (pending: fault-t2-centre-tap).
+     - fault t2_centre_tap, caught by spec:ip1db at fast_cold (-20.42 dBm)
+       in the faults check; the gain row held in a sparam run of the
+       patched copy (section 3.4).
    * - R8
      - The function bench read the gain before thermal settling, about 1 dB
        low.
@@ -95,8 +97,8 @@ marked open and stand in ``signoff/pending``.
        clip.
      - margin
      - IP1dB target of -16 dBm at typical, headroom counting both swings.
-     - row compression at every corner; transistor drive sweep, see 3.
-       IP1dB from the model is open (pending: model).
+     - row compression at every corner; transistor drive sweep, see 3;
+       row ip1db from the model, -19.6 dBm at worst (fast_cold).
    * - R10
      - Arithmetic errors in the first headroom and gain tables.
      - minor
