@@ -227,8 +227,9 @@ deck had hidden it, because its port sources are grounded.
 
 Fix: the model carries a common-mode conductance at each port, taken from
 the sum of the two pin voltages, which stands for the grounded centre taps
-of the balun and T2 and carries no differential current. The whole sweep of
-45 levels now takes about 8 s.
+of the balun and T2 and carries no differential current. The sweep of 49
+levels and the model's S-parameter and noise runs now take about 8 s
+together.
 
 20. tanh compression law too soft
 =================================
