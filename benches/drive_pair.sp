@@ -74,4 +74,10 @@ echo "gain_low_db = $&gain_low"
 echo "gain_high_db = $&gain_high"
 echo "gain_drop_db = $&drop"
 echo "gain_change_db = $&change"
+
+* the two available source powers, so a reader need not repeat them
+let pin_low = 10*log10((vlow/2)^2/(2*100)/1e-3)
+let pin_high = 10*log10((vhigh/2)^2/(2*100)/1e-3)
+echo "pin_low_dbm = $&pin_low"
+echo "pin_high_dbm = $&pin_high"
 .endc

@@ -96,12 +96,13 @@ def read_noise(path):
 def read_sweep(text):
     points = [(float(level), float(gain)) for level, gain in
               re.findall(r"^sweep (\S+) (\S+)$", text, re.M)]
-    expected = len(np.arange(-30, -5.9, 0.5))
-    if len(points) != expected:
-        raise BenchError(f"model sweep gave {len(points)} levels, expected {expected}")
+    expected = figure_from_log(text, "sweep_count")
+    if len(points) != expected or len(points) < 10:
+        raise BenchError(f"model sweep gave {len(points)} levels, its loop ran {expected:g}")
     levels, gains = np.array(points).T
-    if not np.all(np.isfinite(gains)):
-        raise BenchError("model sweep holds nan or inf")
+    steps = np.diff(levels)
+    if not np.all(np.isfinite(gains)) or not np.allclose(steps, steps[0]) or steps[0] <= 0:
+        raise BenchError("model sweep holds nan or inf, or its levels are not evenly rising")
     # a measure that failed in the loop leaves a gain far below its neighbours
     jumps = np.abs(np.diff(gains))
     if np.any(jumps > 3):
@@ -192,8 +193,8 @@ def main():
         frequency, sdd = differential(os.path.join(folder, "transistor_sparam.dat"))
         noise_frequency, nf_db = read_noise(os.path.join(folder, "transistor_noise.dat"))
         drive_log = read_log(folder, "transistor_drive")
-        drive = [(-40.0, figure_from_log(drive_log, "gain_low_db")),
-                 (-17.0, figure_from_log(drive_log, "gain_high_db"))]
+        drive = [(figure_from_log(drive_log, "pin_low_dbm"), figure_from_log(drive_log, "gain_low_db")),
+                 (figure_from_log(drive_log, "pin_high_dbm"), figure_from_log(drive_log, "gain_high_db"))]
 
         # fit and compile
         parameters = fit_parameters(frequency, sdd, noise_frequency, nf_db, drive)

@@ -119,8 +119,10 @@ def test_missing_and_garbled_bench_files_fail(tmp_path):
     garbled.write_text("7.1e10 4.6 9\n7.2e10 4.6 9\n7.3e10 4.7 9\n")
     with pytest.raises(bench.BenchError, match="frequency and NF"):
         bench.read_noise(str(garbled))
-    with pytest.raises(bench.BenchError, match="expected"):
+    with pytest.raises(bench.BenchError, match="sweep_count"):
         bench.read_sweep("sweep -30 18.0\nsweep -29.5 18.0\n")
+    with pytest.raises(bench.BenchError, match="loop ran 3"):
+        bench.read_sweep("sweep -30 18.0\nsweep -29.5 18.0\nsweep_count = 3\n")
 
 
 # ----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ let tstart = 0.4e-9
 let tstop = tstart + 20/73.5e9
 let span = tstop - tstart
 let level = -30
+let count = 0
 while level < -5.9
   let vs = 2*sqrt(2*100*1e-3*10^(level/10))
   alter @vsrc[sin] = [ 0 $&vs 73.5e9 0 ]
@@ -29,5 +30,7 @@ while level < -5.9
   echo "sweep $&level $&gain"
   destroy all
   let level = level + 0.5
+  let count = count + 1
 end
+echo "sweep_count = $&count"
 .endc
