@@ -21,7 +21,7 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit a8fa640, with the drawn core extracted (capacitance only) between the coil models. The IP1dB and gain-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on commit f3d0965, whose circuits a8fa640 keeps unchanged: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz).
+The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit 1e87744 (an earlier run at a8fa640, before the model bench stopped repeating its drive levels, gave the same figures), with the drawn core extracted (capacitance only) between the coil models. The IP1dB and gain-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on commit f3d0965, whose circuits 1e87744 keeps unchanged: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz).
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
