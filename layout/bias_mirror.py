@@ -1,0 +1,387 @@
+# ============================================================================
+# bias_mirror.py       bias mirror layout
+# ============================================================================
+
+import klayout.db as db
+
+from common import (GATE_M1, box, cuts, gate_down, hline, jog, kit_cell, land, layer, mirror_rows, mos,
+                    pcell, pin, place, plate, snap, stack, strips, tower, vline)
+
+# ----------------------------------------------------------------------------
+# Bias mirror sizes, as in circuit/bias_mirror.sp
+# ----------------------------------------------------------------------------
+# MOS (w, l, ng) and rppd (w, l) in metres
+MP_REF       = (50e-6, 0.25e-6, 10)    # xmp_ref
+MP_CB        = (75e-6, 0.25e-6, 15)    # xmp_cb
+MP_CE        = (430e-6, 0.25e-6, 86)   # xmp_ce
+MP_OFF       = (2e-6, 0.13e-6, 1)      # xmp_off
+MINV_P       = (2e-6, 0.13e-6, 1)      # xminv_p
+MINV_N       = (1e-6, 0.13e-6, 1)      # xminv_n
+MPH_REF      = (80e-6, 0.5e-6, 16)     # xmph_ref
+MPH_CAS      = (240e-6, 0.5e-6, 48)    # xmph_cas
+M_SWITCH     = (10e-6, 0.13e-6, 2)     # xmref, xmdummy
+M_SINK       = (20e-6, 0.13e-6, 4)     # xmsink_cb, xmsink_cas, drawn in two halves
+M_SWITCH_CAS = (20e-6, 0.13e-6, 4)     # xmsw_cas
+M_OFF        = (2e-6, 0.13e-6, 1)      # xmoff_cb, xmoff_ce
+R_SWITCH     = (1e-6, 1.67e-6)         # xrref, xrdummy, xrsink_*
+R_LEVEL      = (1e-6, 4.57e-6)         # xrlevel_cb
+R_EMITTER_CB = (8e-6, 1.27e-6)         # xre_cb
+R_EMITTER_CE = (8e-6, 0.8e-6)          # xre_ce
+R_CAS        = (2e-6, 7.1e-6)          # xr_cas
+R_DIV_TOP    = (0.5e-6, 258.6e-6)      # xrdiv_top
+R_DIV_BOT    = (0.5e-6, 324.7e-6)      # xrdiv_bot
+C_SUPPLY     = ("30u", "30u")          # xcdec_cb1/2, xcdec_cas1/2
+DIV_SEGMENT  = 10e-6                   # longest divider segment
+
+# ----------------------------------------------------------------------------
+# Bias mirror floorplan (um)
+# ----------------------------------------------------------------------------
+# npn13G2 slots, left to right: the six units on iref in the middle, the
+# three diode references at the ends.
+SLOTS = ["qr_cb", "sink_cas1", "sink_cb1", "ref", "dummy", "sink_cb2", "sink_cas2", "qr_ce", "qr_cas"]
+SLOT_PITCH = 6.3
+X_EDGE     = -7.6                 # west edge, every signal pin
+X_ROWS     = 1.0                  # first PMOS unit and divider segment
+X_CAPS     = 63.0                 # decoupling capacitors, 2 x 2
+Y_PTAP     = -3.9
+Y_EN_B     = -2.25
+Y_EN       = -1.35
+Y_GROUND   = 2.5                  # gnd line across the switch sources
+Y_SINK_CB  = 5.6
+Y_SINK_CAS = 6.4
+Y_RES      = 7.3                  # emitter resistors
+Y_NPN      = 13.4
+Y_LV       = (23.0, 29.4)         # lv PMOS rows on vcc_cb
+Y_HV       = (40.8, 47.4)         # hv PMOS rows on vcc_cas
+Y_DIVIDER  = 56.2
+Y_CAPS     = (5.6, 37.0)
+
+# Collector nets, and their lines above the npn row: y, width
+COLLECTORS = {"qr_cb": "vb_cb", "sink_cas1": "gate_cas", "sink_cb1": "gate_cb", "sink_cb2": "gate_cb",
+              "sink_cas2": "gate_cas", "qr_ce": "vb_ce", "qr_cas": "stack_cas"}
+BAND = {
+    "gate_cas":  (17.9, 0.4),
+    "stack_cas": (17.9, 0.4),
+    "gate_cb":   (18.7, 0.4),
+    "vb_cb":     (19.5, 0.6),
+    "vb_ce":     (20.7, 1.0),
+}
+
+# Metal3 risers west of the rows (x, width) and east of them (x)
+WEST = {"gate_cas": (-1.2, 0.5), "gate_cb": (-2.1, 0.5), "vb_cb": (-3.2, 1.0),
+        "vb_ce": (-5.0, 1.6), "vb_cas": (-6.8, 0.8)}
+EAST = {"drain_cb": 55.9, "en": 58.4, "en_b": 59.4, "stack_cas": 60.4}
+
+# Tracks over the PMOS rows: offset above the row, width
+LV_TRACKS = {"source": (0.55, 0.7), "vb_cb": (1.8, 0.6), "vb_ce": (3.05, 0.7), "drain_cb": (4.3, 0.6)}
+HV_TRACKS = {"source": (0.55, 0.7), "gate_cas": (1.8, 0.6), "vb_cas": (3.05, 0.7)}
+LV_PITCH, HV_PITCH = 1.8, 2.3
+DIV_PITCH = 0.85                   # rppd segments, implant and salicide blocks overlap
+DIV_GAP   = 1.5                    # between the two divider resistors
+
+# Supply straps on TopMetal2: y bottom, top
+STRAPS = {"gnd": (-4.6, 3.6), "vcc_cb": (7.0, 36.9), "vcc_cas": (39.6, 67.6)}
+
+
+def divide(length):
+    """Equal series segments of a long resistor, none over DIV_SEGMENT.
+
+    Segment lengths stay on the 5 nm grid. Where no count up to 20 more
+    divides the length exactly, the last segment takes the remainder.
+    """
+    total, longest = round(length * 1e9), round(DIV_SEGMENT * 1e9)
+    count = -(-total // longest)
+    for trial in range(count, count + 21):
+        if total % (5 * trial) == 0:
+            return [total // trial * 1e-9] * trial
+    part = round(total / count / 5) * 5
+    return [part * 1e-9] * (count - 1) + [(total - part * (count - 1)) * 1e-9]
+
+
+def draw_bias_mirror(layout):
+    cell = layout.create_cell("bias_mirror")
+    npn = kit_cell(layout, "npn13G2")
+    xs = {name: 3.35 + k * SLOT_PITCH for k, name in enumerate(SLOTS)}
+    x_east = xs["qr_cas"] + 3.4
+
+    # npn13G2 row and diode straps
+    for name in SLOTS:
+        place(cell, npn, xs[name], Y_NPN)
+    for name in ("qr_cb", "ref", "dummy", "qr_ce", "qr_cas"):
+        x = xs[name]
+        box(cell, "Metal1", x + 0.9, Y_NPN - 1.26, x + 1.9, Y_NPN - 1.02)
+        box(cell, "Metal1", x + 0.9, Y_NPN + 1.01, x + 1.9, Y_NPN + 1.25)
+        box(cell, "Metal1", x + 1.5, Y_NPN - 1.26, x + 1.9, Y_NPN + 1.25)
+
+    # iref line on Metal3
+    for name in SLOTS[1:7]:
+        x = xs[name]
+        box(cell, "Metal1", x + 0.9, Y_NPN - 1.26, x + 1.75, Y_NPN - 1.02)
+        jog(cell, x + 1.55, Y_NPN - 1.14, "Metal1", "Metal3")
+    hline(cell, "Metal3", X_EDGE, xs["sink_cas2"] + 1.75, Y_NPN - 1.14, 0.5)
+    pin(cell, "Metal3", "iref", X_EDGE, Y_NPN - 1.39, X_EDGE + 1, Y_NPN - 0.89)
+
+    # Enable, gnd and substrate lines
+    hline(cell, "Metal2", X_EDGE, EAST["en"] + 0.25, Y_EN, 0.5)
+    hline(cell, "Metal2", xs["qr_cb"], EAST["en_b"] + 0.25, Y_EN_B, 0.5)
+    pin(cell, "Metal2", "en", X_EDGE, Y_EN - 0.25, X_EDGE + 1, Y_EN + 0.25)
+    hline(cell, "Metal2", 0.35, x_east, Y_GROUND, 1.0)
+    ptap = pcell(layout, "ptap1", w=round((x_east - 0.35) * 1e-6, 12), l=0.78e-6)
+    place(cell, ptap, 0.35, Y_PTAP)
+    for k in range(len(SLOTS) + 1):
+        x = 0.2 + k * SLOT_PITCH
+        stack(cell, x, Y_PTAP + 0.39, "Metal1", "TopMetal2")
+        stack(cell, x, Y_GROUND, "Metal2", "TopMetal2")
+
+    # Reference and sink units
+    switch_gates = {"ref": Y_EN, "dummy": Y_EN_B}
+    resistor = pcell(layout, "rppd", w=R_SWITCH[0], l=R_SWITCH[1])
+    low, high = strips(resistor)
+    for name in SLOTS[1:7]:
+        x = xs[name]
+        size = M_SWITCH if name in ("ref", "dummy") else M_SINK
+        terminals, gate = mos(cell, "nmos", size, x - 0.66, 0.0, ng=2)
+        gate_down(cell, gate, switch_gates.get(name, Y_EN))
+        for strip in terminals[0::2]:
+            box(cell, "Metal1", strip.left, 4.0, strip.right, strip.top)
+            land(cell, snap(strip.center().x), Y_GROUND)
+        box(cell, "Metal1", x - 0.15, 4.5, x + 0.15, Y_RES + low.top)
+        place(cell, resistor, x - 0.5, Y_RES)
+        top = high.moved(db.DVector(x - 0.5, Y_RES))
+        box(cell, "Metal2", x - 0.5, top.bottom, x + 0.5, Y_NPN - 0.7)
+        cuts(cell, "Via1", x - 0.45, top.bottom, x + 0.45, top.top)
+    for name, y in (("sink_cb", Y_SINK_CB), ("sink_cas", Y_SINK_CAS)):
+        left, right = xs[name + "1"], xs[name + "2"]
+        land(cell, left, y)
+        land(cell, right, y)
+        hline(cell, "Metal2", left - 0.145, right + 0.145, y, 0.4)
+
+    # vb_cb and vb_ce diodes, emitter resistors upright
+    for name, size in (("qr_cb", R_EMITTER_CB), ("qr_ce", R_EMITTER_CE)):
+        emitter = pcell(layout, "rppd", w=size[0], l=size[1])
+        low, high = strips(emitter)
+        x = xs[name]
+        origin = db.DTrans(db.DTrans.R90, x - 0.95, 1.2)
+        cell.insert(db.DCellInstArray(emitter.cell_index(), origin))
+        to_emitter, to_gnd = origin * low, origin * high
+        box(cell, "Metal2", x - 0.95, 5.2, x + 0.45, Y_NPN - 0.7)
+        cuts(cell, "Via1", to_emitter.left, 5.3, to_emitter.right, to_emitter.top - 0.1)
+        box(cell, "Metal2", to_gnd.left - 0.1, to_gnd.bottom, to_gnd.right + 0.1, to_gnd.top)
+        cuts(cell, "Via1", to_gnd.left, to_gnd.bottom, to_gnd.right, to_gnd.top)
+
+        terminals, gate = mos(cell, "nmos", M_OFF, x + 0.95, 0.0)
+        gate_down(cell, gate, Y_EN_B)
+        source, drain = terminals
+        box(cell, "Metal1", source.left, 1.5, source.right, 2.8)
+        land(cell, snap(source.center().x), Y_GROUND)
+        box(cell, "Metal1", drain.left - 0.08, 1.5, drain.right + 0.06, Y_NPN - 1.02)
+
+    # stack_cas diode and switch
+    x = xs["qr_cas"]
+    terminals, gate = mos(cell, "nmos", M_SWITCH_CAS, x - 1.17, 0.0)
+    gate_down(cell, gate, Y_EN)
+    for strip in terminals[0::2]:
+        land(cell, snap(strip.center().x), Y_GROUND)
+    box(cell, "Metal2", x - 0.75, 3.4, x + 0.75, Y_NPN - 0.7)
+    for strip in terminals[1::2]:
+        for y in (3.7, 4.4):
+            land(cell, snap(strip.center().x), y)
+
+    # Inverter nmos
+    terminals, gate = mos(cell, "nmos", MINV_N, x + 2.0, 0.0)
+    gate_down(cell, gate, Y_EN)
+    source, drain = terminals
+    box(cell, "Metal1", source.left, 0.5, source.right, 2.8)
+    land(cell, snap(source.center().x), Y_GROUND)
+    box(cell, "Metal1", drain.left, 0.5, drain.right, 4.2)
+    jog(cell, snap(drain.center().x), 4.0, "Metal1", "Metal2")
+    hline(cell, "Metal2", snap(drain.center().x), EAST["en_b"] + 0.25, 4.0, 0.4)
+
+    # Collector lines above the row
+    for name, net in COLLECTORS.items():
+        x = xs[name]
+        half = 0.9 if net == "vb_ce" else 0.4
+        y, width = BAND[net]
+        box(cell, "Metal1", x - half, Y_NPN + 1.01, x + half, y + width / 2)
+        cuts(cell, "Via1", x - half, y - width / 2, x + half, y + width / 2)
+    for net in ("gate_cas", "gate_cb", "vb_cb", "vb_ce"):
+        y, width = BAND[net]
+        reach = max(xs[name] for name, line in COLLECTORS.items() if line == net)
+        x_riser, riser = WEST[net]
+        hline(cell, "Metal2", x_riser - riser / 2, reach + 0.9, y, width)
+        cuts(cell, "Via2", x_riser - riser / 2, y - width / 2, x_riser + riser / 2, y + width / 2)
+    y, width = BAND["stack_cas"]
+    hline(cell, "Metal2", xs["qr_cas"] - 0.4, EAST["stack_cas"] + 0.25, y, width)
+    jog(cell, EAST["stack_cas"], y, "Metal2", "Metal3")
+
+    # lv PMOS mirror on vcc_cb
+    x_lv = mirror_rows(cell, "pmos", [("drain_cb", MP_REF), ("vb_cb", MP_CB), ("vb_ce", MP_CE)],
+                       X_ROWS, LV_PITCH, Y_LV, LV_TRACKS)
+
+    # xmp_off and inverter pmos
+    y = Y_LV[0]
+    x_off = x_lv + 1.0
+    terminals, off_gate = mos(cell, "pmos", MP_OFF, x_off, y)
+    source, drain = terminals
+    land(cell, snap(source.center().x), y + LV_TRACKS["source"][0])
+    box(cell, "Metal1", drain.left, y + 1.5, drain.right + 0.1, Y_LV[1] + GATE_M1[1])
+    terminals, inverter_gate = mos(cell, "pmos", MINV_P, x_off + 1.6, y)
+    source, drain = terminals
+    land(cell, snap(source.center().x), y + LV_TRACKS["source"][0])
+    box(cell, "Metal1", drain.left, y + 1.5, drain.right, y + 5.6)
+    jog(cell, snap(drain.center().x), y + 5.4, "Metal1", "Metal2")
+    hline(cell, "Metal2", snap(drain.center().x), EAST["en_b"] + 0.25, y + 5.4, 0.4)
+    box(cell, "Metal1", off_gate.left, y + GATE_M1[0], EAST["en"] + 0.2, y + GATE_M1[1])
+    jog(cell, EAST["en"], y + GATE_M1[0] + 0.13, "Metal1", "Metal3")
+    x_nwell = inverter_gate.right + 0.8
+
+    for y in Y_LV:
+        hline(cell, "Metal2", X_ROWS - 0.3, x_nwell - 0.5, y + LV_TRACKS["source"][0], LV_TRACKS["source"][1])
+        for net in ("vb_cb", "vb_ce"):
+            offset, width = LV_TRACKS[net]
+            x_riser, riser = WEST[net]
+            hline(cell, "Metal2", x_riser - riser / 2, x_lv, y + offset, width)
+            cuts(cell, "Via2", x_riser - riser / 2, y + offset - width / 2, x_riser + riser / 2, y + offset + width / 2)
+        offset, width = LV_TRACKS["drain_cb"]
+        hline(cell, "Metal2", X_ROWS - 0.3, EAST["drain_cb"] + 0.3, y + offset, width)
+        cuts(cell, "Via2", EAST["drain_cb"] - 0.3, y + offset - width / 2, EAST["drain_cb"] + 0.3, y + offset + width / 2)
+        box(cell, "Metal1", WEST["gate_cb"][0] - 0.2, y + GATE_M1[0], X_ROWS + 0.5, y + GATE_M1[1])
+        jog(cell, WEST["gate_cb"][0], y + GATE_M1[0] + 0.13, "Metal1", "Metal3")
+        for x in (X_ROWS + 6.0, X_ROWS + 18.6, X_ROWS + 31.2, X_ROWS + 43.8):
+            stack(cell, x, y + LV_TRACKS["source"][0], "Metal2", "TopMetal2")
+    vline(cell, "Metal3", EAST["drain_cb"], Y_LV[0] + 3.9, Y_LV[1] + 4.7, 0.6)
+
+    # Level shift resistor
+    y = Y_LV[1]
+    level = pcell(layout, "rppd", w=R_LEVEL[0], l=R_LEVEL[1])
+    low, high = strips(level)
+    x_level = EAST["drain_cb"] + 0.9
+    place(cell, level, x_level, y - 0.2)
+    top = high.moved(db.DVector(x_level, y - 0.2))
+    box(cell, "Metal1", x_lv, y + GATE_M1[0], x_level + 0.5, y + GATE_M1[1])
+    box(cell, "Metal2", EAST["drain_cb"], y + 4.0, top.right, top.top + 0.05)
+    cuts(cell, "Via1", top.left, top.bottom, top.right, top.top)
+
+    # lv n-well and tie
+    ntap = pcell(layout, "ntap1", w=round((x_nwell - X_ROWS - 0.6) * 1e-6, 12), l=1e-6)
+    place(cell, ntap, X_ROWS, Y_LV[1] + 5.8)
+    for x in (X_ROWS + 6.0, X_ROWS + 24.9, X_ROWS + 43.8):
+        stack(cell, x, Y_LV[1] + 6.3, "Metal1", "TopMetal2")
+    box(cell, "NWell", X_ROWS - 1.0, Y_LV[0] - 0.9, x_nwell, Y_LV[1] + 7.3)
+
+    # hv PMOS mirror on vcc_cas
+    x_hv = mirror_rows(cell, "pmosHV", [("gate_cas", MPH_REF), ("vb_cas", MPH_CAS)],
+                       X_ROWS, HV_PITCH, Y_HV, HV_TRACKS)
+    for y in Y_HV:
+        hline(cell, "Metal2", X_ROWS - 0.3, x_hv, y + HV_TRACKS["source"][0], HV_TRACKS["source"][1])
+        for net in ("gate_cas", "vb_cas"):
+            offset, width = HV_TRACKS[net]
+            x_riser, riser = WEST[net]
+            hline(cell, "Metal2", x_riser - riser / 2, x_hv, y + offset, width)
+            cuts(cell, "Via2", x_riser - riser / 2, y + offset - width / 2, x_riser + riser / 2, y + offset + width / 2)
+        box(cell, "Metal1", WEST["gate_cas"][0] - 0.2, y + GATE_M1[0], X_ROWS + 0.5, y + GATE_M1[1])
+        jog(cell, WEST["gate_cas"][0], y + GATE_M1[0] + 0.13, "Metal1", "Metal3")
+        for x in (X_ROWS + 6.0, X_ROWS + 18.6, X_ROWS + 31.2):
+            stack(cell, x, y + HV_TRACKS["source"][0], "Metal2", "TopMetal2")
+    ntap = pcell(layout, "ntap1", w=round((x_hv - X_ROWS) * 1e-6, 12), l=1e-6)
+    place(cell, ntap, X_ROWS, Y_HV[1] + 6.0)
+    for x in (X_ROWS + 6.0, X_ROWS + 18.6, X_ROWS + 31.2):
+        stack(cell, x, Y_HV[1] + 6.5, "Metal1", "TopMetal2")
+    oxide = cell.dbbox_per_layer(layer(layout, "ThickGateOx"))
+    box(cell, "ThickGateOx", oxide.left, Y_HV[0] - 1.0, oxide.right, oxide.top)
+    box(cell, "NWell", X_ROWS - 1.2, Y_HV[0] - 1.6, x_hv + 1.2, Y_HV[1] + 7.5)
+
+    # Stack resistor and stack_cas riser
+    y_track = Y_HV[1] + HV_TRACKS["vb_cas"][0]
+    stack_resistor = pcell(layout, "rppd", w=R_CAS[0], l=R_CAS[1])
+    low, high = strips(stack_resistor)
+    x_cas = x_hv + 3.0
+    y_cas = y_track - high.center().y
+    place(cell, stack_resistor, x_cas, y_cas)
+    bottom, top = low.moved(db.DVector(x_cas, y_cas)), high.moved(db.DVector(x_cas, y_cas))
+    hline(cell, "Metal2", x_hv, top.right, y_track, HV_TRACKS["vb_cas"][1])
+    cuts(cell, "Via1", top.left, top.bottom, top.right, top.top)
+    vline(cell, "Metal3", EAST["stack_cas"], BAND["stack_cas"][0], bottom.center().y + 0.2, 0.4)
+    jog(cell, EAST["stack_cas"], bottom.center().y, "Metal2", "Metal3")
+    hline(cell, "Metal2", bottom.left, EAST["stack_cas"], bottom.center().y, 0.4)
+    cuts(cell, "Via1", bottom.left, bottom.bottom, bottom.right, bottom.top)
+
+    # East risers for en and en_b
+    vline(cell, "Metal3", EAST["en"], Y_EN - 0.2, Y_LV[0] + GATE_M1[1], 0.4)
+    jog(cell, EAST["en"], Y_EN, "Metal2", "Metal3")
+    vline(cell, "Metal3", EAST["en_b"], Y_EN_B - 0.2, Y_LV[0] + 5.6, 0.4)
+    for y in (Y_EN_B, 4.0, Y_LV[0] + 5.4):
+        jog(cell, EAST["en_b"], y, "Metal2", "Metal3")
+
+    # West risers and output pins
+    tops = {"gate_cas": Y_HV[1] + HV_TRACKS["gate_cas"][0], "gate_cb": Y_LV[1] + GATE_M1[1],
+            "vb_cb": Y_LV[1] + LV_TRACKS["vb_cb"][0], "vb_ce": Y_LV[1] + LV_TRACKS["vb_ce"][0],
+            "vb_cas": Y_HV[1] + HV_TRACKS["vb_cas"][0]}
+    bottoms = {"gate_cas": BAND["gate_cas"][0], "gate_cb": BAND["gate_cb"][0], "vb_cb": BAND["vb_cb"][0],
+               "vb_ce": BAND["vb_ce"][0], "vb_cas": Y_HV[0] + HV_TRACKS["vb_cas"][0]}
+    for net, (x, width) in WEST.items():
+        vline(cell, "Metal3", x, bottoms[net] - 0.5, tops[net] + 0.5, width)
+    for net, y, width in (("vb_cb", Y_LV[0] + 2.45, 1.0), ("vb_ce", Y_LV[1] + 2.45, 1.2),
+                          ("vb_cas", Y_HV[0] + 4.4, 1.0)):
+        x, riser = WEST[net]
+        hline(cell, "Metal4", X_EDGE, x + riser / 2, y, width)
+        cuts(cell, "Via3", x - riser / 2, y - width / 2, x + riser / 2, y + width / 2)
+        pin(cell, "Metal4", net, X_EDGE, y - width / 2, X_EDGE + 1, y + width / 2)
+
+    # Divider as series segments, vcc_cas to vb_cas to gnd. A segment of
+    # another length stands apart, because steps in the implant edges of
+    # abutting segments break the spacing rules.
+    chain, heads, x = [], [], X_ROWS
+    for index, (width, length) in enumerate((R_DIV_TOP, R_DIV_BOT)):
+        if index:
+            junction = len(chain) - 1
+        for part in divide(length):
+            if chain and part != chain[-1]:
+                x += DIV_GAP - DIV_PITCH
+            segment = pcell(layout, "rppd", w=width, l=part)
+            place(cell, segment, x, Y_DIVIDER)
+            heads.append([strip.moved(db.DVector(x, Y_DIVIDER)) for strip in strips(segment)])
+            chain.append(part)
+            x += DIV_PITCH
+    for k in range(len(chain) - 1):
+        end = 1 - k % 2
+        a, b = heads[k][end], heads[k + 1][end]
+        box(cell, "Metal1", a.left, min(a.bottom, b.bottom), b.right, max(a.top, b.top))
+        if k == junction:
+            x = snap((a.right + b.left) / 2)
+            y = snap(a.center().y)
+            jog(cell, x, y, "Metal1", "Metal3")
+            vline(cell, "Metal3", x, y_track, y, 0.4)
+            jog(cell, x, y_track, "Metal2", "Metal3")
+    first = heads[0][0]
+    box(cell, "Metal1", X_ROWS - 2.6, first.bottom, first.right, first.top)
+    stack(cell, X_ROWS - 1.8, first.center().y, "Metal1", "TopMetal2")
+    last = heads[-1][1 - (len(chain) - 1) % 2]
+    box(cell, "Metal1", last.left, last.bottom, last.right + 2.6, last.top)
+    x_gnd = last.right + 1.8
+    stack(cell, x_gnd, last.center().y, "Metal1", "Metal5")
+    hline(cell, "Metal5", x_gnd, X_CAPS, last.center().y, 1.0)
+
+    # Decoupling capacitors
+    capacitor = pcell(layout, "cmim", w=C_SUPPLY[0], l=C_SUPPLY[1])
+    mim = plate(capacitor, "TopMetal1")
+    frame = plate(capacitor, "Metal5")
+    step = frame.width() + 0.8
+    for y, net in zip(Y_CAPS, ("vcc_cb", "vcc_cas")):
+        for column in range(2):
+            x = X_CAPS + column * step
+            place(cell, capacitor, x, y)
+            top = mim.moved(db.DVector(x, y)) & db.DBox(x, STRAPS[net][0], x + step, STRAPS[net][1])
+            cuts(cell, "TopVia2", top.left, top.bottom, top.right, top.top)
+    x_right = X_CAPS + step + frame.right
+    box(cell, "Metal5", X_CAPS + frame.left, Y_CAPS[0] + frame.top - 0.2, x_right, Y_CAPS[1] + frame.bottom + 0.2)
+    box(cell, "Metal5", X_CAPS + frame.right - 0.2, Y_CAPS[0] + frame.bottom,
+        X_CAPS + step + frame.left + 0.2, Y_CAPS[1] + frame.top)
+    box(cell, "Metal5", X_CAPS + frame.left, 0.6, x_right, Y_CAPS[0] + frame.bottom + 0.2)
+    tower(cell, X_CAPS + frame.left, 0.6, x_right, STRAPS["gnd"][1] - 0.4, "Metal5", "TopMetal2")
+
+    # Supply straps and pins
+    for net, (y1, y2) in STRAPS.items():
+        box(cell, "TopMetal2", X_EDGE, y1, x_right, y2)
+        pin(cell, "TopMetal2", net, X_EDGE, y1, X_EDGE + 2, y2)
+    return cell
