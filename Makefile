@@ -9,7 +9,7 @@ CONFIG  := signoff/sicboost.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passives_fast_hot hbt_fast_passives_slow_cold
 
-.PHONY: setup typ corners layout core pex model sweep crossings check test signoff datasheet design clean
+.PHONY: setup typ corners layout xor core pex model sweep crossings check test signoff datasheet design clean
 
 # ----------------------------------------------------------------------------
 # Python environment with the pinned packages
@@ -48,6 +48,12 @@ corners: setup layout
 # ----------------------------------------------------------------------------
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+
+# XOR of the drawn core against the drawing of another commit, for example
+# make xor REF=f8a82ed
+xor: layout
+	@test -n "$(REF)" || { echo "REF names the reference commit, for example make xor REF=f8a82ed"; exit 2; }
+	$(KLAYOUT_PYTHON) layout/xor.py --ref $(REF) build/layout/core.gds
 
 core: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
