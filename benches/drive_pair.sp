@@ -19,7 +19,9 @@ xbias_high  vcc_cb_high vcc_cas_high iref_high en_high  dc_bias
 * Two copies of the amplifier, one at each level
 * ----------------------------------------------------------------------------
 * The tone starts at time zero from the operating point, which holds the
-* thermal steady state, and is read over 34 whole periods from 1.2 ns.
+* thermal steady state, and is read over 10 whole periods from 0.4 ns. A
+* convergence run against 34 periods from 1.2 ns put both gains within
+* 0.01 dB at -17 dBm (design review, section on CI time).
 rsp_low   in_p_low   src_p_low  50
 vsrc_low  src_p_low  src_n_low  dc 0 sin(0 {vlow} {ftone} 0)
 rsn_low   src_n_low  in_n_low   50
@@ -51,8 +53,8 @@ bsin_high sin_high 0  v = v(out_p_high,out_n_high)*sin(2*pi*{ftone}*time)
 .control
 option method=trap trtol=1 reltol=1e-4
 save v(cos_low) v(sin_low) v(cos_high) v(sin_high) v(level_low_node) v(level_high_node)
-let tstart = 1.2e-9
-let tstop = tstart + 34/73.5e9
+let tstart = 0.4e-9
+let tstop = tstart + 10/73.5e9
 tran 0.25p $&tstop 0 0.25p
 
 * no preset values: a measure that fails leaves its vector undefined, and the
