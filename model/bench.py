@@ -19,6 +19,12 @@ SHAPE_BAND = (66 * GHZ, 81 * GHZ)
 G_COMMON = 20e-3
 NGSPICE_MINUTES = 40
 
+# differential source resistances of the noise decks, in ohm; the noise
+# sources are fitted at three and checked at the other two
+NOISE_SOURCES = (50, 70, 100, 140, 200)
+FIT_SOURCES = (50, 100, 200)
+CHECK_SOURCES = (70, 140)
+
 TRANSISTOR_DECKS = ("transistor_sparam", "transistor_noise", "transistor_drive")
 MODEL_DECKS = ("model_sparam", "model_noise", "model_sweep")
 
@@ -87,10 +93,33 @@ def figure_from_log(text, name):
 def read_noise(path):
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no noise data")
-    table = np.loadtxt(path, ndmin=2)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: not a table of numbers ({error})") from None
     if table.shape[0] < 3 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: expected rows of frequency and NF, got shape {table.shape}")
     return table[:, 0], table[:, 1]
+
+
+def read_noise_set(folder, prefix, sources=NOISE_SOURCES):
+    """NF at each source resistance, {ohm: nf_db}, on one frequency grid."""
+    tables, grid = {}, None
+    for source in sources:
+        frequency, nf_db = read_noise(os.path.join(folder, f"{prefix}_{source}.dat"))
+        if grid is None:
+            grid = frequency
+        elif frequency.shape != grid.shape or not np.allclose(frequency, grid, rtol=1e-9):
+            raise BenchError(f"{prefix}_{source}.dat: frequencies differ from those at {sources[0]} ohm")
+        tables[source] = nf_db
+    return grid, tables
+
+
+def remove_stale(folder, prefix, sources=NOISE_SOURCES):
+    for source in sources:
+        path = os.path.join(folder, f"{prefix}_{source}.dat")
+        if os.path.exists(path):
+            os.remove(path)
 
 
 def read_sweep(text):
@@ -119,23 +148,25 @@ def differential(path):
 # ----------------------------------------------------------------------------
 # Fit of the model parameters
 # ----------------------------------------------------------------------------
-def fit_parameters(frequency, sdd, noise_frequency, nf_db, drive):
+def fit_parameters(frequency, sdd, noise, drive):
     s11, s21, s22 = sdd[:, 0, 0], sdd[:, 1, 0], sdd[:, 1, 1]
     in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
     shape = (frequency >= SHAPE_BAND[0] - 1) & (frequency <= SHAPE_BAND[1] + 1)
 
+    # The input susceptance is small beside the conductance and can fall
+    # across 71-76 GHz, which no positive L and C follow, so its trend over
+    # the wider band sets them.
     y11 = fit.port_admittance(s11)
     y22 = fit.port_admittance(s22)
-    g_in, c_in, k_in = fit.fit_port(frequency[in_band], y11[in_band])
-    g_out, c_out, k_out = fit.fit_port(frequency[in_band], y22[in_band])
+    g_in, c_in, k_in = fit.fit_port(frequency[shape], y11[shape], "in", conductance_band=BAND)
+    g_out, c_out, k_out = fit.fit_port(frequency[in_band], y22[in_band], "out")
     y11_model = fit.port_model(frequency, g_in, c_in, k_in)
     y22_model = fit.port_model(frequency, g_out, c_out, k_out)
 
     y21 = fit.transfer_admittance(s21, y11_model, y22_model)
     gm, f_band, q_band = fit.fit_band(frequency[shape], np.abs(y21[shape]))
 
-    z_in = 1 / fit.port_model(noise_frequency, g_in, c_in, k_in)
-    e_noise, i_noise = fit.fit_noise(z_in, nf_db)
+    e_noise, i_noise, g_cor = fit.fit_noise([(source, noise[source]) for source in FIT_SOURCES])
 
     z_tone = 1 / complex(fit.port_model(TONE, g_in, c_in, k_in))
     port_ratio = abs(z_tone / (z_tone + fit.Z_DIFF))
@@ -154,7 +185,8 @@ def fit_parameters(frequency, sdd, noise_frequency, nf_db, drive):
         ("v_sat",    v_sat,         "V",       "saturation voltage of the limiter"),
         ("knee",     fit.KNEE,      "",        "sharpness of the limiter, fixed"),
         ("e_noise",  e_noise,       "V/rtHz",  "input noise voltage"),
-        ("i_noise",  i_noise,       "A/rtHz",  "input noise current"),
+        ("i_noise",  i_noise,       "A/rtHz",  "input noise current, uncorrelated part"),
+        ("g_cor",    g_cor,         "S",       "correlation admittance of the noise sources"),
         ("g_common", G_COMMON,      "S",       "common-mode conductance a port, fixed"),
     ]
 
@@ -188,16 +220,17 @@ def main():
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise BenchError(f"{path}: missing")
+        remove_stale(folder, "transistor_noise")
         run_decks(folder, {name: write_deck(folder, name, [header, netlist, os.path.join(decks, f"{name}.sp")])
                            for name in TRANSISTOR_DECKS})
         frequency, sdd = differential(os.path.join(folder, "transistor_sparam.dat"))
-        noise_frequency, nf_db = read_noise(os.path.join(folder, "transistor_noise.dat"))
+        noise_frequency, noise = read_noise_set(folder, "transistor_noise")
         drive_log = read_log(folder, "transistor_drive")
         drive = [(figure_from_log(drive_log, "pin_low_dbm"), figure_from_log(drive_log, "gain_low_db")),
                  (figure_from_log(drive_log, "pin_high_dbm"), figure_from_log(drive_log, "gain_high_db"))]
 
         # fit and compile
-        parameters = fit_parameters(frequency, sdd, noise_frequency, nf_db, drive)
+        parameters = fit_parameters(frequency, sdd, noise, drive)
         card = os.path.join(folder, "model_card.sp")
         with open(card, "w") as handle:
             handle.write(model_card(parameters))
@@ -208,10 +241,11 @@ def main():
             raise BenchError(f"openvaf failed: {tail(compiled.stdout + compiled.stderr)}")
 
         # model
+        remove_stale(folder, "model_noise")
         run_decks(folder, {name: write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
                            for name in MODEL_DECKS})
         model_frequency, model_sdd = differential(os.path.join(folder, "model_sparam.dat"))
-        model_noise_frequency, model_nf_db = read_noise(os.path.join(folder, "model_noise.dat"))
+        model_noise_frequency, model_noise = read_noise_set(folder, "model_noise")
         levels, gains = read_sweep(read_log(folder, "model_sweep"))
         ip1db = fit.one_db_point(levels, gains)
     except (BenchError, fit.FitError, MeasurementError, OSError, ValueError) as error:
@@ -222,19 +256,23 @@ def main():
     transistor = {
         "sdd21_db": at_tone(frequency, band.db20(sdd[:, 1, 0])),
         "sdd11_db": at_tone(frequency, band.db20(sdd[:, 0, 0])),
-        "nf_db": at_tone(noise_frequency, nf_db),
+        "nf_db": at_tone(noise_frequency, noise[100]),
+        **{f"nf_{source}_db": at_tone(noise_frequency, noise[source]) for source in CHECK_SOURCES},
         "drive": [{"pin_dbm": level, "gain_db": gain} for level, gain in drive],
     }
     model = {
         "sdd21_db": at_tone(model_frequency, band.db20(model_sdd[:, 1, 0])),
         "sdd11_db": at_tone(model_frequency, band.db20(model_sdd[:, 0, 0])),
-        "nf_db": at_tone(model_noise_frequency, model_nf_db),
+        "nf_db": at_tone(model_noise_frequency, model_noise[100]),
+        **{f"nf_{source}_db": at_tone(model_noise_frequency, model_noise[source]) for source in CHECK_SOURCES},
         "ip1db_dbm": ip1db,
     }
+    for source in CHECK_SOURCES:
+        model[f"nf_error_{source}_db"] = abs(model[f"nf_{source}_db"] - transistor[f"nf_{source}_db"])
     model["gain_error_db"] = abs(model["sdd21_db"] - transistor["sdd21_db"])
     in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
     band_error = float(np.max(np.abs(band.db20(model_sdd[in_band, 1, 0]) - band.db20(sdd[in_band, 1, 0]))))
-    nf_band_error = float(np.max(np.abs(model_nf_db - nf_db)))
+    nf_band_error = float(np.max(np.abs(model_noise[100] - noise[100])))
 
     record = {
         "corner": corner,
@@ -252,7 +290,9 @@ def main():
     print(f"ip1db_dbm = {ip1db:.6g}")
     print(f"gain_error_band_db = {band_error:.6g}")
     print(f"nf_error_band_db = {nf_band_error:.6g}")
-    for name in ("sdd21_db", "sdd11_db", "nf_db"):
+    for source in CHECK_SOURCES:
+        print(f"nf_error_{source}_db = {model[f'nf_error_{source}_db']:.6g}")
+    for name in ("sdd21_db", "sdd11_db", "nf_db") + tuple(f"nf_{source}_db" for source in CHECK_SOURCES):
         print(f"transistor_{name} = {transistor[name]:.6g}")
         print(f"model_{name} = {model[name]:.6g}")
     print(f"transistor_drop_db = {drive[0][1] - drive[1][1]:.6g}")

@@ -2,14 +2,13 @@
 # fit.py             behavioural model parameters from transistor runs
 # ============================================================================
 import numpy as np
-from scipy.optimize import brentq, least_squares, lsq_linear
+from scipy.optimize import brentq, least_squares
 
 BOLTZMANN = 1.380649e-23
 T_SOURCE = 290.0
 Z_DIFF = 100.0
 KNEE = 1.75
 LEAST_COMPRESSION_DB = 0.3
-LARGEST_INDUCTANCE = 1e-6
 
 
 class FitError(Exception):
@@ -24,18 +23,31 @@ def port_admittance(reflection, z0=Z_DIFF):
     return (1 - reflection) / (1 + reflection) / z0
 
 
-def fit_port(frequency, admittance):
-    """Conductance, capacitance and inverse inductance in parallel, least squares."""
-    omega = 2 * np.pi * np.asarray(frequency, float)
+def fit_port(frequency, admittance, port="port", conductance_band=None):
+    """Conductance, capacitance and inverse inductance in parallel, least squares.
+
+    The conductance is the mean over conductance_band (low, high) in Hz where
+    one is given, and over every frequency otherwise.
+    """
+    frequency = np.asarray(frequency, float)
+    omega = 2 * np.pi * frequency
     admittance = np.asarray(admittance, complex)
     _finite(admittance, "port admittance")
-    conductance = max(float(np.mean(admittance.real)), 0.0)
+    chosen = np.ones(len(frequency), bool)
+    if conductance_band is not None:
+        chosen = (frequency >= conductance_band[0] - 1) & (frequency <= conductance_band[1] + 1)
+        if not chosen.any():
+            raise FitError(f"no frequency of the port fit lies in {conductance_band}")
+    conductance = float(np.mean(admittance.real[chosen]))
     columns = np.column_stack([omega, -1 / omega])
     scale = np.abs(columns).max(axis=0)
-    solution = lsq_linear(columns / scale, admittance.imag, bounds=(0, np.inf))
-    capacitance, inverse_inductance = solution.x / scale
-    # an inductor the fit leaves out is held at 1 uH, 2 uS at the tone
-    inverse_inductance = max(inverse_inductance, 1 / LARGEST_INDUCTANCE)
+    solution, *_ = np.linalg.lstsq(columns / scale, admittance.imag, rcond=None)
+    capacitance, inverse_inductance = solution / scale
+    # A susceptance that falls across the fit band asks for a negative L or
+    # C. Neither is a port the transient can run, so the fit stops there.
+    _inside(f"g_{port}", conductance, 0, np.inf)
+    _inside(f"c_{port}", capacitance, 0, np.inf)
+    _inside(f"1/l_{port}", inverse_inductance, 0, np.inf)
     return conductance, float(capacitance), float(inverse_inductance)
 
 
@@ -77,6 +89,8 @@ def fit_band(frequency, magnitude):
     result = least_squares(residual, start, bounds=bounds, x_scale=[start[0], start[1], 1])
     if not result.success:
         raise FitError(f"band-pass fit did not converge: {result.message}")
+    for name, value, low, high, active in zip(("gm", "f_band", "q_band"), result.x, *bounds, result.active_mask):
+        _inside(name, value if active == 0 else (low if active < 0 else high), low, high)
     return tuple(float(value) for value in result.x)
 
 
@@ -156,31 +170,68 @@ def one_db_point(levels, gains):
 
 
 # ----------------------------------------------------------------------------
-# Noise: series voltage and shunt current, white, uncorrelated
+# Noise: series voltage at the port, shunt current, correlated through g_cor
 # ----------------------------------------------------------------------------
-def noise_factor(z_in, e_noise, i_noise, r_source=Z_DIFF):
-    z_in = np.asarray(z_in, complex)
-    source = 4 * BOLTZMANN * T_SOURCE * r_source
-    return (1 + e_noise ** 2 * np.abs(z_in + r_source) ** 2 / (np.abs(z_in) ** 2 * source)
-            + i_noise ** 2 * r_source ** 2 / source)
+# With a real source resistance R (differential, Gs = 1/R) the model gives
+#   F = 1 + (Gu + Rn (Gs + g_cor)^2) / Gs,  Rn = e^2/4kT,  Gu = i^2/4kT,
+# that is F - 1 = (Gu + Rn g_cor^2) R + 2 Rn g_cor + Rn / R. Any linear
+# two-port driven from real sources has this form, with three coefficients,
+# so NF at fewer than three source resistances leaves the split of e, i and
+# g_cor open. A correlation susceptance cannot be told from i with real
+# sources, so it is left in i.
+LEAST_SOURCE_STEP = 1.1
 
 
-def fit_noise(z_in, nf_db, r_source=Z_DIFF):
-    """e_noise (V/rtHz) and i_noise (A/rtHz) that give the NF, least squares."""
-    z_in = np.asarray(z_in, complex)
-    nf_db = np.asarray(nf_db, float)
-    _finite(nf_db, "noise figure")
-    excess = 10 ** (nf_db / 10) - 1
-    if np.any(excess <= 0):
-        raise FitError("noise figure at or below 0 dB")
+def noise_factor(r_source, e_noise, i_noise, g_cor):
+    r_source = np.asarray(r_source, float)
     source = 4 * BOLTZMANN * T_SOURCE * r_source
-    columns = np.column_stack([np.abs(z_in + r_source) ** 2 / (np.abs(z_in) ** 2 * source),
-                               np.full(len(z_in), r_source ** 2 / source)])
-    scale = columns.max(axis=0)
-    # relative error, so each frequency counts alike
-    solution = lsq_linear(columns / scale / excess[:, None], np.ones_like(excess), bounds=(0, np.inf))
-    e_squared, i_squared = solution.x / scale
-    return float(np.sqrt(e_squared)), float(np.sqrt(i_squared))
+    return 1 + (e_noise ** 2 * (1 + r_source * g_cor) ** 2 + i_noise ** 2 * r_source ** 2) / source
+
+
+def fit_noise(tables):
+    """e_noise (V/rtHz), i_noise (A/rtHz) and g_cor (S) from NF at several sources.
+
+    tables is a list of (r_source, nf_db) with r_source the differential
+    source resistance in ohm and nf_db the NF across the band.
+    """
+    try:
+        tables = [(float(r_source), np.atleast_1d(np.asarray(nf_db, float))) for r_source, nf_db in tables]
+    except (TypeError, ValueError):
+        raise FitError("noise tables must be (source resistance, NF in dB) pairs") from None
+    resistances = sorted(r_source for r_source, _ in tables)
+    if len(resistances) < 3 or not np.all(np.isfinite(resistances)) or resistances[0] <= 0:
+        raise FitError(f"NF at {len(resistances)} source resistances ({resistances}); the noise "
+                       "sources need at least three, all positive")
+    steps = np.array(resistances[1:]) / np.array(resistances[:-1])
+    if np.any(steps < LEAST_SOURCE_STEP):
+        raise FitError(f"source resistances {resistances} are too close to tell the noise sources apart")
+
+    rows, excess = [], []
+    for r_source, nf_db in tables:
+        _finite(nf_db, f"noise figure at {r_source:g} ohm")
+        factor = 10 ** (nf_db / 10) - 1
+        if np.any(factor <= 0):
+            raise FitError(f"noise figure at or below 0 dB at {r_source:g} ohm")
+        rows.append(np.tile([r_source, 2.0, 1 / r_source], (len(factor), 1)))
+        excess.append(factor)
+    columns, excess = np.vstack(rows), np.concatenate(excess)
+    scale = np.abs(columns).max(axis=0)
+    # relative error, so each source and frequency counts alike
+    solution, *_ = np.linalg.lstsq(columns / scale / excess[:, None], np.ones_like(excess), rcond=None)
+    quadratic, linear, r_noise = solution / scale
+
+    _inside("noise resistance Rn", r_noise, 0, np.inf)
+    g_cor = linear / r_noise
+    g_uncorrelated = quadratic - r_noise * g_cor ** 2
+    _inside("uncorrelated noise conductance Gu", g_uncorrelated, 0, np.inf)
+    density = 4 * BOLTZMANN * T_SOURCE
+    return float(np.sqrt(density * r_noise)), float(np.sqrt(density * g_uncorrelated)), float(g_cor)
+
+
+def _inside(what, value, low, high):
+    """Stop where a fitted value is on or past a bound of its range."""
+    if not np.isfinite(value) or not low < value < high:
+        raise FitError(f"{what} = {value:.4g} lands on or outside its range ({low:g}, {high:g})")
 
 
 def _finite(values, what):

@@ -35,10 +35,11 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
     parameter real knee    = 1.75  from [0.5:10];   // sharpness of the limiter knee
 
     // ------------------------------------------------------------------------
-    // Input-referred noise, white
+    // Input-referred noise, white; e_noise also drives g_cor*e across the port
     // ------------------------------------------------------------------------
     parameter real e_noise = 1n    from [0:inf);    // V/sqrt(Hz), series voltage
-    parameter real i_noise = 1p    from [0:inf);    // A/sqrt(Hz), shunt current
+    parameter real i_noise = 1p    from [0:inf);    // A/sqrt(Hz), uncorrelated shunt current
+    parameter real g_cor   = 0     from (-inf:inf); // S, correlation admittance, real
 
     // ------------------------------------------------------------------------
     // Common mode: each port's centre tap is grounded in the amplifier
@@ -48,10 +49,11 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
     localparam real r_state = 1k;                   // ohm, scale of the state nodes
     localparam real r_band  = 1.0;                  // ohm, band node impedance at f_band
 
-    real v_in, v_out, v_drive, u, c_band, l_band;
+    real v_in, v_out, u, c_band, l_band;
 
     analog begin
-        v_in  = V(in_p, in_n);
+        // the series noise voltage sits ahead of the whole input port
+        v_in  = V(in_p, in_n) - V(noise_e);
         v_out = V(out_p, out_n);
 
         // input and output port admittances; each inductor current is a
@@ -68,14 +70,15 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
         I(out_p) <+ 0.5*g_common*(V(out_p) + V(out_n));
         I(out_n) <+ 0.5*g_common*(V(out_p) + V(out_n));
 
-        // series noise voltage appears across 1 ohm at noise_e
+        // one noise voltage across 1 ohm at noise_e, in series with the port
+        // and, through g_cor, the correlated part of the shunt current
         I(noise_e) <+ V(noise_e);
         I(noise_e) <+ white_noise(e_noise*e_noise, "e_noise");
+        I(in_p, in_n) <+ g_cor*V(noise_e);
         I(in_p, in_n) <+ white_noise(i_noise*i_noise, "i_noise");
 
         // smooth compression of the drive voltage (Rapp law)
-        v_drive = v_in + V(noise_e);
-        u = v_drive/pow(1 + pow(v_drive*v_drive/(v_sat*v_sat), knee), 1/(2*knee));
+        u = v_in/pow(1 + pow(v_in*v_in/(v_sat*v_sat), knee), 1/(2*knee));
 
         // band pass: parallel RLC driven by u/r_band, unity gain at f_band
         c_band = q_band/(`M_TWO_PI*f_band*r_band);

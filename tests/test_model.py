@@ -105,11 +105,114 @@ def test_unilateral_round_trip():
     assert fit.s21_unilateral(y11, y21, y22) == pytest.approx(s21)
 
 
-def test_noise_fit_recovers_sources():
-    z_in = 1 / fit.port_model(np.linspace(71, 76, 21) * GHZ, 9e-3, 30e-15, 1 / 160e-12)
-    nf_db = 10 * np.log10(fit.noise_factor(z_in, 0.6e-9, 4e-12))
-    e_noise, i_noise = fit.fit_noise(z_in, nf_db)
-    assert (e_noise, i_noise) == pytest.approx((0.6e-9, 4e-12), rel=1e-3)
+def test_port_fit_stops_on_a_falling_susceptance():
+    # a susceptance that falls across the band asks for negative C and L
+    frequency = np.linspace(71, 76, 21) * GHZ
+    admittance = fit.port_model(frequency, 13e-3, -5e-15, -1 / 0.6e-9)
+    with pytest.raises(fit.FitError, match="c_in .* lands on or outside"):
+        fit.fit_port(frequency, admittance, "in")
+
+
+def test_band_fit_stops_on_a_bound():
+    # a flat |y21| drives q_band to its lower bound
+    frequency = np.linspace(66, 81, 61) * GHZ
+    with pytest.raises(fit.FitError, match="q_band .* lands on or outside"):
+        fit.fit_band(frequency, np.full(len(frequency), 0.2))
+
+
+NOISE = {"e_noise": 1.3e-9, "i_noise": 7.5e-12, "g_cor": 2.1e-3}
+
+
+def synthetic_noise(sources, e_noise, i_noise, g_cor, points=21):
+    return [(source, np.full(points, 10 * np.log10(fit.noise_factor(source, e_noise, i_noise, g_cor))))
+            for source in sources]
+
+
+def nf_db(source, e_noise, i_noise, g_cor):
+    return 10 * np.log10(fit.noise_factor(source, e_noise, i_noise, g_cor))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noise_fit_recovers_sources(sign):
+    truth = dict(NOISE, g_cor=sign * NOISE["g_cor"])
+    fitted = fit.fit_noise(synthetic_noise(bench.FIT_SOURCES, **truth))
+    assert fitted == pytest.approx((truth["e_noise"], truth["i_noise"], truth["g_cor"]), rel=1e-6)
+
+
+def test_noise_fit_takes_sources_in_any_order():
+    tables = synthetic_noise((200, 50, 100), **NOISE)
+    assert fit.fit_noise(tables) == pytest.approx(fit.fit_noise(tables[::-1]), rel=1e-9)
+
+
+def test_noise_off_by_two_or_sign_is_caught():
+    # the recovery test holds each source to 1e-6; these slips move NF at
+    # 70 ohm by more than the 0.3 dB that the model must hold
+    right = nf_db(70, **NOISE)
+    assert abs(nf_db(70, **dict(NOISE, e_noise=2 * NOISE["e_noise"])) - right) > 0.5
+    assert abs(nf_db(70, **dict(NOISE, i_noise=2 * NOISE["i_noise"])) - right) > 0.5
+    assert abs(nf_db(70, **dict(NOISE, g_cor=-NOISE["g_cor"])) - right) > 0.5
+
+
+def test_noise_factor_known_answers():
+    # 1.3 nV/rtHz against 100 ohm at 290 K (1.601e-18 V^2/Hz): F = 2.055
+    assert nf_db(100, 1.3e-9, 0, 0) == pytest.approx(3.129, abs=0.001)
+    # 10 pA/rtHz into 100 ohm is 1 nV/rtHz: F = 1.625
+    assert nf_db(100, 0, 10e-12, 0) == pytest.approx(2.107, abs=0.001)
+    # g_cor = -1/R cancels the series voltage at that source
+    assert nf_db(100, 1.3e-9, 0, -1e-2) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sources", [(100,), (70, 100)])
+def test_noise_fit_needs_three_sources(sources):
+    with pytest.raises(fit.FitError, match="at least three"):
+        fit.fit_noise(synthetic_noise(sources, **NOISE))
+
+
+def test_noise_fit_refuses_close_sources():
+    with pytest.raises(fit.FitError, match="too close"):
+        fit.fit_noise(synthetic_noise((100, 102, 200), **NOISE))
+
+
+def test_noise_fit_stops_where_a_source_is_not_positive():
+    # F - 1 = 2 + 100/R gives Rn = 100 ohm and g_cor = 10 mS, so Gu = -10 mS
+    tables = [(source, np.full(5, 10 * np.log10(3 + 100 / source))) for source in (50, 100, 200)]
+    with pytest.raises(fit.FitError, match="Gu .* lands on or outside"):
+        fit.fit_noise(tables)
+
+
+@pytest.mark.parametrize("tables", [None, [(100, "x")], [(50, [4.0]), (100, [float("nan")]), (200, [3.0])],
+                                    [(50, [4.0]), (100, [-1.0]), (200, [3.0])]])
+def test_garbled_noise_tables_fail_clearly(tables):
+    with pytest.raises(fit.FitError):
+        fit.fit_noise(tables)
+
+
+def write_noise(folder, source, rows):
+    (folder / f"transistor_noise_{source}.dat").write_text("".join(f"{f:.6e} {v:.6f}\n" for f, v in rows))
+
+
+def test_noise_files_read_as_a_set(tmp_path):
+    frequency = np.linspace(71, 76, 21) * GHZ
+    for source in bench.NOISE_SOURCES:
+        write_noise(tmp_path, source, [(f, 4 + source / 1000) for f in frequency])
+    grid, tables = bench.read_noise_set(str(tmp_path), "transistor_noise")
+    assert np.allclose(grid, frequency)
+    assert sorted(tables) == sorted(bench.NOISE_SOURCES)
+    assert tables[140][0] == pytest.approx(4.14)
+
+
+def test_missing_garbled_or_unmatched_noise_files_fail(tmp_path):
+    frequency = np.linspace(71, 76, 21) * GHZ
+    for source in bench.NOISE_SOURCES[:-1]:
+        write_noise(tmp_path, source, [(f, 4.0) for f in frequency])
+    with pytest.raises(bench.BenchError, match="no noise data"):
+        bench.read_noise_set(str(tmp_path), "transistor_noise")
+    write_noise(tmp_path, bench.NOISE_SOURCES[-1], [(f + 1e6, 4.0) for f in frequency])
+    with pytest.raises(bench.BenchError, match="frequencies differ"):
+        bench.read_noise_set(str(tmp_path), "transistor_noise")
+    (tmp_path / f"transistor_noise_{bench.NOISE_SOURCES[-1]}.dat").write_text("7.1e10 4.6\n7.2e10 nf\n7.3e10 4.7\n")
+    with pytest.raises(bench.BenchError, match="not a table"):
+        bench.read_noise_set(str(tmp_path), "transistor_noise")
 
 
 def test_missing_and_garbled_bench_files_fail(tmp_path):
@@ -130,8 +233,8 @@ def test_missing_and_garbled_bench_files_fail(tmp_path):
 # ----------------------------------------------------------------------------
 PARAMETERS = [("g_in", 12e-3), ("c_in", 40e-15), ("l_in", 120e-12), ("g_out", 8e-3),
               ("c_out", 100e-15), ("l_out", 45e-12), ("gm", 0.19), ("f_band", 70e9),
-              ("q_band", 2.5), ("v_sat", 0.05), ("knee", fit.KNEE), ("e_noise", 0.7e-9),
-              ("i_noise", 3e-12), ("g_common", 20e-3)]
+              ("q_band", 2.5), ("v_sat", 0.05), ("knee", fit.KNEE), ("e_noise", 1.3e-9),
+              ("i_noise", 7.5e-12), ("g_cor", 2.1e-3), ("g_common", 20e-3)]
 
 
 @pytest.fixture(scope="module")
@@ -163,11 +266,12 @@ def test_model_s_parameters_follow_equations(model_run):
 
 
 def test_model_noise_follows_equations(model_run):
-    frequency, nf_db = bench.read_noise(os.path.join(model_run, "model_noise.dat"))
+    # g_cor with the wrong sign in the model would miss by over 1 dB at 50 ohm
+    frequency, tables = bench.read_noise_set(model_run, "model_noise")
     values = dict(PARAMETERS)
-    z_in = 1 / fit.port_model(frequency, values["g_in"], values["c_in"], 1 / values["l_in"])
-    expected = 10 * np.log10(fit.noise_factor(z_in, values["e_noise"], values["i_noise"]))
-    assert np.max(np.abs(nf_db - expected)) < 0.02
+    for source, nf_db in tables.items():
+        expected = 10 * np.log10(fit.noise_factor(source, values["e_noise"], values["i_noise"], values["g_cor"]))
+        assert np.max(np.abs(nf_db - expected)) < 0.02, f"{source} ohm"
 
 
 def test_model_sweep_follows_describing_function(model_run):

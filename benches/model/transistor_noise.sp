@@ -1,5 +1,5 @@
 * ============================================================================
-* transistor_noise.sp   NF of the amplifier from .noise, 71-76 GHz
+* transistor_noise.sp   NF of the amplifier at five source resistances
 * ============================================================================
 * Included after the corner header and the core netlist.
 .include ../../circuit/sicboost.sp
@@ -16,10 +16,17 @@ rln    out_n 0      50  noisy=0
 
 xdut   in_p in_n out_p out_n vcc_cb vcc_cas 0 iref en  sicboost
 
+* differential source resistance in ohm, half of it each side
 .control
-noise v(out_p,out_n) vsrc lin 21 71e9 76e9
-setplot noise1
-let source_psd = 4*1.380649e-23*290*100
-let nf_db = 10*log10(1 + inoise_spectrum^2/source_psd)
-wrdata transistor_noise.dat nf_db
+foreach source 50 70 100 140 200
+  let half = $source/2
+  alter rsp $&half
+  alter rsn $&half
+  noise v(out_p,out_n) vsrc lin 21 71e9 76e9
+  setplot noise1
+  let source_psd = 4*1.380649e-23*290*$source
+  let nf_db = 10*log10(1 + inoise_spectrum^2/source_psd)
+  wrdata transistor_noise_{$source}.dat nf_db
+  destroy all
+end
 .endc
