@@ -470,8 +470,9 @@ def read_model(run, corner):
         raise DatasheetError(f"{path}: a parameter name is used twice")
 
     figures = {}
-    for part, keys in (("transistor", ("sdd21_db", "sdd11_db", "nf_db")),
-                       ("model", ("sdd21_db", "sdd11_db", "nf_db", "ip1db_dbm", "gain_error_db"))):
+    for part, keys in (("transistor", ("sdd21_db", "sdd11_db", "nf_db", "nf_70_db")),
+                       ("model", ("sdd21_db", "sdd11_db", "nf_db", "nf_70_db", "ip1db_dbm", "gain_error_db",
+                                  "nf_error_70_db"))):
         table = field(data, part, path)
         figures[part] = {key: number(field(table, key, f"{path}: {part}"), f"{path}: {part}.{key}") for key in keys}
 
@@ -497,8 +498,14 @@ def read_model(run, corner):
         raise DatasheetError(
             f"{path}: gain_error_db {model['gain_error_db']:g} is not the Sdd21 difference "
             f"of model and transistors ({difference:.3f} dB)")
+    noise_difference = abs(model["nf_70_db"] - figures["transistor"]["nf_70_db"])
+    if not math.isclose(noise_difference, abs(model["nf_error_70_db"]), abs_tol=0.01):
+        raise DatasheetError(
+            f"{path}: nf_error_70_db {model['nf_error_70_db']:g} is not the NF difference "
+            f"of model and transistors from 70 ohm ({noise_difference:.3f} dB)")
     cross_check(run, "model.ip1db_dbm", corner, model["ip1db_dbm"], path)
     cross_check(run, "model.gain_error_db", corner, abs(model["gain_error_db"]), path)
+    cross_check(run, "model.nf_error_70_db", corner, abs(model["nf_error_70_db"]), path)
     return {"parameters": checked, "transistor": figures["transistor"], "model": model,
             "drive": drive, "sweep": sweep}
 
@@ -1289,7 +1296,9 @@ class Datasheet:
                 "Compression is fitted from two transistor drive levels "
                 f"({plain(drive[0, 0])} and {plain(drive[1, 0])} dBm at tt) and then swept on the model, "
                 "because ngspice has no harmonic balance. IP1dB is therefore a figure of the model. Every NF "
-                "comes from .noise.")
+                "comes from .noise. The noise sources and their correlation are fitted to the transistors' NF "
+                "from 50, 100 and 200 ohm differential sources, and the model is checked against them from "
+                "70 ohm, which the fit does not use.")
         rows = [[escape(parameter["name"]), escape(parameter["about"]), parameter["unit"] or "-"]
                 + [fmt(self.model[corner]["parameters"][index]["value"]) for corner in corners]
                 for index, parameter in enumerate(self.model["tt"]["parameters"])]
@@ -1299,7 +1308,9 @@ class Datasheet:
         lines = []
         for label, part, key, unit in (("Sdd21", "transistor", "sdd21_db", "dB"), ("Sdd21", "model", "sdd21_db", "dB"),
                                         ("Sdd11", "transistor", "sdd11_db", "dB"), ("Sdd11", "model", "sdd11_db", "dB"),
-                                        ("NF", "transistor", "nf_db", "dB"), ("NF", "model", "nf_db", "dB")):
+                                        ("NF", "transistor", "nf_db", "dB"), ("NF", "model", "nf_db", "dB"),
+                                        ("NF from 70 ohm", "transistor", "nf_70_db", "dB"),
+                                        ("NF from 70 ohm", "model", "nf_70_db", "dB")):
             source = "transistors, extracted" if part == "transistor" else "model"
             lines.append([label, source, unit] + [fmt(self.model[corner][part][key]) for corner in corners])
         for index in range(2):
@@ -1308,10 +1319,12 @@ class Datasheet:
                          + [fmt(self.model[corner]["drive"][index, 1]) for corner in corners])
         lines.append(["Gain error, magnitude", "model against transistors", "dB"]
                      + [fmt(abs(self.model[corner]["model"]["gain_error_db"])) for corner in corners])
+        lines.append(["NF error from 70 ohm, magnitude", "model against transistors", "dB"]
+                     + [fmt(abs(self.model[corner]["model"]["nf_error_70_db"])) for corner in corners])
         lines.append(["IP1dB", "model", "dBm"] + [fmt(self.model[corner]["model"]["ip1db_dbm"]) for corner in corners])
         doc.table(f"The model's figures at {CENTRE / GHZ:g} GHz are set against the transistors' below.",
                   ["Figure", "Source", "Unit"] + corners, lines, [20, 24, 8] + [48 // len(corners)] * len(corners))
-        for figure in ("model.ip1db_dbm", "model.gain_error_db"):
+        for figure in ("model.ip1db_dbm", "model.gain_error_db", "model.nf_error_70_db"):
             for row in config.rows_of_figure(figure):
                 doc.add(f"Row {escape(row['name'])} ({escape(row['about'])}) asks {limit_text(row)} {row['unit']} "
                         f"and is {self.statuses[row['name']]}.")

@@ -17,7 +17,9 @@ def main(argv=None):
             transistor, model = record["transistor"], record["model"]
             rows = [(f"Sdd21 at {record['ftone_ghz']:g} GHz", "dB", transistor["sdd21_db"], model["sdd21_db"]),
                     ("Sdd11", "dB", transistor["sdd11_db"], model["sdd11_db"]),
-                    ("NF", "dB", transistor["nf_db"], model["nf_db"])]
+                    ("NF", "dB", transistor["nf_db"], model["nf_db"]),
+                    ("NF from 70 ohm", "dB", transistor["nf_70_db"], model["nf_70_db"]),
+                    ("NF from 140 ohm", "dB", transistor["nf_140_db"], model["nf_140_db"])]
             drive = transistor["drive"]
             ip1db, error = model["ip1db_dbm"], model["gain_error_db"]
             parameters = record["parameters"]

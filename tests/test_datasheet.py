@@ -125,6 +125,13 @@ def truncate_model(runs):
     path.write_text(path.read_text()[:200])
 
 
+def misstate_noise_error(runs):
+    path = runs / "sicboost" / "spec" / "model" / "slow_cold" / "model_fit.json"
+    fit = json.loads(path.read_text())
+    fit["model"]["nf_70_db"] += 0.5
+    path.write_text(json.dumps(fit))
+
+
 def remove_noise(runs):
     os.remove(runs / "sicboost" / "spec" / "noise" / "slow_hot" / "noise.dat")
 
@@ -148,6 +155,7 @@ def garble_sparam(runs):
 @pytest.mark.parametrize("damage, message", [
     (drop_value, "row gain has no value at slow_cold"),
     (truncate_model, "fast_cold/model_fit.json: not readable JSON"),
+    (misstate_noise_error, "slow_cold/model_fit.json: nf_error_70_db 0.02 is not the NF difference"),
     (remove_noise, "slow_hot/noise.dat: no such file"),
     (edit_report, "is not the report that"),
     (strip_commit, "sicboost.run: no commit"),
