@@ -220,10 +220,10 @@ def fit_noise(tables):
     solution, *_ = np.linalg.lstsq(columns / scale / excess[:, None], np.ones_like(excess), rcond=None)
     quadratic, linear, r_noise = solution / scale
 
-    _inside("noise resistance Rn", r_noise, 0, np.inf)
+    _inside("e_noise as noise resistance Rn", r_noise, 0, np.inf)
     g_cor = linear / r_noise
     g_uncorrelated = quadratic - r_noise * g_cor ** 2
-    _inside("uncorrelated noise conductance Gu", g_uncorrelated, 0, np.inf)
+    _inside("i_noise as uncorrelated conductance Gu", g_uncorrelated, 0, np.inf)
     density = 4 * BOLTZMANN * T_SOURCE
     return float(np.sqrt(density * r_noise)), float(np.sqrt(density * g_uncorrelated)), float(g_cor)
 
