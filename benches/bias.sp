@@ -1,6 +1,6 @@
 sicboost bias testbench
 * ============================================================================
-* bias.sp               supply power and device voltages, both en states
+* bias.sp               supply power and device voltages in every supply state
 * ============================================================================
 
 .include circuit/core.sp
@@ -67,6 +67,8 @@ set npn = ( $npn  v(xdut.xcore.vb_ce)              v(xdut.xcore.vb_ce)          
 set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(iref)                          v(xdut.xcore.xbias_sw_sink_cas)  )
 set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(iref)                          v(xdut.xcore.xbias_sw_sink_cas)  )
 set npn = ( $npn  v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_emit_cas)     )
+set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_clamp_cas)    )
+set npn = ( $npn  v(xdut.xcore.xbias_clamp_cas)    v(xdut.xcore.xbias_clamp_cas)    zero                             )
 
 set mos = ( )
 
@@ -88,14 +90,31 @@ set mos = ( $mos  v(xdut.xcore.vb_cas)             v(vcc_cas)                   
 set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     zero                             )
 
 * ----------------------------------------------------------------------------
-* Operating points, en high then en low
+* Operating points in every supply state
 * ----------------------------------------------------------------------------
-* The en-low figures come from an operating point because the divider that
-* holds vb_cas settles over tens of ns, far past any transient read.
-foreach en_low 0 1
-  if $en_low
-    alter ven_src dc = 0
-  end
+* on       both supplies, en high
+* off      both supplies, en low
+* cb_on    vcc_cb alone, en high
+* cb_off   vcc_cb alone, en low
+* cas      vcc_cas alone, en and so iref at 0
+* The en-low and single-supply figures come from operating points because
+* the divider that holds vb_cas settles over tens of ns, far past any
+* transient read.
+op
+set vcb_level  = $&v(vcc_cb)
+set vcas_level = $&v(vcc_cas)
+set en_level   = $&v(en_drive)
+
+set states   = ( on         off        cb_on      cb_off     cas        )
+set cb_of    = ( $vcb_level $vcb_level $vcb_level $vcb_level 0          )
+set cas_of   = ( $vcas_level $vcas_level 0        0          $vcas_level )
+set en_of    = ( $en_level  0          $en_level  0          0          )
+
+foreach index 1 2 3 4 5
+  set state = $states[$index]
+  alter vcb_src  dc = $cb_of[$index]
+  alter vcas_src dc = $cas_of[$index]
+  alter ven_src  dc = $en_of[$index]
   op
 
   let vce_max = -10
@@ -133,22 +152,29 @@ foreach en_low 0 1
     let k = k + 2
   end
 
+  echo "vce_max_{$state}_v = $&vce_max"
+  echo "vcb_max_{$state}_v = $&vcb_max"
+  echo "vds_max_{$state}_v = $&vds_max"
   set vce_state = ( $vce_state $&vce_max )
   set vcb_state = ( $vcb_state $&vcb_max )
   set vds_state = ( $vds_state $&vds_max )
 
-  if $en_low
-    let idle_ua = -1e6 * (i(vcb_src) + i(vcas_src) + i(vref_sense))
-    set idle_ua = $&idle_ua
-    set vb_cas_off = $&v(xdut.xcore.vb_cas)
-  else
+  if $index = 1
     let p_on = -v(vcc_cb)*i(vcb_src) - v(vcc_cas)*i(vcas_src)
     set p_on = $&p_on
     set vb_cb_on = $&v(xdut.xcore.vb_cb)
     set vb_ce_on = $&v(xdut.xcore.vb_ce)
     set vb_cas_on = $&v(xdut.xcore.vb_cas)
   end
+  if $index = 2
+    let idle_ua = -1e6 * (i(vcb_src) + i(vcas_src) + i(vref_sense))
+    set idle_ua = $&idle_ua
+    set vb_cas_off = $&v(xdut.xcore.vb_cas)
+  end
 end
+alter vcb_src  dc = $vcb_level
+alter vcas_src dc = $vcas_level
+alter ven_src  dc = $en_level
 
 compose device_v values $vce_state $vcb_state $vds_state
 let device_vmax = vecmax(device_v)
@@ -157,13 +183,11 @@ echo "vb_cb_v = $vb_cb_on"
 echo "vb_ce_v = $vb_ce_on"
 echo "vb_cas_v = $vb_cas_on"
 echo "vb_cas_off_v = $vb_cas_off"
-echo "vce_max_on_v = $vce_state[1]"
-echo "vcb_max_on_v = $vcb_state[1]"
-echo "vds_max_on_v = $vds_state[1]"
-echo "vce_max_off_v = $vce_state[2]"
-echo "vcb_max_off_v = $vcb_state[2]"
-echo "vds_max_off_v = $vds_state[2]"
-echo "device_vmax_v = $&device_vmax"
+if $#vce_state = 5
+  echo "device_vmax_v = $&device_vmax"
+else
+  echo "bias: a supply state did not run, device_vmax_v withheld"
+end
 echo "idle_ua = $idle_ua"
 
 * ----------------------------------------------------------------------------

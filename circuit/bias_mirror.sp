@@ -101,10 +101,24 @@ xqr_cas     stack_cas     stack_cas   emit_cas    gnd      npn13G2 Nx=1         
 xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; 30 ohm at 600 uA
 + as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
-* The divider always draws about 6 uA. It holds vb_cas near 1.0 V while
-* en is low, so Q3 never carries the whole of vcc_cas.
-xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=258.6u               ; 133 kohm
-xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=324.7u               ; 167 kohm
+* The divider always draws about 6 uA. It holds vb_cas near its en-high
+* level while en is low, so Q3 never carries the whole of vcc_cas and the
+* stack moves vb_cas little when en rises. The capacitors to vcc_cas lift
+* vb_cas with a supply ramp, before the divider can.
+xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=163.4u               ; 84 kohm, vb_cas at 0.72 of vcc_cas
+xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=420u                 ; 216 kohm
+xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=30u l=30u               ; 1.4 pF, three hold Q3 under 1.5 V as vcc_cas ramps with Q2 on
+xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=30u l=30u               ; 1.4 pF
+xcup_cas3   vcc_cas       vb_cas                           cap_cmim w=30u l=30u               ; 1.4 pF
+
+* With iref at 0 or en low, nothing draws on gate_cas, and it would float
+* to within 0.15 V of vcc_cas across the iref sinks. The two diodes hold
+* it at 1.2 to 1.4 V on at most 1.5 uA, and carry at most 3 nA at its
+* en-high level of 0.73 to 1.05 V. The capacitor keeps the gate from
+* following a fast vcc_cas ramp before the diodes can discharge it.
+xqclamp1    gate_cas      gate_cas    clamp_cas   gnd      npn13G2 Nx=1                       ; two Vbe, 1.5 uA at most with en low
+xqclamp2    clamp_cas     clamp_cas   gnd         gnd      npn13G2 Nx=1                       ; second diode
+xcgate_cas  gate_cas      gnd                              cap_cmim w=13u l=13u               ; 0.26 pF, more slows the en edge of vb_cas
 
 * ----------------------------------------------------------------------------
 * Supply decoupling
