@@ -107,9 +107,8 @@ xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l
 * vb_cas with a supply ramp, before the divider can.
 xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=163.4u               ; 84 kohm, vb_cas at 0.72 of vcc_cas
 xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=420u                 ; 216 kohm
-xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=30u l=30u               ; 1.4 pF, three hold Q3 under 1.5 V as vcc_cas ramps with Q2 on
-xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=30u l=30u               ; 1.4 pF
-xcup_cas3   vcc_cas       vb_cas                           cap_cmim w=30u l=30u               ; 1.4 pF
+xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=45u l=30u               ; 2.1 pF, with xcup_cas2 holds Q3 under 1.5 V as vcc_cas ramps with Q2 on
+xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=35u l=30u               ; 1.6 pF, the rest of the column beside xcgate_cas
 
 * With iref at 0 or en low, nothing draws on gate_cas, and it would float
 * to within 0.15 V of vcc_cas across the iref sinks. The two diodes hold
@@ -118,7 +117,7 @@ xcup_cas3   vcc_cas       vb_cas                           cap_cmim w=30u l=30u 
 * following a fast vcc_cas ramp before the diodes can discharge it.
 xqclamp1    gate_cas      gate_cas    clamp_cas   gnd      npn13G2 Nx=1                       ; two Vbe, 1.5 uA at most with en low
 xqclamp2    clamp_cas     clamp_cas   gnd         gnd      npn13G2 Nx=1                       ; second diode
-xcgate_cas  gate_cas      gnd                              cap_cmim w=13u l=13u               ; 0.26 pF, more slows the en edge of vb_cas
+xcgate_cas  gate_cas      gnd                              cap_cmim w=8u  l=8u                ; 0.1 pF, more slows the en edge of vb_cas
 
 * ----------------------------------------------------------------------------
 * Supply decoupling
