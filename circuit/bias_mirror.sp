@@ -105,7 +105,7 @@ xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l
 * level while en is low, so Q3 never carries the whole of vcc_cas and the
 * stack moves vb_cas little when en rises. The capacitors to vcc_cas lift
 * vb_cas with a supply ramp, before the divider can.
-xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=163.4u               ; 84 kohm, vb_cas at 0.72 of vcc_cas
+xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=164u                 ; 84 kohm, vb_cas at 0.72 of vcc_cas
 xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=420u                 ; 216 kohm
 xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=45u l=30u               ; 2.1 pF, with xcup_cas2 holds Q3 under 1.5 V as vcc_cas ramps with Q2 on
 xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=35u l=30u               ; 1.6 pF, the rest of the column beside xcgate_cas

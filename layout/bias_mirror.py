@@ -28,9 +28,11 @@ R_LEVEL      = (1e-6, 4.57e-6)         # xrlevel_cb
 R_EMITTER_CB = (8e-6, 1.27e-6)         # xre_cb
 R_EMITTER_CE = (8e-6, 0.8e-6)          # xre_ce
 R_CAS        = (2e-6, 7.1e-6)          # xr_cas
-R_DIV_TOP    = (0.5e-6, 258.6e-6)      # xrdiv_top
-R_DIV_BOT    = (0.5e-6, 324.7e-6)      # xrdiv_bot
+R_DIV_TOP    = (0.5e-6, 164e-6)        # xrdiv_top
+R_DIV_BOT    = (0.5e-6, 420e-6)        # xrdiv_bot
 C_SUPPLY     = ("30u", "30u")          # xcdec_cb1/2, xcdec_cas1/2
+C_LIFT       = (("45u", "30u"), ("35u", "30u"))   # xcup_cas1 over xcup_cas2
+C_GATE       = ("8u", "8u")            # xcgate_cas
 DIV_SEGMENT  = 10e-6                   # longest divider segment
 
 # ----------------------------------------------------------------------------
@@ -42,7 +44,7 @@ SLOTS = ["qr_cb", "sink_cas1", "sink_cb1", "ref", "dummy", "sink_cb2", "sink_cas
 SLOT_PITCH = 6.3
 X_EDGE     = -7.6                 # west edge, every signal pin
 X_ROWS     = 1.0                  # first PMOS unit and divider segment
-X_CAPS     = 63.0                 # decoupling capacitors, 2 x 2
+X_CAPS     = 63.0                 # decoupling capacitors, 2 x 2, then the vb_cas column
 Y_PTAP     = -3.9
 Y_EN_B     = -2.25
 Y_EN       = -1.35
@@ -78,6 +80,15 @@ HV_TRACKS = {"source": (0.55, 0.7), "gate_cas": (1.8, 0.6), "vb_cas": (3.05, 0.7
 LV_PITCH, HV_PITCH = 1.8, 2.3
 DIV_PITCH = 0.85                   # rppd segments, implant and salicide blocks overlap
 DIV_GAP   = 1.5                    # between the two divider resistors
+
+# gate_cas clamp diodes east of the stack resistor: npn13G2 centres, and
+# the Metal4 lines from the vb_cas column (y)
+X_CLAMP     = (47.0, 53.3)
+Y_CLAMP     = 50.7
+X_LIFT_TAP  = 43.0                 # vb_cas riser beside the stack resistor
+X_GATE_TAP  = 45.0                 # gate_cas riser
+Y_LIFT_LINE = 37.4
+Y_GATE_LINE = 38.4
 
 # Supply straps on TopMetal2: y bottom, top
 STRAPS = {"gnd": (-4.6, 3.6), "vcc_cb": (7.0, 36.9), "vcc_cas": (39.6, 67.6)}
@@ -362,6 +373,27 @@ def draw_bias_mirror(layout):
     stack(cell, x_gnd, last.center().y, "Metal1", "Metal5")
     hline(cell, "Metal5", x_gnd, X_CAPS, last.center().y, 1.0)
 
+    # gate_cas clamp: two diodes in series from the hv row's gate_cas track
+    # to the gnd end of the divider
+    y = Y_CLAMP
+    for x in X_CLAMP:
+        place(cell, npn, x, y)
+    x1, x2 = X_CLAMP
+    box(cell, "Metal1", x1 + 0.9, y - 1.26, x1 + 1.9, y - 1.02)
+    box(cell, "Metal1", x1 + 0.9, y + 1.01, x1 + 1.9, y + 1.25)
+    y_gate = Y_HV[1] + HV_TRACKS["gate_cas"][0]
+    box(cell, "Metal1", x1 + 1.5, y_gate - 0.2, x1 + 1.9, y + 1.25)
+    jog(cell, x1 + 1.7, y_gate, "Metal1", "Metal2")
+    hline(cell, "Metal2", x_hv, x1 + 1.9, y_gate, HV_TRACKS["gate_cas"][1])
+    box(cell, "Metal1", x2 - 1.9, y - 1.26, x2 - 0.9, y - 1.02)
+    box(cell, "Metal1", x2 - 1.9, y + 1.01, x2 - 0.9, y + 1.25)
+    box(cell, "Metal1", x2 - 1.9, y - 1.26, x2 - 1.5, y + 1.25)
+    jog(cell, x2 - 1.7, y, "Metal1", "Metal2")
+    hline(cell, "Metal2", x1, x2 - 1.5, y, 0.4)
+    y_gnd = snap(last.center().y)
+    vline(cell, "Metal2", x2, y, y_gnd + 0.2, 0.4)
+    hline(cell, "Metal2", x2 - 0.2, x_gnd, y_gnd, 0.4)
+
     # Decoupling capacitors
     capacitor = pcell(layout, "cmim", w=C_SUPPLY[0], l=C_SUPPLY[1])
     mim = plate(capacitor, "TopMetal1")
@@ -373,14 +405,57 @@ def draw_bias_mirror(layout):
             place(cell, capacitor, x, y)
             top = mim.moved(db.DVector(x, y)) & db.DBox(x, STRAPS[net][0], x + step, STRAPS[net][1])
             cuts(cell, "TopVia2", top.left, top.bottom, top.right, top.top)
-    x_right = X_CAPS + step + frame.right
-    box(cell, "Metal5", X_CAPS + frame.left, Y_CAPS[0] + frame.top - 0.2, x_right, Y_CAPS[1] + frame.bottom + 0.2)
+    x_decap = X_CAPS + step + frame.right
+    box(cell, "Metal5", X_CAPS + frame.left, Y_CAPS[0] + frame.top - 0.2, x_decap, Y_CAPS[1] + frame.bottom + 0.2)
     box(cell, "Metal5", X_CAPS + frame.right - 0.2, Y_CAPS[0] + frame.bottom,
         X_CAPS + step + frame.left + 0.2, Y_CAPS[1] + frame.top)
-    box(cell, "Metal5", X_CAPS + frame.left, 0.6, x_right, Y_CAPS[0] + frame.bottom + 0.2)
-    tower(cell, X_CAPS + frame.left, 0.6, x_right, STRAPS["gnd"][1] - 0.4, "Metal5", "TopMetal2")
+    box(cell, "Metal5", X_CAPS + frame.left, 0.6, x_decap, Y_CAPS[0] + frame.bottom + 0.2)
+    tower(cell, X_CAPS + frame.left, 0.6, x_decap, STRAPS["gnd"][1] - 0.4, "Metal5", "TopMetal2")
+
+    # vb_cas lift capacitors, top plates on vcc_cas and bottom plates on
+    # vb_cas. The lower one sits under the vcc_cb strap, so its top plate is
+    # joined to the upper one's on TopMetal1 across the row gap.
+    x_column = X_CAPS + 2 * step
+    upper, lower = (pcell(layout, "cmim", w=w, l=l) for w, l in C_LIFT)
+    place(cell, upper, x_column, Y_CAPS[1])
+    place(cell, lower, x_column, Y_CAPS[0])
+    top = plate(upper, "TopMetal1").moved(db.DVector(x_column, Y_CAPS[1]))
+    strap = top & db.DBox(x_column, STRAPS["vcc_cas"][0], top.right, STRAPS["vcc_cas"][1])
+    cuts(cell, "TopVia2", strap.left, strap.bottom, strap.right, strap.top)
+    below = plate(lower, "TopMetal1").moved(db.DVector(x_column, Y_CAPS[0]))
+    x_bridge = snap(below.center().x)
+    box(cell, "TopMetal1", x_bridge - 3.0, below.top - 0.5, x_bridge + 3.0, top.bottom + 0.5)
+    y_gap = Y_CAPS[0] + frame.top
+    box(cell, "Metal5", x_column + frame.left, y_gap - 0.3, x_column + plate(lower, "Metal5").right, y_gap + 0.5)
+    cuts(cell, "Via4", x_column + 1.0, y_gap - 0.3, x_column + 10.0, y_gap + 0.5)
+    x_drop = x_column + 5.0
+    box(cell, "Metal4", x_column + 1.0, y_gap - 0.3, x_column + 10.0, y_gap + 0.5)
+    vline(cell, "Metal4", x_drop, y_gap, Y_LIFT_LINE + 0.2, 0.4)
+    hline(cell, "Metal4", X_LIFT_TAP - 0.2, x_drop + 0.2, Y_LIFT_LINE, 0.4)
+    vline(cell, "Metal4", X_LIFT_TAP, Y_LIFT_LINE - 0.2, y_track, 0.4)
+    box(cell, "Metal2", x_hv, y_track - HV_TRACKS["vb_cas"][1] / 2, X_LIFT_TAP + 0.2,
+        y_track + HV_TRACKS["vb_cas"][1] / 2)
+    jog(cell, X_LIFT_TAP, y_track, "Metal2", "Metal4")
+
+    # gate_cas capacitor beside the lower lift capacitor, bottom plate on gnd
+    gate = pcell(layout, "cmim", w=C_GATE[0], l=C_GATE[1])
+    x_gate = x_column + plate(lower, "Metal5").right + 0.8 - plate(gate, "Metal5").left
+    place(cell, gate, x_gate, Y_CAPS[0])
+    gate_frame = plate(gate, "Metal5").moved(db.DVector(x_gate, Y_CAPS[0]))
+    box(cell, "Metal5", gate_frame.left, 0.6, gate_frame.right, gate_frame.bottom + 0.2)
+    tower(cell, gate_frame.left, 0.6, gate_frame.right, STRAPS["gnd"][1] - 0.4, "Metal5", "TopMetal2")
+    gate_top = plate(gate, "TopMetal1").moved(db.DVector(x_gate, Y_CAPS[0]))
+    x_riser = snap(gate_top.center().x)
+    y_riser = snap(gate_frame.top + 2.0)
+    box(cell, "TopMetal1", gate_top.left, gate_top.top - 0.5, gate_top.right, y_riser)
+    stack(cell, x_riser, y_riser, "Metal4", "TopMetal1")
+    vline(cell, "Metal4", x_riser, y_riser, Y_GATE_LINE + 0.2, 0.4)
+    hline(cell, "Metal4", X_GATE_TAP - 0.2, x_riser + 0.2, Y_GATE_LINE, 0.4)
+    vline(cell, "Metal4", X_GATE_TAP, Y_GATE_LINE - 0.2, y_gate, 0.4)
+    jog(cell, X_GATE_TAP, y_gate, "Metal2", "Metal4")
 
     # Supply straps and pins
+    x_right = x_column + plate(upper, "Metal5").right
     for net, (y1, y2) in STRAPS.items():
         box(cell, "TopMetal2", X_EDGE, y1, x_right, y2)
         pin(cell, "TopMetal2", net, X_EDGE, y1, X_EDGE + 2, y2)
