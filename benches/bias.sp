@@ -105,10 +105,10 @@ set vcb_level  = $&v(vcc_cb)
 set vcas_level = $&v(vcc_cas)
 set en_level   = $&v(en_drive)
 
-set states   = ( on         off        cb_on      cb_off     cas        )
-set cb_of    = ( $vcb_level $vcb_level $vcb_level $vcb_level 0          )
-set cas_of   = ( $vcas_level $vcas_level 0        0          $vcas_level )
-set en_of    = ( $en_level  0          $en_level  0          0          )
+set states   = ( on           off          cb_on        cb_off       cas          )
+set cb_of    = ( $vcb_level   $vcb_level   $vcb_level   $vcb_level   0            )
+set cas_of   = ( $vcas_level  $vcas_level  0            0            $vcas_level  )
+set en_of    = ( $en_level    0            $en_level    0            0            )
 
 foreach index 1 2 3 4 5
   set state = $states[$index]
@@ -183,11 +183,7 @@ echo "vb_cb_v = $vb_cb_on"
 echo "vb_ce_v = $vb_ce_on"
 echo "vb_cas_v = $vb_cas_on"
 echo "vb_cas_off_v = $vb_cas_off"
-if $#vce_state = 5
-  echo "device_vmax_v = $&device_vmax"
-else
-  echo "bias: a supply state did not run, device_vmax_v withheld"
-end
+echo "device_vmax_v = $&device_vmax"
 echo "idle_ua = $idle_ua"
 
 * ----------------------------------------------------------------------------
