@@ -42,15 +42,22 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 * ----------------------------------------------------------------------------
 * Shunt feedback, Q3 collector to Q2 base
 * ----------------------------------------------------------------------------
-* The stage gain then follows the feedback resistor more than the fT of Q2,
-* which moves 7 dB of gain between the slow and fast corners, and the Miller
-* input resistance loads T1 hardest where the gain is highest. In common
-* mode the DC block charges through the feedback resistor from the T2
-* centre tap, so it is kept small to let the centre-tap bias settle fast.
-xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=1.46u   ; 450 ohm
-xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=4.7u     ; 100 fF DC block, 22 ohm at 73.5 GHz
-xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=1.46u   ; same as xrf_p
-xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=4.7u     ; same as xcf_p
+* The stage gain then follows the feedback network more than the fT of Q2,
+* and the Miller input resistance loads T1 hardest where the gain is
+* highest. A resistor alone feeds back a current that lags by the phase of
+* the loop, which leaves a negative capacitance at the Q3 collectors that
+* grows with fT (-2.6 fF at slow_hot, -5.7 fF at fast_cold), so Sdd22 was
+* lost at the fast corner. The capacitor across the resistor leads the
+* feedback current by about that phase, so the output stays resistive at
+* every corner. In common mode the DC block charges through the feedback
+* resistor from the T2 centre tap, so it is kept small to let the
+* centre-tap bias settle fast.
+xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=3.42u   ; 950 ohm
+xcp_p  c3_p   fb_p       cap_cmim w=1.7u l=1.7u   ; 4.6 fF, 470 ohm at 73.5 GHz
+xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=4.7u  ; 100 fF DC block, 22 ohm at 73.5 GHz
+xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=3.42u   ; same as xrf_p
+xcp_n  c3_n   fb_n       cap_cmim w=1.7u l=1.7u   ; same as xcp_p
+xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=4.7u  ; same as xcf_p
 
 * ----------------------------------------------------------------------------
 * T1 centre-tap feed
