@@ -16,7 +16,8 @@ Q2_PITCH = Q1_PITCH               # same npn13G2 cell
 Q3_RISE  = 6.71                   # Q3 row above Q2, substrate rings abut
 RTAIL2   = (45e-6, 0.5e-6)        # xrtail2 w, l
 CTAIL2   = ("26u", "26u")         # xctail2 w, l
-RF       = (1e-6, 1.46e-6)        # xrf_p, xrf_n w, l
+RF       = (1e-6, 3.42e-6)        # xrf_p, xrf_n w, l
+CP       = ("1.7u", "1.7u")       # xcp_p, xcp_n w, l
 CF       = ("14.1u", "4.7u")      # xcf_p, xcf_n w, l
 RCE      = (2e-6, 0.5e-6)         # xrce w, l
 RDCE     = (10e-6, 0.5e-6)        # xrdce w, l
@@ -63,10 +64,11 @@ Y_FEED_MID = -6.0
 X_B2, X_B2_LINE = 12.6, 14.9
 
 # Distances from the axis: substrate ties, feedback capacitor, feedback
-# resistor, feed capacitor, feed resistors and their taps
+# resistor, lead capacitor MIM, feed capacitor, feed resistors and their taps
 X_TAP2        = 25.8
 X_CF          = 27.5
 X_RF          = 30.5
+X_CP          = 30.25
 X_FEED        = 20.0
 X_PLATE_EDGE  = 47.2
 X_RDAMP       = 28.2
@@ -119,6 +121,28 @@ def collector_comb(cell, xs_p, xs_n, reach):
         x = side * C3_PORT
         box(cell, "TopMetal2", x - 1, C3_HIGH, x + 1, C3_TOP)
         pin(cell, "TopMetal2", "c3_" + net, x - 1, C3_TOP - 1, x + 1, C3_TOP)
+
+
+def lead_capacitor(cell, cap, side, y_c3, y_fb):
+    """xcp over xrf, top plate on the c3 stack and bottom plate on the fb stack.
+
+    The MIM sits level with the c3 stack, X_CP from the axis, so that its
+    TopMetal1 runs straight into the stack's pad and clears it by MIM.e.
+    """
+    frame = plate(cap, "Metal5")
+    mim = frame.enlarged(-0.6, -0.6)            # MIM.c enclosure drawn by the kit
+    y0 = y_c3 - mim.center().y
+    place_side(cell, cap, -X_CP - mim.right, y0, side)
+
+    # The kit draws this top plate narrower than TM1.a, so it is widened
+    # inside the MIM and kept at that height out to the c3 pad.
+    half = 0.82
+    x_plate = X_CP + mim.width() / 2 + half
+    box(cell, "TopMetal1", side * (X_RF - 2.0), y_c3 - half, side * x_plate, y_c3 + half)
+
+    # Bottom plate down to the Metal5 pad of the fb stack
+    x_edge = X_CP + mim.width() + 0.6
+    box(cell, "Metal5", side * (x_edge - 0.8), y_fb - 0.31, side * x_edge, y0 + frame.bottom)
 
 
 def draw_cascode_stage(layout):
@@ -206,8 +230,9 @@ def draw_cascode_stage(layout):
         box(cell, "TopMetal2", side * (X_B2_LINE - 1), y_bottom, side * (X_B2_LINE + 1), y + 1)
         pin(cell, "TopMetal2", "b2_" + net, side * (X_B2_LINE - 1), y_bottom, side * (X_B2_LINE + 1), y_bottom + 1)
 
-    # Feedback branches, c3 spine to xrf to xcf to the b2 track, mirrored
+    # Feedback branches, c3 spine to xrf and xcp to xcf to the b2 track, mirrored
     rf = pcell(layout, "rppd", w=RF[0], l=RF[1])
+    cp = pcell(layout, "cmim", w=CP[0], l=CP[1])
     cf = pcell(layout, "cmim", w=CF[0], l=CF[1])
     low, high = strips(rf)
     cf_frame, cf_top = plate(cf, "Metal5"), plate(cf, "TopMetal1")
@@ -231,6 +256,7 @@ def draw_cascode_stage(layout):
         box(cell, "TopMetal1", side * (X_RF + 0.9), top_edge - 0.3, side * (X_RF + 3.1), y_fb)
         box(cell, "Metal1", side * (X_RF - 2.0), y_rf - 0.15, side * (X_RF + 0.7), y_rf + 0.15)
         stack(cell, side * (X_RF - 2.0), y_rf, "Metal1", "TopMetal2")
+        lead_capacitor(cell, cp, side, y_rf, y_fb)
 
     # Substrate ties at both row ends, tied down to the feed capacitors
     tap = pcell(layout, "ptap1", w=0.78e-6, l=12.5e-6)

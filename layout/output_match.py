@@ -11,7 +11,7 @@ from common import box, pcell, pin, place, place_turned, plate, stack, strips
 # Output match sizes, as in circuit/output_match.sp
 # ----------------------------------------------------------------------------
 CTUNE2   = ("2.07u", "2.07u")     # xctune w, l
-RDQ      = (2e-6, 27.9e-6)        # xrdq w, l
+RDQ      = (2e-6, 43.8e-6)        # xrdq w, l
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -20,7 +20,7 @@ RDQ      = (2e-6, 27.9e-6)        # xrdq w, l
 # sit on top of the cascode stage with T2 attached to its upper edge.
 Y_RDQ     = 1.2
 Y_CTUNE2  = 7.6
-X_TAP_OUT = 16.5
+X_TAP_OUT = 24.5
 X_VCC_OUT = 11.5
 
 
