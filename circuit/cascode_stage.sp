@@ -53,10 +53,10 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 * resistor from the T2 centre tap, so it is kept small to let the
 * centre-tap bias settle fast.
 xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=3.42u   ; 950 ohm
-xcp_p  c3_p   fb_p       cap_cmim w=1.7u l=1.7u   ; 4.6 fF, 470 ohm at 73.5 GHz
+xcp_p  c3_p   fb_p       cap_cmim w=1.5u l=1.5u   ; 3.6 fF, with 0.4 fF of wiring 540 ohm at 73.5 GHz
 xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=4.7u  ; 100 fF DC block, 22 ohm at 73.5 GHz
 xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=3.42u   ; same as xrf_p
-xcp_n  c3_n   fb_n       cap_cmim w=1.7u l=1.7u   ; same as xcp_p
+xcp_n  c3_n   fb_n       cap_cmim w=1.5u l=1.5u   ; same as xcp_p
 xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=4.7u  ; same as xcf_p
 
 * ----------------------------------------------------------------------------

@@ -16,11 +16,17 @@ xbalun in_p gnd in_n  b_p bct_cb b_n  e_p ect e_n  gnd  balun
 xcore  e_p e_n ect b_p b_n bct_cb c1_p c1_n b2_p b2_n bct_ce c3_p c3_n
 + vcc_cb vcc_cas gnd iref en  core
 
-* interstage T1, primary fed from vcc_cb at its centre tap
+* interstage T1, primary fed from vcc_cb at its centre tap. The coil values
+* of T1 and T2 were searched on the extracted core at the four corners and
+* the hbt-slow crossing, for Sdd21 of at least 13 dB at slow_hot and Sdd22
+* below -8 dB everywhere. The looser, stepped-down T1 lowers the Q2 base
+* swing for the same gain, which the compression at fast_cold needs.
 xt1    c1_p vcc_cb c1_n  b2_p bct_ce b2_n  gnd  xfmr2
-+ lp=224p ls=195p k=0.50 kh=0.3 ciw=10f cg=10f
++ lp=179p ls=105p k=0.45 kh=0.3 ciw=10f cg=10f
 
-* output T2, primary fed from vcc_cas, secondary centre tap grounded
+* output T2, primary fed from vcc_cas, secondary centre tap grounded; about
+* 1.3:1 in turns, because the lead-capacitor feedback leaves 0.9 to 1.5 kohm
+* differential at the Q3 collectors
 xt2    c3_p vcc_cas c3_n  out_p gnd out_n  gnd  xfmr2
-+ lp=178p ls=59p k=0.85 kh=0.3 ciw=10f cg=10f
++ lp=158p ls=94p k=0.85 kh=0.3 ciw=10f cg=10f
 .ends sicboost
