@@ -25,7 +25,7 @@ xt1    c1_p vcc_cb c1_n  b2_p bct_ce b2_n  gnd  xfmr2
 + lp=179p ls=105p k=0.45 kh=0.3 ciw=10f cg=10f
 
 * output T2, primary fed from vcc_cas, secondary centre tap grounded; about
-* 1.3:1 in turns, because the lead-capacitor feedback leaves 0.9 to 1.5 kohm
+* 1.3:1 in turns, because the lead-capacitor feedback leaves 200 to 400 ohm
 * differential at the Q3 collectors
 xt2    c3_p vcc_cas c3_n  out_p gnd out_n  gnd  xfmr2
 + lp=158p ls=94p k=0.85 kh=0.3 ciw=10f cg=10f
