@@ -1,13 +1,14 @@
 * ============================================================================
-* transistor_drive.sp   gain at -40 and -17 dBm, 73.5 GHz
+* transistor_drive.sp   gain at -40 and -15 dBm, 73.5 GHz
 * ============================================================================
 * Included after the corner header and the core netlist. The upper level
-* compresses the transistors by 1 to 3 dB at every corner.
+* compresses the transistors by 0.47 dB at slow_hot and 2.1 dB at fast_cold,
+* above the 0.3 dB that the fit needs and near the 1 dB point between.
 .include ../../circuit/sicboost.sp
 .include ../fixtures.sp
 
 .param ftone      = 73.5e9
 .param level_low  = -40
-.param level_high = -17
+.param level_high = -15
 
 .include ../drive_pair.sp
