@@ -99,6 +99,9 @@ test: setup
 
 # Each run leaves build/signoff/NAME.run, which names the tree that was judged
 # and, once the run ends, the digest of its report. The datasheet reads it.
+# The release bars are on by default, so an open row fails the check; give
+# RELEASE= to see a run with open rows through.
+RELEASE ?= --release
 RECORD = record() { \
 	  echo "config      = $$1"; \
 	  echo "commit      = $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
@@ -114,7 +117,7 @@ signoff: setup
 	  record $$config > build/signoff/$$name.run; \
 	  rm -f build/signoff/$$name/report.json; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config $(RELEASE) || status=1; \
 	  if [ -f build/signoff/$$name/report.json ]; then \
 	    echo "report      = $$(sha256sum build/signoff/$$name/report.json | cut -d' ' -f1)" \
 	      >> build/signoff/$$name.run; \

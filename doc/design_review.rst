@@ -12,7 +12,8 @@ second reading of the plan, and K1 was found while building the measurement
 code. C1 to C6 come from runs of the first cut after it landed. F1 to F9
 come from an independent review of the rebalanced schematic, made from the
 specification, the netlists and the new budgets alone, in which every
-finding was shown by a run. The table below gives each failing case, its severity, the fix and the
+finding was shown by a run. D1 to D7 come from runs of the drawn design at
+commit f8a82ed. The table below gives each failing case, its severity, the fix and the
 test or run that covers it. Findings whose figures are still missed stand
 in ``signoff/pending``.
 
@@ -191,9 +192,9 @@ in ``signoff/pending``.
      - Sdd22 missed -8 dB at every corner of the schematic (-1.4 to
        -5.3 dB), because the feedback lowers the collector impedance.
      - serious
-     - None after four recorded attempts, on the schematic and on the
-       extracted core.
-     - row output_match (pending).
+     - None after four recorded attempts on the resistive feedback. Met
+       with the lead capacitor of D2.
+     - row output_match.
    * - F3
      - The transistor 1 dB point misses the -17 dBm budget at every corner
        (-17.2 to -18.3 dBm). Q3 keeps 0.26 V of DC Vcb at slow_cold.
@@ -232,15 +233,72 @@ in ``signoff/pending``.
      - From a zero start, Q3 Vce reaches 1.78 to 1.88 V for a few ns while
        vb_cas rises through the divider. The DC limit holds.
      - minor
-     - A capacitor from vb_cas to vcc_cas was proposed and not built.
-     - none yet.
+     - Built as D4.
+     - row startup_voltage.
    * - F9
      - The bias bench transient starts from the en-low operating point, not
        from zero, and listed the Q2 and vb_ce reference emitters as ground.
      - minor
      - The device list now takes tail2 and emit_ce. The start from zero is
-       not mended yet.
-     - row device_voltage.
+       the startup bench of D4.
+     - rows device_voltage and startup_voltage.
+   * - D1
+     - Sdd21 at 73.5 GHz spread from 12.9 dB (slow_hot) to 21.1 dB
+       (fast_cold) on the extracted core, set by the HBT's fT spread, with
+       1.9 dB of gain left at slow_hot, 0.5 dB at the hbt-slow crossing
+       and 0.4 dB of IP1dB at fast_cold.
+     - serious
+     - Q2 headroom raised through xr_cas (failure 22), lead capacitors
+       across 950 ohm feedback resistors, T1 stepped down and loosened,
+       T2 retuned. Sdd21 is 13.25 to 22.2 dB, and the model's IP1dB at
+       fast_cold -17.5 dBm. The 20 dB ceiling of the plan is missed at
+       fast_cold after three recorded attempts (section 4).
+     - rows gain, function and ip1db at every corner; drive sweep and
+       crossings in section 4; pending gain-window.
+   * - D2
+     - Sdd22 -3.9 dB at fast_cold, because the resistive feedback left a
+       negative capacitance at the Q3 collectors that grows with fT.
+     - serious
+     - Lead capacitor across each feedback resistor, T2 retuned
+       (failure 21). Sdd22 is -10.1 dB at fast_cold.
+     - row output_match at every corner.
+   * - D3
+     - With vcc_cb and en at 0, xqsink_cas1 and xqsink_cas2 sat at
+       1.74 V, because gate_cas floated up to vcc_cas less one threshold.
+     - margin
+     - Two diode-connected units clamp gate_cas (failure 25).
+     - row device_voltage, now over five supply states.
+   * - D4
+     - From a zero start Q3's Vce reached 1.78 to 1.88 V for a few ns.
+     - margin
+     - 2.1 and 1.6 pF from vb_cas to vcc_cas and a divider that holds
+       vb_cas near its en-high level (failure 25).
+     - row startup_voltage, three power-up orders at every corner.
+   * - D5
+     - The model's noise was fitted at one source impedance, so its NF
+       moved the wrong way with the source by up to 1.2 dB.
+     - margin
+     - Noise voltage, current and a real correlation admittance fitted
+       from .noise at 50, 100 and 200 ohm. Two source resistances leave
+       one of the three noise coefficients free, so three are used. The
+       input L and C are fitted over 66 to 81 GHz, so l_in no longer rests
+       on its bound.
+     - row model_noise_agreement (NF at 70 ohm within 0.3 dB); fit tests
+       in tests/test_model.py.
+   * - D6
+     - The two-copy drive transient took 6 to 11 minutes a corner, and CI
+       21 minutes with one band.
+     - minor
+     - Read 10 periods from 0.4 ns in place of 34 from 1.2 ns, after a
+       convergence run (section 4).
+     - CI time in section 4.
+   * - D7
+     - One layout file of 1,440 lines for four blocks.
+     - style
+     - One file a block beside its circuit, shared helpers in
+       layout/common.py, the assembly in layout/core.py. ``make xor``
+       compares the drawing with another commit's.
+     - XOR record in section 4; LVS and DRC in signoff/core.toml.
 
 2. Recorded runs
 ================
