@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-LEVELS = [-24, -22, -20, -18, -16, -14, -12]
+LEVELS = [-21, -19, -17, -15, -13, -11, -9]
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 
 

@@ -28,7 +28,7 @@ def tanh_drop(levels_dbm, point_dbm):
 
 def test_known_point_recovered():
     levels = sweep_compression.LEVELS
-    for point in (-21.0, -17.3, -13.6):
+    for point in (-19.0, -15.3, -11.6):
         found = sweep_compression.one_db_point(levels, tanh_drop(levels, point))
         assert found == pytest.approx(point, abs=0.2)
 

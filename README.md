@@ -123,8 +123,8 @@ The project's files are arranged as listed below.
 | Path | Contents |
 |---|---|
 | circuit/ | one block a file (opdc_stage, cascode_stage, bias_mirror, output_match), the core, the coil models and the top level |
-| layout/ | core.py, the KLayout script that draws the core from the kit's devices |
-| benches/ | plain ngspice decks: sparam, noise, bias, function, cmstep, compress, core_power, the bench fixtures, and in benches/model/ the decks of the model bench |
+| layout/ | one KLayout script a block (opdc_stage, cascode_stage, bias_mirror, output_match) with shared helpers in common.py, the core assembly in core.py, and xor.py, which compares the drawing with that of another commit |
+| benches/ | plain ngspice decks: sparam, noise, bias, startup, function, cmstep, compress, core_power, the bench fixtures, and in benches/model/ the decks of the model bench |
 | model/ | sicboost.va, the Verilog-A behavioural model, and the Python of the model bench and its fit |
 | measure/ | Python measurement code: Touchstone, mixed-mode, Rollett K, band figures |
 | design/ | the OPDC design script, the drive sweep and the corner crossings |
