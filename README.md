@@ -103,18 +103,18 @@ Two commands set up the Python environment with the pinned packages of `requirem
 
 ```
 make typ      # mixed-mode S-parameters and NF at typical, 100 ohm differential ports
-make check    # the tests, signoff run on every configuration in signoff/, and signoff/pending
+make check    # the tests, signoff run --release on every configuration in signoff/, and signoff/pending
 ```
 
 `make corners` repeats `make typ` at every corner, `make design` runs the OPDC design script, `make model` compiles the Verilog-A model, fits it at typical and prints its figures against the transistors', and `make datasheet` writes the datasheet and its curves from the runs that `make signoff` leaves in `build/signoff`. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
-The project needs these tools on PATH: ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module for the layout script (`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` on the make command line), and `signoff`, the sign-off command of this machine. Both commands above first draw the core into `build/layout/core.gds`, because every row simulates the extracted core. `signoff run` judges every row of the specification and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints.
+The project needs these tools on PATH: ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module for the layout script (`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` on the make command line), and `signoff`, the sign-off command of this machine. Both commands above first draw the core into `build/layout/core.gds`, because every row simulates the extracted core. `signoff run` judges every row of the specification and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints. `make check` runs signoff with the release bars (`--release`), under which nothing may be open; `make check RELEASE=` runs it without them.
 
 ## 5. Status
 
-The whole circuit is built at transistor level, and the core is drawn, DRC and LVS clean, and extracted. Every binding row of the specification is judged on the extracted core, or on the model fitted to it, at every corner and under mismatch, and met. Both planted circuit faults and the layout fault are caught. The output match row of the project's own (Sdd22) is missed at tt and fast_cold after four recorded attempts (doc/attempts), so `signoff run signoff/sicboost.toml` ends in SIGNOFF OPEN. The supply power spread under mismatch is wider than the plan's 10%. Both are listed in `signoff/pending` with their reasons. Design faults found on the way are in `doc/failures.rst`, and the review findings, each with the test or run that covers it, in `doc/design_review.rst`.
+The whole circuit is built at transistor level, and the core is drawn, DRC and LVS clean, and extracted. Every binding row of the specification and every row of the project's own is judged on the extracted core, or on the model fitted to it, at every corner and under mismatch, and met, so both configurations pass `signoff run --release`. The planted circuit faults and the layout fault are caught. Two budgets of the plan are not met and stand in `signoff/pending` with their reasons and three recorded attempts each (doc/attempts): Sdd21 at fast_cold lies above the plan's 20 dB ceiling, and the supply power spread under mismatch is wider than the plan's 10%. Neither is a row. Design faults found on the way are in `doc/failures.rst`, and the review findings, each with the test or run that covers it, in `doc/design_review.rst`.
 
-The targets `make core` (layout, DRC, LVS and extraction through signoff), `make pex` (S-parameters and NF of the extracted core at tt), `make sweep` (the transistor drive sweep for the 1 dB point at every corner and crossing) and `make crossings` (the short benches at the corner crossings) run outside CI, and their results are recorded in `doc/design_review.rst`.
+The targets `make core` (layout, DRC, LVS and extraction through signoff), `make pex` (S-parameters and NF of the extracted core at tt), `make sweep` (the transistor drive sweep for the 1 dB point at every corner and crossing), `make crossings` (the short benches at the corner crossings) and `make xor REF=COMMIT` (a KLayout XOR of the drawn core against another commit's, cell by cell) run outside CI, and their results are recorded in `doc/design_review.rst`.
 
 ## 6. Files
 
