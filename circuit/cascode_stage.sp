@@ -51,13 +51,19 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 * feedback current by about that phase, so the output stays resistive at
 * every corner. In common mode the DC block charges through the feedback
 * resistor from the T2 centre tap, so it is kept small to let the
-* centre-tap bias settle fast.
+* centre-tap bias settle fast. The series resistor at the Q2 end damps the
+* loop that any wiring inductance between the DC block and the Q2 bases
+* closes with them: with 85 to 100 pH there and no resistor, K_cc fell
+* below 1 near 190 GHz at the fast corners, and with 25 ohm it stays above
+* 30 at no cost in band.
 xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=3.42u   ; 950 ohm
 xcp_p  c3_p   fb_p       cap_cmim w=1.5u l=1.5u   ; 3.6 fF, with 0.4 fF of wiring 540 ohm at 73.5 GHz
-xcf_p  fb_p   b2_p       cap_cmim w=14.1u l=4.7u  ; 100 fF DC block, 22 ohm at 73.5 GHz
+xcf_p  fb_p   bs_p       cap_cmim w=14.1u l=4.7u  ; 100 fF DC block, 22 ohm at 73.5 GHz
+xrs_p  bs_p   b2_p   gnd rppd     w=8u  l=0.5u    ; 25 ohm, damps the lead to the Q2 bases
 xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=3.42u   ; same as xrf_p
 xcp_n  c3_n   fb_n       cap_cmim w=1.5u l=1.5u   ; same as xcp_p
-xcf_n  fb_n   b2_n       cap_cmim w=14.1u l=4.7u  ; same as xcf_p
+xcf_n  fb_n   bs_n       cap_cmim w=14.1u l=4.7u  ; same as xcf_p
+xrs_n  bs_n   b2_n   gnd rppd     w=8u  l=0.5u    ; same as xrs_p
 
 * ----------------------------------------------------------------------------
 * T1 centre-tap feed
