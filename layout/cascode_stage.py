@@ -19,6 +19,7 @@ CTAIL2   = ("26u", "26u")         # xctail2 w, l
 RF       = (1e-6, 3.42e-6)        # xrf_p, xrf_n w, l
 CP       = ("1.5u", "1.5u")       # xcp_p, xcp_n w, l
 CF       = ("14.1u", "4.7u")      # xcf_p, xcf_n w, l
+RS       = (8e-6, 0.5e-6)         # xrs_p, xrs_n w, l
 RCE      = (2e-6, 0.5e-6)         # xrce w, l
 RDCE     = (10e-6, 0.5e-6)        # xrdce w, l
 CCE      = ("13u", "26u")        # xcce w, l
@@ -63,10 +64,12 @@ Y_FEED     = -7.7
 Y_FEED_MID = -6.0
 X_B2, X_B2_LINE = 12.6, 14.9
 
-# Distances from the axis: substrate ties, feedback capacitor, feedback
-# resistor, lead capacitor MIM, feed capacitor, feed resistors and their taps
+# Distances from the axis: substrate ties, feedback capacitor, its series
+# resistor, feedback resistor, lead capacitor MIM, feed capacitor, feed
+# resistors and their taps
 X_TAP2        = 25.8
 X_CF          = 27.5
+X_RS          = 28.0
 X_RF          = 30.5
 X_CP          = 30.25
 X_FEED        = 20.0
@@ -230,11 +233,13 @@ def draw_cascode_stage(layout):
         box(cell, "TopMetal2", side * (X_B2_LINE - 1), y_bottom, side * (X_B2_LINE + 1), y + 1)
         pin(cell, "TopMetal2", "b2_" + net, side * (X_B2_LINE - 1), y_bottom, side * (X_B2_LINE + 1), y_bottom + 1)
 
-    # Feedback branches, c3 spine to xrf and xcp to xcf to the b2 track, mirrored
+    # Feedback branches, c3 spine to xrf and xcp to xcf, then xrs to the b2 track, mirrored
     rf = pcell(layout, "rppd", w=RF[0], l=RF[1])
     cp = pcell(layout, "cmim", w=CP[0], l=CP[1])
     cf = pcell(layout, "cmim", w=CF[0], l=CF[1])
+    rs = pcell(layout, "rppd", w=RS[0], l=RS[1])
     low, high = strips(rf)
+    rs_b2, rs_bs = strips(rs)
     cf_frame, cf_top = plate(cf, "Metal5"), plate(cf, "TopMetal1")
     y_rf = C3_HIGH - 1.5
     for net, side in (("p", -1), ("n", 1)):
@@ -245,8 +250,20 @@ def draw_cascode_stage(layout):
 
         y = base[net, side]
         outer = max(abs(x) for x in (xs_p if net == "p" else xs_n) if x * side > 0) + 0.6
-        box(cell, "Metal2", side * outer, y - B2_TRACKS[3] / 2, side * (X_CF + 1.86), y + B2_TRACKS[3] / 2)
-        stack(cell, side * (X_CF + 1.1), y, "Metal2", "Metal5")
+        # xrs under the xcf plate, its lower strip on the b2 track and its
+        # upper strip straight up to the plate
+        x_rs = -X_RS - RS[0] * 1e6
+        y_rs = y - rs_b2.center().y
+        place_side(cell, rs, x_rs, y_rs, side)
+        near, far = sorted((side * (X_RS + 0.02), side * (X_RS + RS[0] * 1e6 - 0.02)), key=abs)
+        first, last = sorted((near + side * 0.2, far - side * 0.2))
+        box(cell, "Metal2", side * outer, y - B2_TRACKS[3] / 2, far, y + B2_TRACKS[3] / 2)
+        via_line(cell, "Via1", first, last, y)
+        y_bs = rs_bs.center().y + y_rs
+        for metal, cut in (("Metal2", "Via1"), ("Metal3", "Via2"), ("Metal4", "Via3")):
+            box(cell, metal, near, y_bs - 0.25, far, y_bs + 0.25)
+            via_line(cell, cut, first, last, y_bs)
+        via_line(cell, "Via4", first, last, y_bs)
 
         y0 = y_rf - high.center().y
         place_side(cell, rf, -X_RF - 1.0, y0, side)
