@@ -13,7 +13,10 @@ code. C1 to C6 come from runs of the first cut after it landed. F1 to F9
 come from an independent review of the rebalanced schematic, made from the
 specification, the netlists and the new budgets alone, in which every
 finding was shown by a run. D1 to D7 come from runs of the drawn design at
-commit f8a82ed. The table below gives each failing case, its severity, the fix and the
+commit f8a82ed. G1 and G2 come from an independent review of the design
+rebalanced against D1 to D7 (commit 76ad4be), made from the specification,
+the netlists and the targets alone, in which every finding was shown by a
+run. The table below gives each failing case, its severity, the fix and the
 test or run that covers it. Findings whose figures are still missed stand
 in ``signoff/pending``.
 
@@ -199,9 +202,10 @@ in ``signoff/pending``.
      - The transistor 1 dB point misses the -17 dBm budget at every corner
        (-17.2 to -18.3 dBm). Q3 keeps 0.26 V of DC Vcb at slow_cold.
      - margin against the budget, the specification's -20 dBm holds
-     - None yet. Less vb_cas costs Q2 headroom (2.5 dB drop at fast_cold),
-       and more Q2 current made it worse.
-     - transistor drive sweep, see 3.
+     - Met by the rebalance of D1 at every corner and crossing but
+       fast_cold, where the 1 dB point is -17.3 dBm. The release target of
+       -19 dBm holds everywhere.
+     - transistor drive sweep, sections 3 and 4.
    * - F4
      - Supply power reached +18% of nominal in one mismatch sample at tt
        (35.0 mW), because the iref sink units and the references are
@@ -299,6 +303,25 @@ in ``signoff/pending``.
        layout/common.py, the assembly in layout/core.py. ``make xor``
        compares the drawing with another commit's.
      - XOR record in section 4; LVS and DRC in signoff/core.toml.
+   * - G1
+     - Sdd21 at 73.5 GHz is above the plan's 20 dB ceiling at the fast HBT
+       corner and crossing (22.17 dB at fast_cold, 21.76 dB at hbt fast,
+       passives slow, cold), a spread of 8.9 dB over the corners against
+       the 8 dB budget.
+     - serious against the budget, every row holds
+     - None after three recorded attempts (D1). The ceiling stood for
+       compression, which the drive sweep puts at -17.3 dBm at fast_cold.
+     - pending gain-window; drive sweep in section 4.
+   * - G2
+     - K_cc fell below 1 near 190 GHz at fast_cold and at hbt fast,
+       passives slow, cold with 85 to 100 pH between each feedback DC block
+       and its Q2 bases (K_cc -12.4 and |Delta_cc| 1.15 with 100 pH).
+       Extraction carries no inductance, so no row saw it.
+     - margin
+     - 25 ohm (xrs_p, xrs_n) between each DC block and its Q2 bases. With
+       100 pH K_cc stays at 32 or more, and Sdd21 moves by under 0.1 dB.
+     - rows stability_k_cm and stability_delta_cm on the extracted core;
+       the scratch case of section 4.
 
 2. Recorded runs
 ================
