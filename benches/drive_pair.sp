@@ -21,7 +21,7 @@ xbias_high  vcc_cb_high vcc_cas_high iref_high en_high  dc_bias
 * The tone starts at time zero from the operating point, which holds the
 * thermal steady state, and is read over 10 whole periods from 0.4 ns. A
 * convergence run against 34 periods from 1.2 ns put both gains within
-* 0.01 dB at -17 dBm (design review, section on CI time).
+* 0.01 dB at -17 dBm (design review, section 4.6).
 rsp_low   in_p_low   src_p_low  50
 vsrc_low  src_p_low  src_n_low  dc 0 sin(0 {vlow} {ftone} 0)
 rsn_low   src_n_low  in_n_low   50

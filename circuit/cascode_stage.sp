@@ -59,7 +59,7 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=3.42u   ; 950 ohm
 xcp_p  c3_p   fb_p       cap_cmim w=1.5u l=1.5u   ; 3.6 fF, with 0.4 fF of wiring 540 ohm at 73.5 GHz
 xcf_p  fb_p   bs_p       cap_cmim w=14.1u l=4.7u  ; 100 fF DC block, 22 ohm at 73.5 GHz
-xrs_p  bs_p   b2_p   gnd rppd     w=8u  l=0.5u    ; 25 ohm, damps the lead to the Q2 bases
+xrs_p  bs_p   b2_p   gnd rppd     w=8u  l=0.5u    ; 25 ohm, damps the wiring to the Q2 bases
 xrf_n  c3_n   fb_n   gnd rppd     w=1u  l=3.42u   ; same as xrf_p
 xcp_n  c3_n   fb_n       cap_cmim w=1.5u l=1.5u   ; same as xcp_p
 xcf_n  fb_n   bs_n       cap_cmim w=14.1u l=4.7u  ; same as xcf_p

@@ -254,8 +254,8 @@ in ``signoff/pending``.
      - serious
      - Q2 headroom raised through xr_cas (failure 22), lead capacitors
        across 950 ohm feedback resistors, T1 stepped down and loosened,
-       T2 retuned. Sdd21 is 13.25 to 22.2 dB, and the model's IP1dB at
-       fast_cold -17.5 dBm. The 20 dB ceiling of the plan is missed at
+       T2 retuned. Sdd21 is 13.16 to 22.01 dB, and the model's IP1dB at
+       fast_cold -17.44 dBm. The 20 dB ceiling of the plan is missed at
        fast_cold after three recorded attempts (section 4).
      - rows gain, function and ip1db at every corner; drive sweep and
        crossings in section 4; pending gain-window.
@@ -264,7 +264,7 @@ in ``signoff/pending``.
        negative capacitance at the Q3 collectors that grows with fT.
      - serious
      - Lead capacitor across each feedback resistor, T2 retuned
-       (failure 21). Sdd22 is -10.1 dB at fast_cold.
+       (failure 21). Sdd22 is -9.26 dB at fast_cold.
      - row output_match at every corner.
    * - D3
      - With vcc_cb and en at 0, xqsink_cas1 and xqsink_cas2 sat at
@@ -315,11 +315,12 @@ in ``signoff/pending``.
    * - G2
      - K_cc fell below 1 near 190 GHz at fast_cold and at hbt fast,
        passives slow, cold with 85 to 100 pH between each feedback DC block
-       and its Q2 bases (K_cc -12.4 and |Delta_cc| 1.15 with 100 pH).
+       and its Q2 bases (K_cc -12.4 and magnitude of Delta_cc 1.15 with 100 pH).
        Extraction carries no inductance, so no row saw it.
      - margin
-     - 25 ohm (xrs_p, xrs_n) between each DC block and its Q2 bases. With
-       100 pH K_cc stays at 32 or more, and Sdd21 moves by under 0.1 dB.
+     - 25 ohm (xrs_p, xrs_n) between each DC block and its Q2 bases. In a
+       scratch copy with 100 pH, K_cc stays at 32 or more, and Sdd21 moves
+       by under 0.2 dB (section 4.8).
      - rows stability_k_cm and stability_delta_cm on the extracted core;
        the scratch case of section 4.
 
@@ -567,3 +568,475 @@ which fails the ip1db row, while Sdd21 stayed at 21.2 dB in a sparam run of
 the same copy, so the gain row held. The 0.8 dB shift is small for 0.6 V of
 lost collector headroom, which agrees with section 3.2: the swing at the Q2
 bases sets the compression, not the output.
+
+4. Margins for release
+======================
+
+The design of section 3 met every row with little to spare at the two ends
+of the HBT process spread (D1 and D2). It was rebalanced on the extracted
+core, and every figure of this section comes from the CI run of commit
+ffbdd21 (``.ci/run`` on a clean clone, 8 cores) unless a run is named.
+
+4.1 Changes
+-----------
+
+The changes are listed below, each with the finding that it answers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Finding
+   * - Cascode stage
+     - Feedback resistor 450 to 950 ohm, with a 1.5 um square cmim across
+       it (3.6 fF, 4.0 fF with wiring), and 25 ohm between each DC block
+       and its Q2 bases
+     - D1, D2, G2
+   * - Output match
+     - De-Q 3.64 to 5.7 kohm
+     - D2
+   * - Bias mirror
+     - xr_cas 950 ohm to 1.19 kohm (Q2 headroom), gate_cas clamp, vb_cas
+       lift capacitors, divider 84 to 216 kohm
+     - D1, D3, D4
+   * - Coils
+     - T1 224 to 195 pH at k = 0.50 becomes 179 to 105 pH at 0.45, T2
+       178 to 59 pH becomes 158 to 94 pH at 0.85; balun unchanged
+     - D1, D2
+   * - Model
+     - Correlated noise fitted at 50, 100 and 200 ohm; upper drive level
+       -15 dBm
+     - D5, failure 23
+   * - Benches
+     - Drive transient read over 10 periods from 0.4 ns; bias bench over
+       five supply states; startup bench
+     - D6, D3, D4
+
+4.2 Rows before and after
+-------------------------
+
+The table below gives each row's worst value over the four corners, before
+(CI run of commit 1e87744) and after (CI run of commit ffbdd21), both on
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before
+     - After
+     - Margin after
+   * - gain (Sdd21 at 73.5 GHz)
+     - at least 11 dB
+     - 12.9 dB, slow_hot
+     - 13.16 dB, slow_hot
+     - 2.16 dB
+   * - flatness
+     - at most 3 dB
+     - 1.50 dB, slow_hot
+     - 1.19 dB, slow_cold
+     - 1.81 dB
+   * - noise_figure
+     - at most 7.5 dB
+     - 6.67 dB, slow_hot
+     - 6.16 dB, slow_hot
+     - 1.34 dB
+   * - input_match
+     - at most -8 dB
+     - -11.3 dB, fast_cold
+     - -14.54 dB, fast_cold
+     - 6.54 dB
+   * - stability_k_dm, stability_delta_dm
+     - above 1, below 1
+     - 2.52, 0.851
+     - 3.75 (fast_cold), 0.829
+     - 2.75, 0.171
+   * - stability_k_cm, stability_delta_cm
+     - above 1, below 1
+     - 25.5, 0.852
+     - 39.4 (fast_cold), 0.830
+     - 38.4, 0.170
+   * - supply_power (tt)
+     - at most 45 mW
+     - 29.5 mW
+     - 29.66 mW
+     - 15.3 mW
+   * - ip1db (model)
+     - at least -20 dBm
+     - -19.59 dBm, fast_cold
+     - -17.44 dBm, fast_cold
+     - 2.56 dB
+   * - model_agreement
+     - at most 1 dB
+     - 0.062 dB
+     - 0.028 dB, slow_cold
+     - 0.97 dB
+   * - function
+     - at least 11 dB
+     - 12.7 dB, slow_hot
+     - 13.10 dB, slow_hot
+     - 2.10 dB
+   * - gain_mismatch (10 samples)
+     - at least 11 dB
+     - 17.3 dB
+     - 17.54 dB
+     - 6.54 dB
+   * - noise_figure_mismatch
+     - at most 7.5 dB
+     - 4.86 dB
+     - 4.60 dB
+     - 2.90 dB
+   * - supply_power_mismatch
+     - at most 45 mW
+     - 33.7 mW
+     - 31.68 mW
+     - 13.3 mW
+   * - output_match (own)
+     - at most -8 dB
+     - -3.9 dB, fast_cold, missed
+     - -9.26 dB, fast_cold
+     - 1.26 dB
+   * - compression (own)
+     - at most 1 dB
+     - 0.86 dB, fast_cold
+     - 0.39 dB, fast_cold
+     - 0.61 dB
+   * - device_voltage (own)
+     - at most 1.6 V
+     - 1.40 V, both supplies only
+     - 1.41 V, fast_cold, five supply states
+     - 0.19 V
+   * - startup_voltage (own, new)
+     - at most 1.6 V
+     - 1.88 V in the run of D4, no row
+     - 1.49 V, fast_cold
+     - 0.11 V
+   * - model_noise_agreement (own, new)
+     - at most 0.3 dB
+     - 1.2 dB in the runs of D5, no row
+     - 0.020 dB, slow_hot
+     - 0.28 dB
+   * - common_mode_decay (own)
+     - at most 0.05
+     - 0.034, slow_hot
+     - 0.036, slow_cold
+     - 0.014
+
+Sdd21 spans 13.16 dB (slow_hot) to 22.01 dB (fast_cold), so the plan's
+window of 13 to 20 dB is missed at the top (G1, pending gain-window). The
+ceiling stood for the compression at fast_cold, which is now 2.6 dB inside
+the specification on the model and 1.7 dB inside the -19 dBm target on the
+drive sweep. The stretch row gain_to_86ghz is met at every corner (8.18 dB
+at slow_hot, 6.3 dB before), and noise_figure_typical at 4.42 dB. Supply
+power under mismatch spans -10.6% to +6.8% of nominal, against the plan's
+10% (pending mismatch-bias-units).
+
+4.3 Transistor drive sweep
+--------------------------
+
+The drive sweep (``make sweep``, ``design/sweep_compression.py``) ran the
+compress bench at seven levels from -21 to -9 dBm, each against -40 dBm,
+once, outside CI, on the extracted core of commit ffbdd21. The table below
+gives the gain drop at each level and the 1 dB point, interpolated, with the
+model's IP1dB of the CI run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - -21
+     - -17
+     - -15
+     - -13
+     - -11
+     - Transistor 1 dB point
+     - Model IP1dB
+   * - tt
+     - 0.16
+     - 0.50
+     - 0.96
+     - 1.76
+     - 2.90
+     - -14.9 dBm
+     - -14.85 dBm
+   * - slow_hot
+     - 0.09
+     - 0.27
+     - 0.48
+     - 0.86
+     - 1.48
+     - -12.6 dBm
+     - -12.83 dBm
+   * - slow_cold
+     - 0.16
+     - 0.43
+     - 0.80
+     - 1.52
+     - 2.62
+     - -14.4 dBm
+     - -14.31 dBm
+   * - fast_cold
+     - 0.30
+     - 1.06
+     - 2.04
+     - 3.39
+     - 4.99
+     - -17.2 dBm
+     - -17.44 dBm
+   * - slow_cold_high
+     - 0.14
+     - 0.37
+     - 0.68
+     - 1.32
+     - 2.35
+     - -14.0 dBm
+     - not run
+   * - fast_hot_low
+     - 0.19
+     - 0.65
+     - 1.20
+     - 2.07
+     - 3.23
+     - -15.7 dBm
+     - not run
+   * - hbt slow, passives fast, hot, low supplies
+     - 0.20
+     - 0.57
+     - 0.92
+     - 1.43
+     - 2.11
+     - -14.7 dBm
+     - not run
+   * - hbt fast, passives slow, cold, high supplies
+     - 0.27
+     - 0.71
+     - 1.27
+     - 2.35
+     - 3.81
+     - -16.0 dBm
+     - not run
+
+Every corner and crossing is at least 1.8 dB inside the -19 dBm target and
+2.8 dB inside the specification. The model lies within 0.25 dB of the
+transistors at every corner, so the Rapp law with its knee at 1.75 was kept.
+A first sweep on commit b9bdadb, before the resistors of G2, gave the same
+points within 0.1 dB.
+
+4.4 Corner crossings
+--------------------
+
+Each block's shortest bench was run once at the four crossings, outside CI,
+as ``signoff sim design/crossings.toml BENCH --corner CROSSING --samples 0``
+on the extracted core of commit ffbdd21. Every binding row and every row of
+the project's own holds at every crossing, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Sdd21, droop
+     - Sdd11, Sdd22
+     - NF
+     - K_dd, K_cc
+     - Transient gain
+     - DC and power-up Vce
+     - Power, ringing
+   * - slow_cold_high
+     - 16.64 dB, 1.14 dB
+     - -14.4 dB, -15.9 dB
+     - 4.47 dB
+     - 5.90, 81.5
+     - 16.59 dB
+     - 1.35 V, 1.55 V
+     - 30.6 mW, 0.040
+   * - fast_hot_low
+     - 19.07 dB, 0.22 dB
+     - -17.8 dB, -9.7 dB
+     - 4.56 dB
+     - 4.76, 48.1
+     - 19.04 dB
+     - 1.49 V, 1.55 V
+     - 29.2 mW, 0.024
+   * - hbt slow, passives fast, hot, low supplies
+     - 13.20 dB, 0.85 dB
+     - -20.0 dB, -10.6 dB
+     - 6.21 dB
+     - 8.63, 102
+     - 13.14 dB
+     - 1.41 V, 1.47 V
+     - 26.5 mW, 0.028
+   * - hbt fast, passives slow, cold, high supplies
+     - 21.62 dB, 0.41 dB
+     - -13.4 dB, -10.8 dB
+     - 3.22 dB
+     - 4.04, 45.8
+     - 21.57 dB
+     - 1.37 V, 1.52 V
+     - 32.6 mW, 0.033
+
+Sdd21 is at least 13.2 dB at every crossing, against the 12 dB target. The
+power-up Vce of 1.55 V at slow_cold_high and fast_hot_low leaves 0.05 V
+to the 1.6 V row, the least margin of any figure here.
+
+4.5 Model noise at a second source impedance
+--------------------------------------------
+
+The model's noise is fitted from .noise of the transistors at 50, 100 and
+200 ohm differential. With a real source any linear two-port's noise factor
+has three coefficients a frequency, so two source resistances would leave
+one free. The table below sets the model's NF at 73.5 GHz against the
+transistors' at 70 ohm, which the fit does not use (row
+model_noise_agreement), and at 140 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, 70 ohm
+     - Model, 70 ohm
+     - Transistors, 140 ohm
+     - Model, 140 ohm
+   * - tt
+     - 4.844 dB
+     - 4.860 dB
+     - 4.088 dB
+     - 4.109 dB
+   * - slow_hot
+     - 6.527 dB
+     - 6.547 dB
+     - 5.797 dB
+     - 5.821 dB
+   * - slow_cold
+     - 4.939 dB
+     - 4.955 dB
+     - 4.222 dB
+     - 4.243 dB
+   * - fast_cold
+     - 3.626 dB
+     - 3.636 dB
+     - 2.954 dB
+     - 2.967 dB
+
+4.6 Drive transient and CI time
+-------------------------------
+
+The two-copy drive transient of the compress and model benches read its
+gains over 34 periods from 1.2 ns at a 0.25 ps step. A convergence run on
+the extracted core of commit f8a82ed ran that transient to 1.66 ns once
+for each step and integrated the same waveforms over windows from 0.2 to
+1.2 ns and of 5, 10 and 34 periods. The table below gives the gain of the
+upper copy at -17 dBm, where the bias shifts most under drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - 34 periods from 1.2 ns
+     - 10 periods from 0.4 ns
+     - 5 periods from 0.2 ns
+     - Wall time to 1.66 ns (machine shared)
+   * - fast_cold, 0.25 ps
+     - 18.974 dB
+     - 18.979 dB
+     - 18.984 dB
+     - 3 min 22 s
+   * - fast_cold, 0.5 ps
+     - 18.973 dB
+     - 18.979 dB
+     - 18.984 dB
+     - 3 min 50 s
+   * - slow_hot, 0.25 ps
+     - 11.811 dB
+     - 11.811 dB
+     - 11.800 dB
+     - 6 min 42 s
+   * - slow_hot, 0.5 ps
+     - 11.818 dB
+     - 11.818 dB
+     - 11.807 dB
+     - 7 min 40 s
+
+The lower copy at -40 dBm moved by under 0.001 dB with the window, and a
+step of 1 ps at fast_cold and -20 dBm gave the same gains as 0.25 ps within
+0.001 dB. A longer step did not shorten the run, because the integrator
+holds its own step below 0.25 ps at these edges. The benches now read 10
+periods from 0.4 ns at 0.25 ps, which stops the transient at 0.54 ns in
+place of 1.66 ns, within 0.005 dB of the old window.
+
+The whole of ``.ci/run`` on a clean clone of commit ffbdd21, with an empty
+HOME and 8 cores, took 379 s of wall time and 1,605 s of user and 24 s of
+system CPU time, as ``/usr/bin/time`` printed them: 6.3 minutes and
+27 CPU minutes, against 21 minutes and 103 CPU minutes at commit f8a82ed.
+signoff/sicboost.toml spent 166 s on its rows and 162 s on its three
+planted faults, and signoff/core.toml under 30 s.
+
+4.7 Layout
+----------
+
+The layout script was split into one file a block with the drawing left
+as it was: ``make xor REF=f8a82ed`` at commit 0f49315 found no change in
+any cell, and both GDS files had the same SHA-256. The blocks were then
+redrawn for the circuits of section 4.1. ``make xor REF=f8a82ed`` at commit
+ffbdd21 finds changes in core, bias_mirror, cascode_stage and output_match,
+and none in opdc_stage. The core passes DRC with no violation and LVS with
+94 devices and 18 ports matched, and covers 28,931 um2 (25,538 um2 before, the bias
+mirror having grown by the clamp and lift capacitors).
+
+4.8 Review of the rebalanced design
+-----------------------------------
+
+The findings G1 and G2 are in the table of section 1. The cases below were
+worked in the same review and held, on the extracted core of commit 76ad4be
+(before the resistors of G2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+   * - K and magnitude of Delta as extracted, all corners and crossings, 1 to 200 GHz
+     - K_dd 3.44 or more, K_cc 36 or more, Delta 0.830 or less
+   * - 50 to 100 pH at the Q3 collector end of the feedback
+     - K_dd 3.51 or more, K_cc 35.9 or more
+   * - Lead capacitor 0.5 fF high or low, fast_cold
+     - Sdd21 21.78 and 22.56 dB, Sdd22 -9.94 and -10.00 dB
+   * - Lead capacitor 0.5 fF high, slow_hot and the hbt-slow crossing
+     - Sdd21 13.04 and 13.10 dB
+   * - Largest DC device voltage, corners and crossings
+     - 1.494 V (fast_hot_low)
+   * - Largest power-up Vce, corners and crossings
+     - 1.550 V (fast_hot_low and slow_cold_high)
+
+The resistors of G2 were first tried in scratch copies of the extracted core
+of commit 1ac4b3d with 0, 100 and 150 pH between each DC block and its Q2
+bases. With 25 ohm, K_cc stayed at 32 or more with 100 pH and 1.8 with
+150 pH at the fast corners, and Sdd21 moved by under 0.2 dB at every corner
+without inductance.
+
+4.9 Planted faults
+------------------
+
+The T2 centre tap on vcc_cb no longer fails a row (failure 26), so it was
+replaced by the supply taps of T1 and T2 swapped, one patch with two
+entries. The faults check of the CI run gave the catches below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Figure
+   * - reverse_base_winding
+     - input_match
+     - Sdd11 +1.65 dB at fast_cold, every corner outside
+   * - supply_taps_swapped
+     - device_voltage
+     - 1.71 to 1.89 V, every corner outside
+   * - supply_taps_swapped_model
+     - ip1db
+     - -20.13 dBm at fast_cold (-17.44 dBm without the fault)
+   * - swap_bias_nets (signoff/core.toml)
+     - lvs
+     - vb_cb and vb_ce unmatched

@@ -259,9 +259,10 @@ against a conductance near 1.5 mS.
 Fix: a 1.5 um square cmim (3.6 fF, 4.0 fF with its wiring) across each
 950 ohm feedback resistor leads the fed-back current by about the phase of
 the loop. The collector admittance then spreads over 2.5 to 4.9 mS and
-23.7 to 28.2 fF, and T2 was retuned to 158 to 94 pH. Sdd22 is -10.1 dB at
-fast_cold and below -14 dB at the other corners (``signoff sim`` at commit
-b9bdadb, extracted).
+23.7 to 28.2 fF (exploration run on the extracted core of commit 1ac4b3d),
+and T2 was retuned to 158 to 94 pH. Sdd22 is -9.3 dB at fast_cold and
+-12.2 dB or lower at the other corners (CI run at commit ffbdd21,
+extracted).
 
 22. Q2 near saturation at 85 C with fast resistors
 ==================================================
@@ -317,9 +318,11 @@ both at fast_cold.
 ================================================
 
 The T2 centre tap on vcc_cb took the model's IP1dB at fast_cold from -17.53
-to -19.96 dBm after the rebalance, 0.04 dB short of the ip1db row, and the
-compression row held at 0.64 dB. The rebalance had given the output stage
+to -19.96 dBm after the rebalance (model bench runs at commit d64b083), 0.04 dB
+short of the ip1db row, and the compression row held at 0.64 dB. The rebalance had given the output stage
 that much more room, and no margin was given back to keep the fault caught.
 
 Fix: the fault is replaced by a slip of the same kind that is caught, the
 supply taps of T1 and T2 swapped (``tests/faults/supply_taps_swapped.patch``).
+In the CI run at commit ffbdd21 it failed device_voltage at every corner
+(1.71 to 1.89 V) and ip1db at fast_cold (-20.13 dBm).

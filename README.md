@@ -21,67 +21,76 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/sicboost.toml` inside `.ci/run` (through `make check`) on a clean clone of main at commit 1e87744 (an earlier run at a8fa640, before the model bench stopped repeating its drive levels, gave the same figures), with the drawn core extracted (capacitance only) between the coil models. The IP1dB and gain-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on commit f3d0965, whose circuits 1e87744 keeps unchanged: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks above the band (92 GHz).
+The figures below come from `signoff run signoff/sicboost.toml --release` inside `.ci/run` (through `make check`) on a clean clone of main at commit ffbdd21, with the drawn core extracted (capacitance only) between the coil models. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks higher in frequency (77 GHz against 68 GHz).
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
 | Figure | Extracted | Schematic | Specification | Bench |
 |---|---|---|---|---|
-| Sdd21 at 73.5 GHz | 17.8 dB | 12.5 dB | at least 11 dB | sparam |
-| Sdd21 droop, 71 to 76 GHz | 0.52 dB | 1.26 dB | at most 3 dB | sparam |
-| Sdd11, worst of 71 to 76 GHz | -15.7 dB | -16.1 dB | at most -8 dB | sparam |
-| Sdd22, worst of 71 to 76 GHz (own row) | -6.9 dB | -1.7 dB | at most -8 dB | sparam |
-| NF, worst of 71 to 76 GHz | 4.70 dB | 5.21 dB | at most 7.5 dB (6 dB stretch) | noise |
-| Rollett K, differential, least of 1 to 200 GHz | 3.67 | 3.65 | above 1 | sparam |
-| Rollett K, common mode, least of 1 to 200 GHz | 56.7 | 62.2 | above 1 | sparam |
-| Supply power, both supplies and iref | 29.5 mW | not run | at most 45 mW | bias |
-| Transient gain at 73.5 GHz, -30 dBm, from power-up | 17.7 dB | 12.5 dB | at least 11 dB | function |
-| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | 0.67 dB | 0.32 dB | at most 1 dB | compress |
-| Sdd21, least of 71 to 86 GHz | 13.7 dB | 11.9 dB | at least 8 dB (stretch) | sparam |
-| IP1dB at 73.5 GHz, from the model | -18.4 dBm | not run | at least -20 dBm | model |
-| Model Sdd21 against the transistors', 73.5 GHz | 0.016 dB | not run | at most 1 dB | model |
+| Sdd21 at 73.5 GHz | 18.06 dB | 16.30 dB | at least 11 dB | sparam |
+| Sdd21 droop, 71 to 76 GHz | 0.69 dB | 0.69 dB | at most 3 dB | sparam |
+| Sdd11, worst of 71 to 76 GHz | -15.7 dB | -15.6 dB | at most -8 dB | sparam |
+| Sdd22, worst of 71 to 76 GHz (own row) | -12.2 dB | -10.0 dB | at most -8 dB | sparam |
+| NF, worst of 71 to 76 GHz | 4.42 dB | 6.67 dB | at most 7.5 dB (6 dB stretch) | noise |
+| Rollett K, differential, least of 1 to 200 GHz | 5.29 | 5.84 | above 1 | sparam |
+| Rollett K, common mode, least of 1 to 200 GHz | 62.9 | 65.8 | above 1 | sparam |
+| Supply power, both supplies and iref | 29.66 mW | not run | at most 45 mW | bias |
+| Transient gain at 73.5 GHz, -30 dBm, from power-up | 18.02 dB | 16.30 dB | at least 11 dB | function |
+| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | 0.21 dB | 0.34 dB | at most 1 dB | compress |
+| Sdd21, least of 71 to 86 GHz | 13.9 dB | 15.8 dB | at least 8 dB (stretch) | sparam |
+| IP1dB at 73.5 GHz, from the model | -14.85 dBm | not run | at least -20 dBm | model |
+| Model Sdd21 against the transistors', 73.5 GHz | 0.023 dB | not run | at most 1 dB | model |
+| Model NF against the transistors', 70 ohm source (own row) | 0.016 dB | not run | at most 0.3 dB | model |
 
-The bias bench probes the flat net names of the extracted core, and the model bench fits the model to the extracted core, so neither was run on the schematic.
+The bias, startup and model benches probe the flat net names of the extracted core or fit the model to it, so they were not run on the schematic.
 
 Every row at every corner, extracted, is summarised below with its worst value and corner.
 
 | Row | Worst value | Corner | Limit |
 |---|---|---|---|
-| Sdd21 at 73.5 GHz | 12.9 dB | slow_hot | at least 11 dB |
-| Sdd21 droop, 71 to 76 GHz | 1.50 dB | slow_hot | at most 3 dB |
-| NF, worst of 71 to 76 GHz | 6.67 dB | slow_hot | at most 7.5 dB |
-| Sdd11, worst of 71 to 76 GHz | -11.3 dB | fast_cold | at most -8 dB |
-| Rollett K and \|Delta\|, differential | 2.52 and 0.851 | fast_cold, slow_hot | above 1, below 1 |
-| Rollett K and \|Delta\|, common mode | 25.5 and 0.852 | fast_cold | above 1, below 1 |
-| Transient gain at 73.5 GHz | 12.7 dB | slow_hot | at least 11 dB |
-| IP1dB at 73.5 GHz, from the model | -19.6 dBm | fast_cold | at least -20 dBm |
-| Model Sdd21 against the transistors' | 0.062 dB | fast_cold | at most 1 dB |
-| Gain drop at -20 dBm (own row) | 0.86 dB | fast_cold | at most 1 dB |
-| Largest DC Vce, Vcb or Vds, both states of en (own row) | 1.40 V | fast_cold | at most 1.6 V |
-| Common-mode settling after a centre-tap step (own row) | 0.034 | slow_hot | at most 0.05 |
-| Sdd22, worst of 71 to 76 GHz (own row) | -3.9 dB, missed | fast_cold | at most -8 dB |
-| Sdd21, least of 71 to 86 GHz (stretch) | 6.3 dB, missed | slow_hot | at least 8 dB |
+| Sdd21 at 73.5 GHz | 13.16 dB | slow_hot | at least 11 dB |
+| Sdd21 droop, 71 to 76 GHz | 1.19 dB | slow_cold | at most 3 dB |
+| NF, worst of 71 to 76 GHz | 6.16 dB | slow_hot | at most 7.5 dB |
+| Sdd11, worst of 71 to 76 GHz | -14.5 dB | fast_cold | at most -8 dB |
+| Rollett K and \|Delta\|, differential | 3.75 and 0.829 | fast_cold, slow_hot | above 1, below 1 |
+| Rollett K and \|Delta\|, common mode | 39.4 and 0.830 | fast_cold | above 1, below 1 |
+| Transient gain at 73.5 GHz | 13.10 dB | slow_hot | at least 11 dB |
+| IP1dB at 73.5 GHz, from the model | -17.44 dBm | fast_cold | at least -20 dBm |
+| Model Sdd21 against the transistors' | 0.028 dB | slow_cold | at most 1 dB |
+| Model NF against the transistors', 70 ohm (own row) | 0.020 dB | slow_hot | at most 0.3 dB |
+| Gain drop at -20 dBm (own row) | 0.39 dB | fast_cold | at most 1 dB |
+| Sdd22, worst of 71 to 76 GHz (own row) | -9.26 dB | fast_cold | at most -8 dB |
+| Largest DC Vce, Vcb or Vds, five supply states (own row) | 1.41 V | fast_cold | at most 1.6 V |
+| Largest transient Vce from power-up, three orders (own row) | 1.49 V | fast_cold | at most 1.6 V |
+| Common-mode settling after a centre-tap step (own row) | 0.036 | slow_cold | at most 0.05 |
+| Sdd21, least of 71 to 86 GHz (stretch) | 8.18 dB | slow_hot | at least 8 dB |
+
+Sdd21 at fast_cold (22.01 dB) lies above the plan's 20 dB ceiling, which stood for the compression there; it is listed in `signoff/pending` as gain-window.
 
 Under mismatch (10 fixed-seed samples at tt, extracted) the spreads are listed below.
 
 | Row | Least | Greatest | Nominal |
 |---|---|---|---|
-| Sdd21 at 73.5 GHz | 17.3 dB | 18.7 dB | 17.8 dB |
-| NF, worst of 71 to 76 GHz | 4.56 dB | 4.86 dB | 4.70 dB |
-| Supply power | 26.9 mW (-8.8%) | 33.7 mW (+14.4%) | 29.5 mW |
+| Sdd21 at 73.5 GHz | 17.54 dB | 18.66 dB | 18.06 dB |
+| NF, worst of 71 to 76 GHz | 4.28 dB | 4.60 dB | 4.42 dB |
+| Supply power | 26.53 mW (-10.6%) | 31.68 mW (+6.8%) | 29.66 mW |
 
-The model's IP1dB at each corner of the same run is set against the transistors' 1 dB point below. The transistor points come from the drive sweep of the compress bench on the extracted core (`make sweep`), recorded outside CI, with tt and fast_cold run again on the same circuits (doc/design_review.rst, sections 3.2 and 3.4). Compression is fitted from two transistor drive levels (-40 and -17 dBm) and swept on the model, because ngspice has no harmonic balance.
+The model's IP1dB at each corner of the same run is set against the transistors' 1 dB point below. The transistor points come from the drive sweep of the compress bench on the extracted core (`make sweep`), recorded outside CI (doc/design_review.rst, section 4.3). Compression is fitted from two transistor drive levels (-40 and -15 dBm) and swept on the model, because ngspice has no harmonic balance.
 
-| Corner | Model IP1dB | Transistor 1 dB point | Model gain error |
+| Corner or crossing | Model IP1dB | Transistor 1 dB point | Model gain error |
 |---|---|---|---|
-| tt | -18.36 dBm | -18.7 dBm | 0.016 dB |
-| slow_hot | -16.99 dBm | -17.1 dBm | 0.011 dB |
-| slow_cold | -17.15 dBm | -17.3 dBm | 0.012 dB |
-| fast_cold | -19.59 dBm | -19.6 dBm | 0.062 dB |
+| tt | -14.85 dBm | -14.9 dBm | 0.023 dB |
+| slow_hot | -12.83 dBm | -12.6 dBm | 0.023 dB |
+| slow_cold | -14.31 dBm | -14.4 dBm | 0.028 dB |
+| fast_cold | -17.44 dBm | -17.2 dBm | 0.013 dB |
+| slow_cold_high | not run | -14.0 dBm | not run |
+| fast_hot_low | not run | -15.7 dBm | not run |
+| hbt slow, passives fast, hot, low supplies | not run | -14.7 dBm | not run |
+| hbt fast, passives slow, cold, high supplies | not run | -16.0 dBm | not run |
 
-At the four corner crossings the transistor 1 dB point lies between -17.7 and -19.3 dBm, and every binding row holds there (doc/design_review.rst, section 3.3).
+The sweep ran once on the extracted core of commit ffbdd21. The model bench runs at the four corners only. Every binding row also holds at the four crossings (doc/design_review.rst, section 4.4), where Sdd21 is at least 13.2 dB.
 
-The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 85 devices and 18 ports matched, covers 25,538 um2, and draws 29.3 mW from its supplies alone at tt (26.2 to 31.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the runs that `make signoff` leaves in `build/signoff`, and simulates nothing. The committed datasheet was written from the runs of the CI run named above.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 94 devices and 18 ports matched, covers 28,931 um2, and draws 29.5 mW from its supplies alone at tt (26.3 to 32.0 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the runs that `make signoff` leaves in `build/signoff`, and simulates nothing. The committed datasheet was written from the runs of the CI run named above.
 
 ## 3. Ports
 
