@@ -83,11 +83,13 @@ in ``signoff/pending``.
      - A second planted fault that switches the cascode off crashes the
        model fit instead of failing a row.
      - serious
-     - The fault connects the T2 centre tap to vcc_cb and is aimed at
-       ip1db; the fit exits non-zero below 0.3 dB of compression.
-     - fault t2_centre_tap, caught by spec:ip1db at fast_cold (-20.42 dBm)
-       in the faults check; the gain row held in a sparam run of the
-       patched copy (section 3.4).
+     - The fault connected the T2 centre tap to vcc_cb and was aimed at
+       ip1db; the fit exits non-zero below 0.3 dB of compression. After
+       the rebalance of D1 it was no longer caught (failure 26), and the
+       supply taps of T1 and T2 swapped took its place.
+     - fault supply_taps_swapped_model, caught by spec:ip1db at fast_cold
+       (-20.13 dBm), and supply_taps_swapped by spec:device_voltage
+       (section 4.9).
    * - R8
      - The function bench read the gain before thermal settling, about 1 dB
        low.
