@@ -275,8 +275,9 @@ the resistor corner while the Vbe it adds to does not. Q2's Vcb was then
 at that crossing), for the same reason.
 
 Fix: xr_cas from 950 ohm to 1.19 kohm, which raises vb_cas by about 0.13 V.
-Q2 keeps 0.47 V at that crossing and 0.56 V at tt, and Q3 still has 1.11 V
-or more. Sdd21 at the crossing rose by 1.3 dB in the exploration runs.
+Q2 keeps 0.46 V at that crossing and 0.55 V at tt, and Q3 still has 1.12 V
+or more (operating points of the extracted core of commit 1ac4b3d). Sdd21
+at the crossing rose by 1.3 dB in the exploration runs.
 
 23. Model drive level below the fit's threshold
 ===============================================
