@@ -95,8 +95,9 @@ xmph_cas    vb_cas        gate_cas    vcc_cas     vcc_cas  sg13_hv_pmos w=240u l
 + as=47.1p ad=45.6p ps=269u pd=258u
 
 * The stack sets vb_cas one Vbe plus the 50 mV Q2 tail and 0.55 V of Q2
-* collector headroom above ground. With 0.45 V, Q2 came within 0.36 V of
-* saturation at 85 C with fast resistors and lost 1.3 dB of gain there. At 600 uA the Q3 base current (about 20 uA) moves it by 18 mV.
+* collector headroom above ground. With 0.45 V, Q2's Vce fell to 0.36 V at
+* 85 C with fast resistors, and Sdd21 lost 1.3 dB there. At 600 uA the Q3
+* base current (about 20 uA) moves vb_cas by 24 mV.
 xr_cas      vb_cas        stack_cas   gnd                  rppd w=2u l=9.0u                   ; 1.19 kohm, Q2 headroom over the tail and the Vbe step to Q3 density
 xqr_cas     stack_cas     stack_cas   emit_cas    gnd      npn13G2 Nx=1                       ; 0.6 mA, 40% of the density of a Q3 unit
 xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; 30 ohm at 600 uA

@@ -54,8 +54,8 @@ xctail2 tail2 gnd        cap_cmim w=26u l=26u     ; 1 pF, 1 ohm at 147 GHz
 * centre-tap bias settle fast. The series resistor at the Q2 end damps the
 * loop that any wiring inductance between the DC block and the Q2 bases
 * closes with them: with 85 to 100 pH there and no resistor, K_cc fell
-* below 1 near 190 GHz at the fast corners, and with 25 ohm it stays above
-* 30 at no cost in band.
+* below 1 near 190 GHz at the fast corners. With 25 ohm it stays above 30,
+* and Sdd21 moves by under 0.2 dB.
 xrf_p  c3_p   fb_p   gnd rppd     w=1u  l=3.42u   ; 950 ohm
 xcp_p  c3_p   fb_p       cap_cmim w=1.5u l=1.5u   ; 3.6 fF, with 0.4 fF of wiring 540 ohm at 73.5 GHz
 xcf_p  fb_p   bs_p       cap_cmim w=14.1u l=4.7u  ; 100 fF DC block, 22 ohm at 73.5 GHz
