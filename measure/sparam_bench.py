@@ -20,11 +20,13 @@ def figures(network):
     gain_db = band.db20(sdd.s[:, 1, 0])
     match_db = band.db20(sdd.s[:, 0, 0])
     output_db = band.db20(sdd.s[:, 1, 1])
+    reverse_db = band.db20(sdd.s[:, 0, 1])
     result = {
         "sdd21_db": band.at(frequency, gain_db, CENTRE),
         "sdd21_droop_db": band.droop(frequency, gain_db, *BAND),
         "sdd11_max_db": band.largest(frequency, match_db, *BAND),
         "sdd22_max_db": band.largest(frequency, output_db, *BAND),
+        "sdd12_max_db": band.largest(frequency, reverse_db, *BAND),
         "sdd21_peak_ghz": float(frequency[gain_db.argmax()] / GHZ),
         "sdd21_min_86_db": band.least(frequency, gain_db, *STRETCH_BAND),
     }

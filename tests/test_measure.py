@@ -81,6 +81,10 @@ def test_rlc_bench_figures(rlc_network):
     # a passive network sits at K >= 1, up to rounding where it is near lossless
     assert result["k_dd_min"] > 1 - 1e-6
 
+    # the network is reciprocal, so Sdd12 is the half circuit's S21
+    _, s21_band, _ = half_circuit(rlc_network.f[inside], 30e-15 + 2 * 20e-15, 10.0, 50e-12)
+    assert result["sdd12_max_db"] == pytest.approx(20 * np.log10(np.abs(s21_band).max()), abs=1e-4)
+
 
 # ----------------------------------------------------------------------------
 # Rollett K
@@ -135,6 +139,34 @@ def common_mode_open_network():
     network = skrf.Network(frequency=frequency, s=mixed, z0=[100, 100, 25, 25])
     network.gmm2se(p=2, z0_se=50)
     return network
+
+
+def amplifier_network(reverse_db):
+    """Four-port with Sdd21 = 3, Sdd12 set in the band and -10 dB outside it."""
+    frequency = skrf.Frequency(1, 200, 797, unit="GHz")
+    ghz = frequency.f / 1e9
+    reverse = np.full(len(ghz), 10 ** (-10 / 20), dtype=complex)
+    inside = (ghz >= 71 - 1e-6) & (ghz <= 76 + 1e-6)
+    reverse[inside] = 10 ** (np.interp(ghz[inside], [71, 76], reverse_db) / 20) * np.exp(0.7j)
+    mixed = np.zeros((len(frequency), 4, 4), dtype=complex)
+    mixed[:, 0, 0], mixed[:, 1, 1] = 0.2, 0.3
+    mixed[:, 1, 0] = 3.0
+    mixed[:, 0, 1] = reverse
+    mixed[:, 2, 2] = mixed[:, 3, 3] = 0.4
+    mixed[:, 3, 2], mixed[:, 2, 3] = 0.1, 0.05
+    network = skrf.Network(frequency=frequency, s=mixed, z0=[100, 100, 25, 25])
+    network.gmm2se(p=2, z0_se=50)
+    return network
+
+
+@pytest.mark.parametrize("reverse_db", [[-42.0, -31.5], [-31.5, -42.0]])
+def test_reverse_isolation_worst_both_orders(reverse_db):
+    # Sdd21 is +9.5 dB and the out-of-band Sdd12 -10 dB, so a swapped pair or
+    # a pick outside 71 to 76 GHz lands far from -31.5 dB
+    result, problems, _ = sparam_bench.figures(amplifier_network(reverse_db))
+    assert problems == []
+    assert result["sdd12_max_db"] == pytest.approx(-31.5, abs=1e-6)
+    assert result["sdd21_db"] == pytest.approx(20 * np.log10(3.0), abs=1e-6)
 
 
 def test_common_mode_open_fails_cli(tmp_path):
