@@ -3,6 +3,7 @@
 # make_datasheet.py    datasheet and curves from one signoff run
 # ============================================================================
 import argparse
+import cmath
 import csv
 import datetime
 import hashlib
@@ -35,6 +36,21 @@ STRETCH_BAND = sparam_bench.STRETCH_BAND
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RECORD_KEYS = ("config", "commit", "uncommitted", "date", "report")
 WHOLE_RUN_VERDICTS = ("PASS", "OPEN", "FAIL")
+
+# NF of the model bench from 100 ohm differential with a series reactance
+REACTIVE_SOURCES = {"nf_xm60_db": (100.0, -60.0), "nf_xp60_db": (100.0, 60.0)}
+REACTIVE_KEYS = tuple(REACTIVE_SOURCES)
+REACTIVE_ERRORS = {"nf_xm60_db": "nf_error_xm60_db", "nf_xp60_db": "nf_error_xp60_db"}
+
+# Reference current that the IP asks for at iref, at 27 C. With IREF_PTAT it
+# follows absolute temperature; set it False for a fixed reference.
+IREF_UA = 100.0
+IREF_PTAT = True
+KELVIN = 273.15
+
+# Largest gap between the NF that the noise parameters give and the NF that
+# .noise gave from the same source, before the parameters are taken as garbled
+NOISE_PARAMETER_TOLERANCE_DB = 0.1
 
 # The locked limits name the 1.8 V cascode supply vdd and the 1.2 V supply vdd_cb.
 SUPPLY_OF_CORNER = (("vcc_cas", "vdd"), ("vcc_cb", "vdd_cb"))
@@ -412,14 +428,43 @@ def read_sparam(run, corner):
         raise DatasheetError(f"{path}: {'; '.join(problems)}")
     for name, value in figures.items():
         cross_check(run, f"sparam.{name}", corner, value, path)
+    log, printed = read_printed(run, "sparam", corner, ("sdd12_max_db",))
+    for name, value in printed.items():
+        if name in figures and not same(value, figures[name]):
+            raise DatasheetError(
+                f"{log} gives {name} = {value:.6g} at {corner}, but {path} gives "
+                f"{figures[name]:.6g}, so the data and the printed figures are not of one run")
     sdd, _ = mixed_mode.split(network)
     return {
         "frequency": sdd.f,
         "sdd21_db": band.db20(sdd.s[:, 1, 0]),
         "sdd11_db": band.db20(sdd.s[:, 0, 0]),
         "sdd22_db": band.db20(sdd.s[:, 1, 1]),
+        "sdd12_max_db": printed["sdd12_max_db"],
         "z0": float(np.real(network.z0[0, 0])),
     }
+
+
+def read_printed(run, bench, corner, needed):
+    """Figures that a bench's post script printed at one corner, 'name = number'."""
+    path = os.path.join(run.folder, "spec", bench, corner, "post.log")
+    printed = {}
+    for line in read_text(path, f"figures printed by the {bench} bench").splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: {match.group(1)} = {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {match.group(1)} is {match.group(2)}")
+        printed[match.group(1)] = value
+    for name in needed:
+        if name not in printed:
+            raise DatasheetError(f"{path}: the {bench} bench printed no {name}, so the run is older than "
+                                 f"that figure; run make signoff again")
+    return path, printed
 
 
 def read_noise(run, corner):
@@ -470,9 +515,10 @@ def read_model(run, corner):
         raise DatasheetError(f"{path}: a parameter name is used twice")
 
     figures = {}
-    for part, keys in (("transistor", ("sdd21_db", "sdd11_db", "nf_db", "nf_70_db")),
+    for part, keys in (("transistor", ("sdd21_db", "sdd11_db", "nf_db", "nf_70_db") + REACTIVE_KEYS),
                        ("model", ("sdd21_db", "sdd11_db", "nf_db", "nf_70_db", "ip1db_dbm", "gain_error_db",
-                                  "nf_error_70_db"))):
+                                  "nf_error_70_db") + REACTIVE_KEYS + tuple(REACTIVE_ERRORS.values())
+                        + ("nf_error_reactive_db",))):
         table = field(data, part, path)
         figures[part] = {key: number(field(table, key, f"{path}: {part}"), f"{path}: {part}.{key}") for key in keys}
 
@@ -503,11 +549,99 @@ def read_model(run, corner):
         raise DatasheetError(
             f"{path}: nf_error_70_db {model['nf_error_70_db']:g} is not the NF difference "
             f"of model and transistors from 70 ohm ({noise_difference:.3f} dB)")
+    for key, error_key in REACTIVE_ERRORS.items():
+        reactive_difference = abs(model[key] - figures["transistor"][key])
+        if not math.isclose(reactive_difference, abs(model[error_key]), abs_tol=0.01):
+            raise DatasheetError(
+                f"{path}: {error_key} {model[error_key]:g} is not the NF difference of model and "
+                f"transistors from {impedance(*REACTIVE_SOURCES[key])} ({reactive_difference:.3f} dB)")
+    larger = max(abs(model[error_key]) for error_key in REACTIVE_ERRORS.values())
+    if not math.isclose(larger, abs(model["nf_error_reactive_db"]), abs_tol=1e-6):
+        raise DatasheetError(f"{path}: nf_error_reactive_db {model['nf_error_reactive_db']:g} is not the larger "
+                             f"of the two reactive-source errors ({larger:g} dB)")
     cross_check(run, "model.ip1db_dbm", corner, model["ip1db_dbm"], path)
     cross_check(run, "model.gain_error_db", corner, abs(model["gain_error_db"]), path)
     cross_check(run, "model.nf_error_70_db", corner, abs(model["nf_error_70_db"]), path)
+    for figure in tuple(REACTIVE_ERRORS.values()) + ("nf_error_reactive_db",):
+        cross_check(run, f"model.{figure}", corner, abs(model[figure]), path)
+    noise_parameters = read_noise_parameters(data, path, figures["transistor"])
     return {"parameters": checked, "transistor": figures["transistor"], "model": model,
-            "drive": drive, "sweep": sweep}
+            "drive": drive, "sweep": sweep, "noise_parameters": noise_parameters}
+
+
+def noise_figure_db(nfmin_db, rn_ohm, zopt_ohm, source_ohm):
+    """F = Fmin + Rn/Gs |Ys - Yopt|^2, every quantity differential."""
+    admittance = 1 / complex(source_ohm)
+    factor = 10 ** (nfmin_db / 10) + rn_ohm / admittance.real * abs(admittance - 1 / complex(zopt_ohm)) ** 2
+    return 10 * math.log10(factor)
+
+
+def read_noise_parameters(data, path, transistor):
+    where = f"{path}: noise_parameters"
+    table = field(data, "noise_parameters", path)
+    frequency = number(field(table, "frequency_ghz", where), f"{where}: frequency_ghz")
+    if not math.isclose(frequency * GHZ, CENTRE, rel_tol=1e-9):
+        raise DatasheetError(f"{where}: fitted at {frequency:g} GHz, not at {CENTRE / GHZ:g} GHz")
+
+    def pair(key):
+        value = field(table, key, where)
+        if not isinstance(value, list) or len(value) != 2:
+            raise DatasheetError(f"{where}: {key} must be a list of two numbers")
+        return [number(entry, f"{where}: {key}") for entry in value]
+
+    result = {key: number(field(table, key, where), f"{where}: {key}")
+              for key in ("nfmin_db", "rn_ohm", "reference_ohm", "residual_db")}
+    zopt = complex(*pair("zopt_ohm"))
+    magnitude, degrees = pair("gamma_opt")
+    if result["rn_ohm"] <= 0 or zopt.real <= 0 or result["reference_ohm"] <= 0 or result["residual_db"] < 0:
+        raise DatasheetError(f"{where}: Rn, Re(Zopt) and the reference must be positive, "
+                             "and the residual not negative")
+
+    # Gamma opt must be Zopt referred to the reference
+    reference = result["reference_ohm"]
+    gamma = (zopt - reference) / (zopt + reference)
+    given = magnitude * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+    if abs(given - gamma) > 0.005:
+        raise DatasheetError(
+            f"{where}: gamma_opt {magnitude:g} at {degrees:g} degrees is not Zopt {impedance(zopt.real, zopt.imag)} "
+            f"referred to {plain(reference)} ohm ({abs(gamma):.3f} at {math.degrees(cmath.phase(gamma)):.1f} degrees)")
+
+    sources = field(table, "sources", where)
+    if not isinstance(sources, list) or not sources:
+        raise DatasheetError(f"{where}: sources must be a non-empty list")
+    checked = []
+    for index, source in enumerate(sources):
+        place = f"{where}: sources[{index}]"
+        checked.append(tuple(number(field(source, key, place), f"{place}: {key}")
+                             for key in ("r_ohm", "x_ohm", "nf_db")))
+        if checked[-1][0] <= 0:
+            raise DatasheetError(f"{place}: r_ohm must be positive")
+    if not any(x == 0 for _, x, _ in checked) or not any(x != 0 for _, x, _ in checked):
+        raise DatasheetError(f"{where}: the fit needs resistive and reactive sources, found "
+                             + ", ".join(impedance(r, x) for r, x, _ in checked))
+
+    # the parameters must give back the NF that .noise gave
+    measured = [(r, x, nf, f"{where}: source {impedance(r, x)}") for r, x, nf in checked]
+    measured.append((100.0, 0.0, transistor["nf_db"], f"{path}: transistor.nf_db"))
+    measured.append((70.0, 0.0, transistor["nf_70_db"], f"{path}: transistor.nf_70_db"))
+    for key, (r, x) in REACTIVE_SOURCES.items():
+        measured.append((r, x, transistor[key], f"{path}: transistor.{key}"))
+    for r, x, nf, origin in measured:
+        predicted = noise_figure_db(result["nfmin_db"], result["rn_ohm"], zopt, complex(r, x))
+        if abs(predicted - nf) > NOISE_PARAMETER_TOLERANCE_DB:
+            raise DatasheetError(
+                f"{origin} is NF {nf:.3f} dB, but the noise parameters give {predicted:.3f} dB from "
+                f"{impedance(r, x)}, so they are not a fit to these runs")
+    return dict(result, zopt=zopt, gamma_magnitude=magnitude, gamma_degrees=degrees,
+                sources=[(r, x) for r, x, _ in checked])
+
+
+def impedance(resistance, reactance):
+    """A differential source or optimum, e.g. 153 - j78 ohm."""
+    if reactance == 0:
+        return f"{short(resistance)} ohm"
+    sign = "+" if reactance > 0 else "-"
+    return f"{short(resistance)} {sign} j{short(abs(reactance))} ohm"
 
 
 def png_text(path):
@@ -679,12 +813,22 @@ def unit_pairs(subcircuits, block_name, prefixes):
 
 
 def reference_current():
+    """Reference of the testbenches, in uA at 27 C, and whether it follows temperature."""
     path = os.path.join(ROOT, "benches", "fixtures.sp")
     text = read_text(path, "bench fixtures")
-    match = re.search(r"^bsource\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\b", text, re.MULTILINE | re.IGNORECASE)
+    match = re.search(r"^bsource\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\b.*$", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise DatasheetError(f"{path}: no reference current source (bsource ... i = N u)")
-    return float(match.group(1))
+    return float(match.group(1)), "temper" in match.group(0).lower()
+
+
+def asked_reference(temperatures):
+    """The reference current that the IP asks for, from IREF_UA and IREF_PTAT."""
+    if not IREF_PTAT:
+        return f"{plain(IREF_UA)} uA"
+    ends = [f"{IREF_UA * (temperature + KELVIN) / (27 + KELVIN):.1f} uA at {plain(temperature)} C"
+            for temperature in (min(temperatures), max(temperatures))]
+    return f"{plain(IREF_UA)} uA at 27 C, proportional to absolute temperature ({', '.join(ends)})"
 
 
 # ============================================================================
@@ -729,6 +873,16 @@ def fmt(value):
         return f"{value:,.0f}"
     text = f"{value:#.3g}"
     return text.rstrip(".")
+
+
+def short(value):
+    """Three figures without trailing zeros, e.g. 153, 78, 78.4."""
+    return fmt(value) if abs(value) >= 1000 else f"{value:.3g}"
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def plain(value):
@@ -992,7 +1146,23 @@ class Datasheet:
         if run.inputs.get(fixtures) != sha256(os.path.join(ROOT, fixtures)):
             raise DatasheetError(f"{fixtures} differs from the file that {run.label} simulated "
                                  f"at commit {run.record['commit']}; make the datasheet from that tree")
-        self.iref_ua = reference_current()
+        self.iref_ua, self.iref_follows = reference_current()
+        temperatures = [number(corner["temp"], f"{config.path}: temp") for corner in config.corners]
+        self.iref_asked = asked_reference(temperatures)
+        self.iref_bench = (f"{plain(self.iref_ua)} uA at 27 C that follows temperature" if self.iref_follows
+                           else f"a fixed {plain(self.iref_ua)} uA")
+        self.iref_agrees = self.iref_follows == IREF_PTAT and math.isclose(self.iref_ua, IREF_UA)
+
+        differential = 2 * self.sparam["tt"]["z0"]
+        sources = self.model["tt"]["noise_parameters"]["sources"]
+        for corner, fit in self.model.items():
+            found = fit["noise_parameters"]
+            if not math.isclose(found["reference_ohm"], differential):
+                raise DatasheetError(f"{run.folder}: noise parameters at {corner} are referred to "
+                                     f"{plain(found['reference_ohm'])} ohm, the ports to {plain(differential)} ohm")
+            if found["sources"] != sources:
+                raise DatasheetError(f"{run.folder}: noise parameters at {corner} were fitted at other "
+                                     "source impedances than at tt")
 
         self.statuses = {row["name"]: status(run, row) for row in config.rows}
         self.core_statuses = {row["name"]: status(core_run, row) for row in core_run.config.rows}
@@ -1150,7 +1320,7 @@ class Datasheet:
             f"from {plain(cas_low)} to {plain(cas_high)} V and the temperature from {plain(min(temperatures))} "
             f"to {plain(max(temperatures))} C. A current mirror fed from the reference current at iref "
             "biases both stages, and the en pin turns the bias off. The IP holds no logic, and the "
-            "enable is a pin.",
+            f"enable is a pin. At iref the IP asks for {self.iref_asked}." + self.reference_caveat(),
             f"The balun, T1 and T2 are lumped coupled-inductor models with a Q of {q}, placed outside the "
             "drawn core because extraction carries capacitance but no inductance. The core holds every "
             "transistor, the bias resistors and the coupling and decoupling MIM capacitors.",
@@ -1182,7 +1352,8 @@ class Datasheet:
             "vcc_cb": f", {plain(cb)} V ({plain(cb_low)} to {plain(cb_high)} V)",
             "vcc_cas": f", {plain(cas)} V ({plain(cas_low)} to {plain(cas_high)} V)",
             "gnd": "",
-            "iref": f", {plain(self.iref_ua)} uA from a source on vcc_cb in the testbenches",
+            "iref": f", {self.iref_asked}. The testbenches of this run feed {self.iref_bench} from a source "
+                    "on vcc_cb.",
             "en": f" (vcc_cb level), low turns it off",
         }
         rows = [[port, TOP_PORTS[port][0], TOP_PORTS[port][1] + extra[port]]
@@ -1190,6 +1361,12 @@ class Datasheet:
         doc.heading("3. Ports", "=")
         doc.table("The ports of the top level (subcircuit sicboost in circuit/sicboost.sp) are listed below.",
                   ["Port", "Direction", "Description"], rows, [14, 14, 72])
+
+    def reference_caveat(self):
+        if self.iref_agrees:
+            return ""
+        return (f" The testbenches of {self.run.describe()} fed {self.iref_bench} instead, so its figures "
+                "were simulated without the reference that the IP asks for.")
 
     def corner_rows(self, config):
         rows = []
@@ -1265,10 +1442,74 @@ class Datasheet:
                       ["Sample"] + [escape(row["name"]) for row in mismatch], lines,
                       [16] + [84 // len(mismatch)] * len(mismatch))
 
-        doc.heading("4.6 Drawn core", "-")
+        self.isolation_section(doc)
+        self.noise_parameter_section(doc)
+
+        doc.heading("4.8 Drawn core", "-")
         doc.table(f"The rows of the drawn core alone come from {core.describe()}, at the corners "
                   f"{', '.join(core.config.corner_names)}, and are listed below.",
                   header, [self.row_line(core, row, self.core_statuses) for row in core.config.rows], widths)
+
+    def bench_core(self, bench):
+        """Which core the transistors of a bench were, from the netlists of its rows."""
+        run = self.run
+        rows = [row for row in run.config.rows if row["figure"].startswith(f"{bench}.") and "samples" not in row]
+        if not rows:
+            raise DatasheetError(f"{run.config.path}: no row of the {bench} bench, so its netlist is unknown")
+        netlists = {entry[1] for row in rows for entry in run.values[row["name"]].values()}
+        if len(netlists) != 1:
+            raise DatasheetError(f"{run.folder}: the {bench} rows mix netlists {sorted(netlists)}")
+        netlist = netlists.pop()
+        if netlist in ("configured", "layout") and run.config.library.get("layout"):
+            return "extracted core"
+        if netlist in ("configured", "schematic"):
+            return "schematic core"
+        raise DatasheetError(f"{run.folder}: the {bench} rows ran on netlist {netlist!r}, which is not known here")
+
+    def isolation_section(self, doc):
+        run, config = self.run, self.run.config
+        low, high = plain(BAND[0] / GHZ), plain(BAND[1] / GHZ)
+        doc.heading("4.6 Reverse isolation", "-")
+        rows = [[corner, fmt(self.sparam[corner]["sdd12_max_db"])] for corner in config.corner_names]
+        doc.table(f"The reverse isolation is the largest Sdd12 of {low} to {high} GHz, the figure sdd12_max_db "
+                  f"that the sparam bench printed in {run.describe()}, from the transistors of the "
+                  f"{self.bench_core('sparam')} between the coil models. It is listed below at every corner.",
+                  ["Corner", f"Sdd12, worst of {low} to {high} GHz (dB)"], rows, [30, 70])
+        judged = config.rows_of_figure("sparam.sdd12_max_db")
+        if not judged:
+            doc.add("No row of the specification or of the project judges it.")
+        for row in judged:
+            doc.add(f"Row {escape(row['name'])} ({escape(row['about'])}) asks {limit_text(row)} {row['unit']} "
+                    f"and is {self.statuses[row['name']]}.")
+
+    def noise_parameter_section(self, doc):
+        run, config = self.run, self.run.config
+        typical = self.model["tt"]["noise_parameters"]
+        sources = typical["sources"]
+        resistive = [short(r) for r, x in sources if x == 0]
+        reactive = [impedance(r, x) for r, x in sources if x != 0]
+        doc.heading("4.7 Noise parameters", "-")
+        doc.add(f"The amplifier's noise parameters at {plain(CENTRE / GHZ)} GHz were found by least squares on "
+                "``F = Fmin + Rn/Gs |Ys - Yopt|^2``, where Ys = Gs + jBs is the differential source admittance, "
+                f"from .noise of the transistors of the {self.bench_core('model')} between the coil models at "
+                f"{len(sources)} sources, {len(resistive)} resistive ({listing(resistive)} ohm) and {len(reactive)} "
+                f"reactive ({listing(reactive)}). They come from the model bench of {run.describe()}. Zopt is a "
+                f"differential impedance, and the optimum reflection is Zopt referred to "
+                f"{plain(typical['reference_ohm'])} ohm differential. NF from {plain(typical['reference_ohm'])} ohm "
+                "is the transistors' own .noise figure from that source, which the noise parameters give back "
+                f"within {plain(NOISE_PARAMETER_TOLERANCE_DB)} dB, as they do for every source of the fit.")
+        rows = []
+        for corner in config.corner_names:
+            found = self.model[corner]["noise_parameters"]
+            zopt = found["zopt"]
+            rows.append([corner, fmt(self.model[corner]["transistor"]["nf_db"]), fmt(found["nfmin_db"]),
+                         fmt(found["rn_ohm"]), impedance(zopt.real, zopt.imag).removesuffix(" ohm"),
+                         fmt(found["gamma_magnitude"]), fmt(found["gamma_degrees"]), fmt(found["residual_db"])])
+        reference = plain(typical["reference_ohm"])
+        doc.table("The noise parameters at every corner are listed below.",
+                  ["Corner", f"NF from {reference} ohm (dB)", "NFmin (dB)", "Rn (ohm)", "Zopt (ohm)",
+                   "Optimum reflection, magnitude", "Optimum reflection, angle (degrees)", "Fit residual (dB)"],
+                  rows, [14, 12, 10, 10, 16, 12, 14, 12])
 
     def curve_section(self, doc, names):
         run = self.run
@@ -1296,9 +1537,11 @@ class Datasheet:
                 "Compression is fitted from two transistor drive levels "
                 f"({plain(drive[0, 0])} and {plain(drive[1, 0])} dBm at tt) and then swept on the model, "
                 "because ngspice has no harmonic balance. IP1dB is therefore a figure of the model. Every NF "
-                "comes from .noise. The noise sources and their correlation are fitted to the transistors' NF "
-                "from 50, 100 and 200 ohm differential sources, and the model is checked against them from "
-                "70 ohm, which the fit does not use.")
+                "comes from .noise. The noise is held by a series voltage, a shunt current and their complex "
+                "correlation admittance, a conductance and a susceptance, fitted to the transistors' NF from "
+                "resistive and reactive differential sources. The model's NF is checked against the "
+                "transistors' from 70 ohm and from 100 ohm with -60 ohm and with +60 ohm in series, all "
+                "differential.")
         rows = [[escape(parameter["name"]), escape(parameter["about"]), parameter["unit"] or "-"]
                 + [fmt(self.model[corner]["parameters"][index]["value"]) for corner in corners]
                 for index, parameter in enumerate(self.model["tt"]["parameters"])]
@@ -1310,7 +1553,11 @@ class Datasheet:
                                         ("Sdd11", "transistor", "sdd11_db", "dB"), ("Sdd11", "model", "sdd11_db", "dB"),
                                         ("NF", "transistor", "nf_db", "dB"), ("NF", "model", "nf_db", "dB"),
                                         ("NF from 70 ohm", "transistor", "nf_70_db", "dB"),
-                                        ("NF from 70 ohm", "model", "nf_70_db", "dB")):
+                                        ("NF from 70 ohm", "model", "nf_70_db", "dB"),
+                                        ("NF from 100 - j60 ohm", "transistor", "nf_xm60_db", "dB"),
+                                        ("NF from 100 - j60 ohm", "model", "nf_xm60_db", "dB"),
+                                        ("NF from 100 + j60 ohm", "transistor", "nf_xp60_db", "dB"),
+                                        ("NF from 100 + j60 ohm", "model", "nf_xp60_db", "dB")):
             source = "transistors, extracted" if part == "transistor" else "model"
             lines.append([label, source, unit] + [fmt(self.model[corner][part][key]) for corner in corners])
         for index in range(2):
@@ -1319,12 +1566,17 @@ class Datasheet:
                          + [fmt(self.model[corner]["drive"][index, 1]) for corner in corners])
         lines.append(["Gain error, magnitude", "model against transistors", "dB"]
                      + [fmt(abs(self.model[corner]["model"]["gain_error_db"])) for corner in corners])
-        lines.append(["NF error from 70 ohm, magnitude", "model against transistors", "dB"]
-                     + [fmt(abs(self.model[corner]["model"]["nf_error_70_db"])) for corner in corners])
+        for label, key in (("NF error from 70 ohm, magnitude", "nf_error_70_db"),
+                           ("NF error from 100 - j60 ohm, magnitude", "nf_error_xm60_db"),
+                           ("NF error from 100 + j60 ohm, magnitude", "nf_error_xp60_db"),
+                           ("NF error from a reactive source, larger of the two", "nf_error_reactive_db")):
+            lines.append([label, "model against transistors", "dB"]
+                         + [fmt(abs(self.model[corner]["model"][key])) for corner in corners])
         lines.append(["IP1dB", "model", "dBm"] + [fmt(self.model[corner]["model"]["ip1db_dbm"]) for corner in corners])
         doc.table(f"The model's figures at {CENTRE / GHZ:g} GHz are set against the transistors' below.",
                   ["Figure", "Source", "Unit"] + corners, lines, [20, 24, 8] + [48 // len(corners)] * len(corners))
-        for figure in ("model.ip1db_dbm", "model.gain_error_db", "model.nf_error_70_db"):
+        for figure in ("model.ip1db_dbm", "model.gain_error_db", "model.nf_error_70_db",
+                       "model.nf_error_reactive_db"):
             for row in config.rows_of_figure(figure):
                 doc.add(f"Row {escape(row['name'])} ({escape(row['about'])}) asks {limit_text(row)} {row['unit']} "
                         f"and is {self.statuses[row['name']]}.")

@@ -1,6 +1,6 @@
 # sicboost
 
-sicboost is a differential low-noise amplifier IP for 71 to 76 GHz, for the receive path of an E-band point-to-point backhaul radio on IHP SG13G2. An input balun drives an npn13G2 common-base pair on 1.2 V, whose emitters and bases are driven in antiphase by two windings of the balun (the out-of-phase dual-coupling, OPDC, technique of "A 74.8-88.8 GHz Wideband CMOS LNA Achieving +4.73 dBm OP1dB and 6.39 dB Minimum NF", Section II.C). An interstage transformer T1 feeds an npn13G2 cascode pair on 1.8 V, and an output transformer T2 drives 100 ohm differential. A current mirror fed from a bench reference current biases both stages, and the en pin turns the bias off. Its datasheet, `doc/datasheet.rst`, is written by `make datasheet` from one sign-off run and gives every figure below at every corner, with its curves, the model's parameters and the verification status.
+sicboost is a differential low-noise amplifier IP for 71 to 76 GHz, for the receive path of an E-band point-to-point backhaul radio on IHP SG13G2. An input balun drives an npn13G2 common-base pair on 1.2 V, whose emitters and bases are driven in antiphase by two windings of the balun (the out-of-phase dual-coupling, OPDC, technique of "A 74.8-88.8 GHz Wideband CMOS LNA Achieving +4.73 dBm OP1dB and 6.39 dB Minimum NF", Section II.C). An interstage transformer T1 feeds an npn13G2 cascode pair on 1.8 V, and an output transformer T2 drives 100 ohm differential. A current mirror fed from a bench reference current biases both stages, and the en pin turns the bias off. Its datasheet, `doc/datasheet.rst`, is written by `make datasheet` from one sign-off run and gives every figure below at every corner, with its curves, the amplifier's noise parameters and reverse isolation, the model's parameters and the verification status.
 
 ## 1. Block diagram
 
