@@ -35,11 +35,13 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
     parameter real knee    = 1.75  from [0.5:10];   // sharpness of the limiter knee
 
     // ------------------------------------------------------------------------
-    // Input-referred noise, white; e_noise also drives g_cor*e across the port
+    // Input-referred noise, white; e_noise also drives (g_cor + jw c_cor)*e
+    // across the port
     // ------------------------------------------------------------------------
     parameter real e_noise = 1n    from [0:inf);    // V/sqrt(Hz), series voltage
     parameter real i_noise = 1p    from [0:inf);    // A/sqrt(Hz), uncorrelated shunt current
-    parameter real g_cor   = 0     from (-inf:inf); // S, correlation admittance, real
+    parameter real g_cor   = 0     from (-inf:inf); // S, correlation conductance
+    parameter real c_cor   = 0     from (-inf:inf); // F, correlation capacitance
 
     // ------------------------------------------------------------------------
     // Common mode: each port's centre tap is grounded in the amplifier
@@ -71,10 +73,12 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
         I(out_n) <+ 0.5*g_common*(V(out_p) + V(out_n));
 
         // one noise voltage across 1 ohm at noise_e, in series with the port
-        // and, through g_cor, the correlated part of the shunt current
+        // and, through g_cor and c_cor, the correlated part of the shunt
+        // current; noise_e rests at zero outside .noise, so neither term
+        // loads the port in AC or transient
         I(noise_e) <+ V(noise_e);
         I(noise_e) <+ white_noise(e_noise*e_noise, "e_noise");
-        I(in_p, in_n) <+ g_cor*V(noise_e);
+        I(in_p, in_n) <+ g_cor*V(noise_e) + c_cor*ddt(V(noise_e));
         I(in_p, in_n) <+ white_noise(i_noise*i_noise, "i_noise");
 
         // smooth compression of the drive voltage (Rapp law)
