@@ -6,10 +6,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
-from measure import MeasurementError, band, mixed_mode, touchstone
+from measure import MeasurementError, band, mixed_mode, noise_parameters, touchstone
 from model import fit
 
 GHZ = 1e9
@@ -18,15 +19,23 @@ BAND = (71 * GHZ, 76 * GHZ)
 SHAPE_BAND = (66 * GHZ, 81 * GHZ)
 G_COMMON = 20e-3
 NGSPICE_MINUTES = 40
+# The drive transient sets the bench's time, and the other decks run two
+# at a time beside it, because every corner runs its bench side by side.
+PARALLEL_RUNS = 3
 
-# differential source resistances of the noise decks, in ohm; the noise
-# sources are fitted at three and checked at the other two
-NOISE_SOURCES = (50, 70, 100, 140, 200)
-FIT_SOURCES = (50, 100, 200)
-CHECK_SOURCES = (70, 140)
+# Differential source impedances of the noise runs at 73.5 GHz, (R, X) in
+# ohm. The model is fitted at the first set and checked at the second,
+# which the fit never sees. The noise parameters come from both.
+FIT_SOURCES = ((50, 0), (100, 0), (200, 0), (100, -100), (100, 100), (150, -50))
+CHECK_SOURCES = ((70, 0), (140, 0), (100, -60), (100, 60))
+NOISE_SOURCES = FIT_SOURCES + CHECK_SOURCES
+CHECK_NAMES = {(70, 0): "70", (140, 0): "140", (100, -60): "xm60", (100, 60): "xp60"}
+REACTIVE_CHECKS = ("xm60", "xp60")
+NOMINAL_SOURCE = (100, 0)
 
-TRANSISTOR_DECKS = ("transistor_sparam", "transistor_noise", "transistor_drive")
-MODEL_DECKS = ("model_sparam", "model_noise", "model_sweep")
+# one ngspice run a source impedance, the decks read noise_data
+TRANSISTOR_DECKS = ("transistor_drive", "transistor_sparam")
+MODEL_DECKS = ("model_sweep", "model_sparam")
 
 
 class BenchError(Exception):
@@ -36,10 +45,11 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # ngspice runs in the bench folder
 # ----------------------------------------------------------------------------
-def write_deck(folder, name, includes, osdi=None):
+def write_deck(folder, name, includes, osdi=None, variables=None):
     lines = [f"* model bench: {name}", ".control", "set num_threads=1"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
+    lines += [f"set {key} = {value}" for key, value in (variables or {}).items()]
     lines.append(".endc")
     lines += [f".include {path}" for path in includes]
     lines.append(".end")
@@ -49,24 +59,31 @@ def write_deck(folder, name, includes, osdi=None):
     return path
 
 
-def run_decks(folder, decks):
-    """Run decks side by side, one ngspice thread each; logs beside them."""
-    running = {}
-    for name, deck in decks.items():
-        log = open(os.path.join(folder, f"{name}.log"), "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
-    failed = []
-    for name, (process, log) in running.items():
-        try:
-            code = process.wait(timeout=NGSPICE_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = "time-out"
-        log.close()
-        text = read_log(folder, name)
-        if code != 0 or re.search(r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
-            failed.append(f"{name} ({code}): {tail(text)}")
+def run_decks(folder, decks, parallel=PARALLEL_RUNS):
+    """Run decks in order, at most parallel at once, one ngspice thread each."""
+    waiting = list(decks.items())
+    running, failed = {}, []
+    while waiting or running:
+        while waiting and len(running) < parallel:
+            name, deck = waiting.pop(0)
+            log = open(os.path.join(folder, f"{name}.log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            running[name] = (process, log, time.monotonic())
+        for name, (process, log, started) in list(running.items()):
+            code = process.poll()
+            if code is None and time.monotonic() - started > NGSPICE_MINUTES * 60:
+                process.kill()
+                process.wait()
+                code = "time-out"
+            if code is None:
+                continue
+            log.close()
+            del running[name]
+            text = read_log(folder, name)
+            if code != 0 or re.search(r"^\s*(Error|.*simulation\(s\) aborted)", text, re.M | re.I):
+                failed.append(f"{name} ({code}): {tail(text)}")
+        time.sleep(0.2)
     if failed:
         raise BenchError("ngspice failed: " + "; ".join(failed))
 
@@ -90,7 +107,72 @@ def figure_from_log(text, name):
     return value
 
 
+# ----------------------------------------------------------------------------
+# Noise runs, one source impedance each
+# ----------------------------------------------------------------------------
+def source_name(source):
+    r_ohm, x_ohm = source
+    if x_ohm == 0:
+        return f"{r_ohm:g}"
+    return f"{r_ohm:g}{'p' if x_ohm > 0 else 'm'}{abs(x_ohm):g}"
+
+
+def source_impedance(source, frequency):
+    """Differential source impedance on a grid: X is set at 73.5 GHz by an L or a C."""
+    r_ohm, x_ohm = source
+    ratio = np.asarray(frequency, float) / TONE
+    return r_ohm + 1j * x_ohm * (ratio if x_ohm > 0 else 1 / ratio)
+
+
+def write_source(folder, prefix, source):
+    """Include with the source legs, half of R and half of X in each."""
+    r_ohm, x_ohm = source
+    half = r_ohm / 2
+    lines = [f"* source {r_ohm:g} {'+' if x_ohm >= 0 else '-'} j{abs(x_ohm):g} ohm at 73.5 GHz, differential"]
+    if x_ohm == 0:
+        lines += [f"rsp   in_p  src_p  {half:.10g}  noisy=0",
+                  f"rsn   src_n in_n   {half:.10g}  noisy=0"]
+    else:
+        omega = 2 * np.pi * TONE
+        if x_ohm > 0:
+            element = f"{x_ohm / 2 / omega:.10g}"
+            kind = "l"
+        else:
+            element = f"{2 / (omega * abs(x_ohm)):.10g}"
+            kind = "c"
+        lines += [f"rsp   in_p  leg_p  {half:.10g}  noisy=0",
+                  f"{kind}sp   leg_p src_p  {element}",
+                  f"rsn   src_n leg_n  {half:.10g}  noisy=0",
+                  f"{kind}sn   leg_n in_n   {element}"]
+        # series capacitors leave the source floating at DC, so a noiseless
+        # 1 Gohm ties it to ground
+        if kind == "c":
+            lines.append("rref  src_n 0      1e9  noisy=0")
+    lines.append("vsrc  src_p src_n  dc 0 ac 1")
+    path = os.path.join(folder, f"{prefix}_{source_name(source)}_source.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def noise_decks(folder, prefix, includes, deck, osdi=None, sources=NOISE_SOURCES):
+    """One deck a source: includes, then the source legs, then the noise deck."""
+    decks = {}
+    for source in sources:
+        name = f"{prefix}_{source_name(source)}"
+        legs = write_source(folder, prefix, source)
+        decks[name] = write_deck(folder, name, list(includes) + [legs, deck], osdi,
+                                 {"noise_data": f"{name}.dat"})
+    return decks
+
+
+def noise_figure(inoise, r_ohm):
+    """NF in dB from the input-referred noise EMF and the source resistance at 290 K."""
+    return 10 * np.log10(1 + np.asarray(inoise, float) ** 2 / (4 * fit.BOLTZMANN * fit.T_SOURCE * r_ohm))
+
+
 def read_noise(path):
+    """Frequency and input-referred noise (V/rtHz) of one run."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no noise data")
     try:
@@ -98,26 +180,29 @@ def read_noise(path):
     except ValueError as error:
         raise BenchError(f"{path}: not a table of numbers ({error})") from None
     if table.shape[0] < 3 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: expected rows of frequency and NF, got shape {table.shape}")
+        raise BenchError(f"{path}: expected rows of frequency and input noise, got shape {table.shape}")
+    if np.any(table[:, 1] <= 0):
+        raise BenchError(f"{path}: input noise is zero or negative")
     return table[:, 0], table[:, 1]
 
 
 def read_noise_set(folder, prefix, sources=NOISE_SOURCES):
-    """NF at each source resistance, {ohm: nf_db}, on one frequency grid."""
+    """NF at each source, {(R, X): nf_db}, on one frequency grid."""
     tables, grid = {}, None
     for source in sources:
-        frequency, nf_db = read_noise(os.path.join(folder, f"{prefix}_{source}.dat"))
+        name = f"{prefix}_{source_name(source)}.dat"
+        frequency, inoise = read_noise(os.path.join(folder, name))
         if grid is None:
             grid = frequency
         elif frequency.shape != grid.shape or not np.allclose(frequency, grid, rtol=1e-9):
-            raise BenchError(f"{prefix}_{source}.dat: frequencies differ from those at {sources[0]} ohm")
-        tables[source] = nf_db
+            raise BenchError(f"{name}: frequencies differ from those of the first source")
+        tables[source] = noise_figure(inoise, source[0])
     return grid, tables
 
 
 def remove_stale(folder, prefix, sources=NOISE_SOURCES):
     for source in sources:
-        path = os.path.join(folder, f"{prefix}_{source}.dat")
+        path = os.path.join(folder, f"{prefix}_{source_name(source)}.dat")
         if os.path.exists(path):
             os.remove(path)
 
@@ -148,7 +233,7 @@ def differential(path):
 # ----------------------------------------------------------------------------
 # Fit of the model parameters
 # ----------------------------------------------------------------------------
-def fit_parameters(frequency, sdd, noise, drive):
+def fit_parameters(frequency, sdd, noise_frequency, noise, drive):
     s11, s21, s22 = sdd[:, 0, 0], sdd[:, 1, 0], sdd[:, 1, 1]
     in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
     shape = (frequency >= SHAPE_BAND[0] - 1) & (frequency <= SHAPE_BAND[1] + 1)
@@ -166,7 +251,8 @@ def fit_parameters(frequency, sdd, noise, drive):
     y21 = fit.transfer_admittance(s21, y11_model, y22_model)
     gm, f_band, q_band = fit.fit_band(frequency[shape], np.abs(y21[shape]))
 
-    e_noise, i_noise, g_cor = fit.fit_noise([(source, noise[source]) for source in FIT_SOURCES])
+    e_noise, i_noise, g_cor, c_cor = fit.fit_noise(
+        [(source_impedance(source, noise_frequency), noise_frequency, noise[source]) for source in FIT_SOURCES])
 
     z_tone = 1 / complex(fit.port_model(TONE, g_in, c_in, k_in))
     port_ratio = abs(z_tone / (z_tone + fit.Z_DIFF))
@@ -186,9 +272,26 @@ def fit_parameters(frequency, sdd, noise, drive):
         ("knee",     fit.KNEE,      "",        "sharpness of the limiter, fixed"),
         ("e_noise",  e_noise,       "V/rtHz",  "input noise voltage"),
         ("i_noise",  i_noise,       "A/rtHz",  "input noise current, uncorrelated part"),
-        ("g_cor",    g_cor,         "S",       "correlation admittance of the noise sources"),
+        ("g_cor",    g_cor,         "S",       "correlation conductance of the noise sources"),
+        ("c_cor",    c_cor,         "F",       "correlation capacitance of the noise sources"),
         ("g_common", G_COMMON,      "S",       "common-mode conductance a port, fixed"),
     ]
+
+
+def transistor_decks(folder, decks, header, netlist, sources=NOISE_SOURCES):
+    """The drive transient first, because it sets the bench's time."""
+    runs = {name: write_deck(folder, name, [header, netlist, os.path.join(decks, f"{name}.sp")])
+            for name in TRANSISTOR_DECKS}
+    runs.update(noise_decks(folder, "transistor_noise", [header, netlist],
+                            os.path.join(decks, "transistor_noise.sp"), sources=sources))
+    return runs
+
+
+def model_decks(folder, decks, card, osdi, sources=NOISE_SOURCES):
+    runs = {name: write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
+            for name in MODEL_DECKS}
+    runs.update(noise_decks(folder, "model_noise", [card], os.path.join(decks, "model_noise.sp"), osdi, sources))
+    return runs
 
 
 def model_card(parameters):
@@ -201,6 +304,32 @@ def model_card(parameters):
 # ----------------------------------------------------------------------------
 def at_tone(frequency, values):
     return band.at(frequency, values, TONE)
+
+
+def nf_errors(transistor, model):
+    """Magnitude of the model's NF error at each check source, and the worse reactive one."""
+    errors = {f"nf_error_{name}_db": abs(model[f"nf_{name}_db"] - transistor[f"nf_{name}_db"])
+              for name in CHECK_NAMES.values()}
+    errors["nf_error_reactive_db"] = max(errors[f"nf_error_{name}_db"] for name in REACTIVE_CHECKS)
+    return errors
+
+
+def amplifier_noise_parameters(frequency, noise, sources=NOISE_SOURCES):
+    """Noise parameters at 73.5 GHz from the transistor runs, and their record."""
+    figures = [at_tone(frequency, noise[source]) for source in sources]
+    found = noise_parameters.fit([complex(*source) for source in sources], figures)
+    record = {
+        "frequency_ghz": TONE / GHZ,
+        "nfmin_db": found.nfmin_db,
+        "rn_ohm": found.rn_ohm,
+        "zopt_ohm": [found.zopt_ohm.real, found.zopt_ohm.imag],
+        "gamma_opt": [found.gamma_opt_mag, found.gamma_opt_deg],
+        "reference_ohm": noise_parameters.REFERENCE_OHM,
+        "residual_db": found.residual_db,
+        "sources": [{"r_ohm": float(r_ohm), "x_ohm": float(x_ohm), "nf_db": figure}
+                    for (r_ohm, x_ohm), figure in zip(sources, figures)],
+    }
+    return found, record
 
 
 def main():
@@ -221,8 +350,7 @@ def main():
             if not os.path.isfile(path):
                 raise BenchError(f"{path}: missing")
         remove_stale(folder, "transistor_noise")
-        run_decks(folder, {name: write_deck(folder, name, [header, netlist, os.path.join(decks, f"{name}.sp")])
-                           for name in TRANSISTOR_DECKS})
+        run_decks(folder, transistor_decks(folder, decks, header, netlist))
         frequency, sdd = differential(os.path.join(folder, "transistor_sparam.dat"))
         noise_frequency, noise = read_noise_set(folder, "transistor_noise")
         drive_log = read_log(folder, "transistor_drive")
@@ -230,7 +358,8 @@ def main():
                  (figure_from_log(drive_log, "pin_high_dbm"), figure_from_log(drive_log, "gain_high_db"))]
 
         # fit and compile
-        parameters = fit_parameters(frequency, sdd, noise, drive)
+        parameters = fit_parameters(frequency, sdd, noise_frequency, noise, drive)
+        found, noise_record = amplifier_noise_parameters(noise_frequency, noise)
         card = os.path.join(folder, "model_card.sp")
         with open(card, "w") as handle:
             handle.write(model_card(parameters))
@@ -242,8 +371,7 @@ def main():
 
         # model
         remove_stale(folder, "model_noise")
-        run_decks(folder, {name: write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
-                           for name in MODEL_DECKS})
+        run_decks(folder, model_decks(folder, decks, card, osdi))
         model_frequency, model_sdd = differential(os.path.join(folder, "model_sparam.dat"))
         model_noise_frequency, model_noise = read_noise_set(folder, "model_noise")
         levels, gains = read_sweep(read_log(folder, "model_sweep"))
@@ -256,23 +384,27 @@ def main():
     transistor = {
         "sdd21_db": at_tone(frequency, band.db20(sdd[:, 1, 0])),
         "sdd11_db": at_tone(frequency, band.db20(sdd[:, 0, 0])),
-        "nf_db": at_tone(noise_frequency, noise[100]),
-        **{f"nf_{source}_db": at_tone(noise_frequency, noise[source]) for source in CHECK_SOURCES},
+        "nf_db": at_tone(noise_frequency, noise[NOMINAL_SOURCE]),
+        **{f"nf_{CHECK_NAMES[source]}_db": at_tone(noise_frequency, noise[source]) for source in CHECK_SOURCES},
         "drive": [{"pin_dbm": level, "gain_db": gain} for level, gain in drive],
     }
     model = {
         "sdd21_db": at_tone(model_frequency, band.db20(model_sdd[:, 1, 0])),
         "sdd11_db": at_tone(model_frequency, band.db20(model_sdd[:, 0, 0])),
-        "nf_db": at_tone(model_noise_frequency, model_noise[100]),
-        **{f"nf_{source}_db": at_tone(model_noise_frequency, model_noise[source]) for source in CHECK_SOURCES},
+        "nf_db": at_tone(model_noise_frequency, model_noise[NOMINAL_SOURCE]),
+        **{f"nf_{CHECK_NAMES[source]}_db": at_tone(model_noise_frequency, model_noise[source])
+           for source in CHECK_SOURCES},
         "ip1db_dbm": ip1db,
     }
-    for source in CHECK_SOURCES:
-        model[f"nf_error_{source}_db"] = abs(model[f"nf_{source}_db"] - transistor[f"nf_{source}_db"])
+    model.update(nf_errors(transistor, model))
     model["gain_error_db"] = abs(model["sdd21_db"] - transistor["sdd21_db"])
     in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
     band_error = float(np.max(np.abs(band.db20(model_sdd[in_band, 1, 0]) - band.db20(sdd[in_band, 1, 0]))))
-    nf_band_error = float(np.max(np.abs(model_noise[100] - noise[100])))
+    nf_band_error = float(np.max(np.abs(model_noise[NOMINAL_SOURCE] - noise[NOMINAL_SOURCE])))
+    values = dict((name, value) for name, value, _, _ in parameters)
+    fit_residual = fit.noise_residual_db(
+        [(source_impedance(source, noise_frequency), noise_frequency, noise[source]) for source in FIT_SOURCES],
+        values["e_noise"], values["i_noise"], values["g_cor"], values["c_cor"])
 
     record = {
         "corner": corner,
@@ -280,6 +412,7 @@ def main():
         "parameters": [{"name": n, "value": v, "unit": u, "about": a} for n, v, u, a in parameters],
         "transistor": transistor,
         "model": model,
+        "noise_parameters": noise_record,
         "sweep": [{"pin_dbm": float(level), "gain_db": float(gain)} for level, gain in zip(levels, gains)],
     }
     with open(os.path.join(folder, "model_fit.json"), "w") as handle:
@@ -290,12 +423,20 @@ def main():
     print(f"ip1db_dbm = {ip1db:.6g}")
     print(f"gain_error_band_db = {band_error:.6g}")
     print(f"nf_error_band_db = {nf_band_error:.6g}")
-    for source in CHECK_SOURCES:
-        print(f"nf_error_{source}_db = {model[f'nf_error_{source}_db']:.6g}")
-    for name in ("sdd21_db", "sdd11_db", "nf_db") + tuple(f"nf_{source}_db" for source in CHECK_SOURCES):
+    for name in list(CHECK_NAMES.values()) + ["reactive"]:
+        print(f"nf_error_{name}_db = {model[f'nf_error_{name}_db']:.6g}")
+    print(f"noise_fit_residual_db = {fit_residual:.6g}")
+    for name in ("sdd21_db", "sdd11_db", "nf_db") + tuple(f"nf_{name}_db" for name in CHECK_NAMES.values()):
         print(f"transistor_{name} = {transistor[name]:.6g}")
         print(f"model_{name} = {model[name]:.6g}")
     print(f"transistor_drop_db = {drive[0][1] - drive[1][1]:.6g}")
+    print(f"nfmin_db = {found.nfmin_db:.6g}")
+    print(f"rn_ohm = {found.rn_ohm:.6g}")
+    print(f"zopt_re_ohm = {found.zopt_ohm.real:.6g}")
+    print(f"zopt_im_ohm = {found.zopt_ohm.imag:.6g}")
+    print(f"gamma_opt_mag = {found.gamma_opt_mag:.6g}")
+    print(f"gamma_opt_deg = {found.gamma_opt_deg:.6g}")
+    print(f"noise_parameter_residual_db = {found.residual_db:.6g}")
     for name, value, _, _ in parameters:
         print(f"param_{name} = {value:.6g}")
     return 0

@@ -170,62 +170,137 @@ def one_db_point(levels, gains):
 
 
 # ----------------------------------------------------------------------------
-# Noise: series voltage at the port, shunt current, correlated through g_cor
+# Noise: series voltage at the port, shunt current, complex correlation
 # ----------------------------------------------------------------------------
-# With a real source resistance R (differential, Gs = 1/R) the model gives
-#   F = 1 + (Gu + Rn (Gs + g_cor)^2) / Gs,  Rn = e^2/4kT,  Gu = i^2/4kT,
-# that is F - 1 = (Gu + Rn g_cor^2) R + 2 Rn g_cor + Rn / R. Any linear
-# two-port driven from real sources has this form, with three coefficients,
-# so NF at fewer than three source resistances leaves the split of e, i and
-# g_cor open. A correlation susceptance cannot be told from i with real
-# sources, so it is left in i.
-LEAST_SOURCE_STEP = 1.1
+# The model puts e in series with the port and i plus Ycor*e across it on
+# the source side, with Ycor = g_cor + jw c_cor. From a source Zs = R + jX
+# (differential, Ys = 1/Zs) the equivalent source EMF is e(1 + Zs Ycor) + Zs i,
+# so
+#   F = 1 + (Gu + Rn |Ys + Ycor|^2) / Gs,  Rn = e^2/4kT0,  Gu = i^2/4kT0,
+# which the compiled model follows (the model test). Times R this is linear
+# in four coefficients:
+#   (F - 1) R = Rn + 2 Rn g_cor R - 2 Rn c_cor w X + (Gu + Rn |Ycor|^2) |Zs|^2.
+# The last coefficient holds Rn c_cor^2 w^2, which moves by 14% across
+# 71-76 GHz. It is taken at a reference frequency and its small spread is
+# carried over from the previous solution until the solution stands still.
+NOISE_COEFFICIENTS = 4
+LEAST_SOURCE_DISTANCE = 0.04
+NOISE_ITERATIONS = 50
+# The transistor runs on the extracted core of a45a4ab left 0.31 to 0.40 dB
+# at the four corners, at the band edges from 100 +- j100 ohm, because
+# their Bcor rises across the band where w c_cor falls. 0.6 dB is beyond
+# that by a margin for the input retuning.
+LARGEST_NOISE_RESIDUAL_DB = 0.6
 
 
-def noise_factor(r_source, e_noise, i_noise, g_cor):
-    r_source = np.asarray(r_source, float)
-    source = 4 * BOLTZMANN * T_SOURCE * r_source
-    return 1 + (e_noise ** 2 * (1 + r_source * g_cor) ** 2 + i_noise ** 2 * r_source ** 2) / source
+def noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor=0.0):
+    """Noise factor of the model from a differential source impedance."""
+    z_source = np.asarray(z_source, complex)
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    correlation = g_cor + 1j * omega * c_cor
+    emf = e_noise ** 2 * np.abs(1 + z_source * correlation) ** 2 + i_noise ** 2 * np.abs(z_source) ** 2
+    return 1 + emf / (4 * BOLTZMANN * T_SOURCE * z_source.real)
 
 
 def fit_noise(tables):
-    """e_noise (V/rtHz), i_noise (A/rtHz) and g_cor (S) from NF at several sources.
+    """e_noise (V/rtHz), i_noise (A/rtHz), g_cor (S) and c_cor (F) from NF tables.
 
-    tables is a list of (r_source, nf_db) with r_source the differential
-    source resistance in ohm and nf_db the NF across the band.
+    tables is a list of (z_source, frequency, nf_db): the differential source
+    impedance in ohm (one value, or one a frequency), the frequency grid in
+    Hz and the NF in dB on it.
     """
-    try:
-        tables = [(float(r_source), np.atleast_1d(np.asarray(nf_db, float))) for r_source, nf_db in tables]
-    except (TypeError, ValueError):
-        raise FitError("noise tables must be (source resistance, NF in dB) pairs") from None
-    resistances = sorted(r_source for r_source, _ in tables)
-    if len(resistances) < 3 or not np.all(np.isfinite(resistances)) or resistances[0] <= 0:
-        raise FitError(f"NF at {len(resistances)} source resistances ({resistances}); the noise "
-                       "sources need at least three, all positive")
-    steps = np.array(resistances[1:]) / np.array(resistances[:-1])
-    if np.any(steps < LEAST_SOURCE_STEP):
-        raise FitError(f"source resistances {resistances} are too close to tell the noise sources apart")
+    sources = _noise_tables(tables)
+    _distinct_sources(sources)
 
-    rows, excess = [], []
-    for r_source, nf_db in tables:
-        _finite(nf_db, f"noise figure at {r_source:g} ohm")
-        factor = 10 ** (nf_db / 10) - 1
-        if np.any(factor <= 0):
-            raise FitError(f"noise figure at or below 0 dB at {r_source:g} ohm")
-        rows.append(np.tile([r_source, 2.0, 1 / r_source], (len(factor), 1)))
-        excess.append(factor)
-    columns, excess = np.vstack(rows), np.concatenate(excess)
+    impedance = np.concatenate([z for z, _, _ in sources])
+    omega = 2 * np.pi * np.concatenate([f for _, f, _ in sources])
+    excess = np.concatenate([10 ** (nf / 10) - 1 for _, _, nf in sources])
+    r, x = impedance.real, impedance.imag
+    reference = np.sqrt(np.mean(omega ** 2))
+    columns = np.column_stack([1 / r, 2 * np.ones_like(r), -2 * omega * x / r, np.abs(impedance) ** 2 / r])
+    spread = (omega ** 2 - reference ** 2) * np.abs(impedance) ** 2 / r
     scale = np.abs(columns).max(axis=0)
     # relative error, so each source and frequency counts alike
-    solution, *_ = np.linalg.lstsq(columns / scale / excess[:, None], np.ones_like(excess), rcond=None)
-    quadratic, linear, r_noise = solution / scale
+    weighted = columns / scale / excess[:, None]
+
+    carried = 0.0
+    for _ in range(NOISE_ITERATIONS):
+        target = 1 - carried * spread / excess
+        solution, *_ = np.linalg.lstsq(weighted, target, rcond=None)
+        r_noise, rg, rc, quadratic = solution / scale
+        previous, carried = carried, rc * rc / r_noise
+        if abs(carried - previous) * reference ** 2 <= 1e-12 * abs(quadratic):
+            break
+    else:
+        raise FitError("the correlation susceptance did not settle")
 
     _inside("e_noise as noise resistance Rn", r_noise, 0, np.inf)
-    g_cor = linear / r_noise
-    g_uncorrelated = quadratic - r_noise * g_cor ** 2
+    g_cor, c_cor = rg / r_noise, rc / r_noise
+    g_uncorrelated = quadratic - r_noise * (g_cor ** 2 + (reference * c_cor) ** 2)
     _inside("i_noise as uncorrelated conductance Gu", g_uncorrelated, 0, np.inf)
     density = 4 * BOLTZMANN * T_SOURCE
-    return float(np.sqrt(density * r_noise)), float(np.sqrt(density * g_uncorrelated)), float(g_cor)
+    fitted = (float(np.sqrt(density * r_noise)), float(np.sqrt(density * g_uncorrelated)),
+              float(g_cor), float(c_cor))
+
+    residual = noise_residual_db(sources, *fitted)
+    if residual > LARGEST_NOISE_RESIDUAL_DB:
+        raise FitError(f"the fitted noise misses the data by {residual:.3f} dB, more than "
+                       f"{LARGEST_NOISE_RESIDUAL_DB} dB: the model's form does not hold them")
+    return fitted
+
+
+def noise_residual_db(tables, e_noise, i_noise, g_cor, c_cor):
+    """Largest NF difference in dB between the model and the tables."""
+    return float(max(np.max(np.abs(10 * np.log10(noise_factor(z, f, e_noise, i_noise, g_cor, c_cor)) - nf))
+                     for z, f, nf in _noise_tables(tables, least=1)))
+
+
+def _noise_tables(tables, least=NOISE_COEFFICIENTS):
+    try:
+        sources = []
+        for z_source, frequency, nf_db in tables:
+            frequency = np.atleast_1d(np.asarray(frequency, float))
+            nf_db = np.atleast_1d(np.asarray(nf_db, float))
+            z_source = np.broadcast_to(np.asarray(z_source, complex), frequency.shape).copy()
+            if nf_db.shape != frequency.shape:
+                raise ValueError
+            sources.append((z_source, frequency, nf_db))
+    except (TypeError, ValueError):
+        raise FitError("noise tables must be (source impedance, frequencies, NF in dB) with matching lengths") from None
+    if len(sources) < least:
+        raise FitError(f"NF from {len(sources)} sources; the four noise terms need at least {least}")
+    for z_source, frequency, nf_db in sources:
+        where = f"{z_source[0]:.4g} ohm"
+        _finite(frequency, f"frequency grid at {where}")
+        _finite(z_source.real, f"source impedance {where}")
+        _finite(z_source.imag, f"source impedance {where}")
+        _finite(nf_db, f"noise figure at {where}")
+        if np.any(frequency <= 0) or np.any(z_source.real <= 0):
+            raise FitError(f"source {where}: frequency and resistance must be positive")
+        if np.any(nf_db <= 0):
+            raise FitError(f"noise figure at or below 0 dB from {where}")
+    return sources
+
+
+def _distinct_sources(sources):
+    """Stop on sources that cannot tell the four noise terms apart."""
+    middle = np.array([z[len(z) // 2] for z, _, _ in sources])
+    if np.all(np.abs(middle.imag) < 1e-9 * middle.real):
+        raise FitError("every source is resistive, so the correlation susceptance (Bcor) is unset")
+    reflection = (middle - Z_DIFF) / (middle + Z_DIFF)
+    for first in range(len(reflection)):
+        for second in range(first + 1, len(reflection)):
+            if abs(reflection[first] - reflection[second]) < LEAST_SOURCE_DISTANCE:
+                raise FitError(f"sources {middle[first]:.4g} and {middle[second]:.4g} ohm are too close "
+                               "to tell the noise terms apart")
+    # Sources on one circle or line of the impedance plane leave
+    # 1, R, X and |Zs|^2 linearly dependent.
+    terms = np.column_stack([np.ones(len(middle)), middle.real, middle.imag, np.abs(middle) ** 2])
+    terms /= np.abs(terms).max(axis=0)
+    singular = np.linalg.svd(terms, compute_uv=False)
+    if singular[-1] < 1e-6 * singular[0]:
+        raise FitError("the sources lie on one circle or line of the impedance plane, "
+                       "so the four noise terms cannot be told apart")
 
 
 def _inside(what, value, low, high):

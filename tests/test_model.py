@@ -120,97 +120,210 @@ def test_band_fit_stops_on_a_bound():
         fit.fit_band(frequency, np.full(len(frequency), 0.2))
 
 
-NOISE = {"e_noise": 1.3e-9, "i_noise": 7.5e-12, "g_cor": 2.1e-3}
+NOISE = {"e_noise": 1.3e-9, "i_noise": 6.0e-12, "g_cor": 2.1e-3, "c_cor": -5.8e-15}
+NOISE_GRID = np.linspace(71, 76, 21) * GHZ
 
 
-def synthetic_noise(sources, e_noise, i_noise, g_cor, points=21):
-    return [(source, np.full(points, 10 * np.log10(fit.noise_factor(source, e_noise, i_noise, g_cor))))
+def nf_db(source, e_noise, i_noise, g_cor, c_cor, frequency=bench.TONE):
+    z_source = bench.source_impedance(source, frequency)
+    return 10 * np.log10(fit.noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor))
+
+
+def synthetic_noise(sources, frequency=NOISE_GRID, **values):
+    return [(bench.source_impedance(source, frequency), frequency, nf_db(source, frequency=frequency, **values))
             for source in sources]
 
 
-def nf_db(source, e_noise, i_noise, g_cor):
-    return 10 * np.log10(fit.noise_factor(source, e_noise, i_noise, g_cor))
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_noise_fit_recovers_sources(sign):
-    truth = dict(NOISE, g_cor=sign * NOISE["g_cor"])
+@pytest.mark.parametrize("signs", [(1, 1), (1, -1), (-1, 1), (-1, -1)])
+def test_noise_fit_recovers_complex_correlation(signs):
+    truth = dict(NOISE, g_cor=signs[0] * NOISE["g_cor"], c_cor=signs[1] * NOISE["c_cor"])
     fitted = fit.fit_noise(synthetic_noise(bench.FIT_SOURCES, **truth))
-    assert fitted == pytest.approx((truth["e_noise"], truth["i_noise"], truth["g_cor"]), rel=1e-6)
+    assert fitted == pytest.approx((truth["e_noise"], truth["i_noise"], truth["g_cor"], truth["c_cor"]), rel=1e-6)
 
 
 def test_noise_fit_takes_sources_in_any_order():
-    tables = synthetic_noise((200, 50, 100), **NOISE)
+    tables = synthetic_noise(bench.FIT_SOURCES, **NOISE)
     assert fit.fit_noise(tables) == pytest.approx(fit.fit_noise(tables[::-1]), rel=1e-9)
 
 
 def test_noise_off_by_two_or_sign_is_caught():
-    # the recovery test holds each source to 1e-6; these slips move NF at
-    # 70 ohm by more than the 0.3 dB that the model must hold
-    right = nf_db(70, **NOISE)
-    assert abs(nf_db(70, **dict(NOISE, e_noise=2 * NOISE["e_noise"])) - right) > 0.5
-    assert abs(nf_db(70, **dict(NOISE, i_noise=2 * NOISE["i_noise"])) - right) > 0.5
-    assert abs(nf_db(70, **dict(NOISE, g_cor=-NOISE["g_cor"])) - right) > 0.5
+    # the recovery test holds each term to 1e-6; each slip below moves NF at
+    # a check source by more than the 0.3 dB that the model must hold
+    for source in ((100, -60), (100, 60)):
+        right = nf_db(source, **NOISE)
+        assert abs(nf_db(source, **dict(NOISE, e_noise=2 * NOISE["e_noise"])) - right) > 0.5
+        assert abs(nf_db(source, **dict(NOISE, i_noise=2 * NOISE["i_noise"])) - right) > 0.5
+    swapped = dict(NOISE, c_cor=-NOISE["c_cor"])
+    assert abs(nf_db((100, 60), **swapped) - nf_db((100, 60), **NOISE)) > 0.5
+    assert abs(nf_db((100, -60), **swapped) - nf_db((100, -60), **NOISE)) > 0.5
 
 
 def test_noise_factor_known_answers():
     # 1.3 nV/rtHz against 100 ohm at 290 K (1.601e-18 V^2/Hz): F = 2.055
-    assert nf_db(100, 1.3e-9, 0, 0) == pytest.approx(3.129, abs=0.001)
+    assert nf_db((100, 0), 1.3e-9, 0, 0, 0) == pytest.approx(3.129, abs=0.001)
     # 10 pA/rtHz into 100 ohm is 1 nV/rtHz: F = 1.625
-    assert nf_db(100, 0, 10e-12, 0) == pytest.approx(2.107, abs=0.001)
+    assert nf_db((100, 0), 0, 10e-12, 0, 0) == pytest.approx(2.107, abs=0.001)
     # g_cor = -1/R cancels the series voltage at that source
-    assert nf_db(100, 1.3e-9, 0, -1e-2) == pytest.approx(0, abs=1e-9)
+    assert nf_db((100, 0), 1.3e-9, 0, -1e-2, 0) == pytest.approx(0, abs=1e-9)
+    # Ycor = -1/Zs cancels it from 100 + j100 ohm: Ycor = -5 mS + j5 mS
+    c_cor = 5e-3 / (2 * np.pi * bench.TONE)
+    assert nf_db((100, 100), 1.3e-9, 0, -5e-3, c_cor) == pytest.approx(0, abs=1e-9)
+    # and not from 100 - j100 ohm: |1 + Zs Ycor|^2 = 2, so F - 1 = 2 x 1.055
+    assert nf_db((100, -100), 1.3e-9, 0, -5e-3, c_cor) == pytest.approx(10 * np.log10(1 + 2 * 1.0551), abs=0.002)
 
 
-@pytest.mark.parametrize("sources", [(100,), (70, 100)])
-def test_noise_fit_needs_three_sources(sources):
-    with pytest.raises(fit.FitError, match="at least three"):
-        fit.fit_noise(synthetic_noise(sources, **NOISE))
+def test_noise_fit_needs_four_sources():
+    with pytest.raises(fit.FitError, match="at least 4"):
+        fit.fit_noise(synthetic_noise(((50, 0), (100, 0), (100, -100)), **NOISE))
+
+
+def test_noise_fit_needs_a_reactive_source():
+    with pytest.raises(fit.FitError, match="Bcor"):
+        fit.fit_noise(synthetic_noise(((50, 0), (70, 0), (100, 0), (200, 0)), **NOISE))
 
 
 def test_noise_fit_refuses_close_sources():
     with pytest.raises(fit.FitError, match="too close"):
-        fit.fit_noise(synthetic_noise((100, 102, 200), **NOISE))
+        fit.fit_noise(synthetic_noise(((50, 0), (100, 0), (102, 0), (200, 0), (100, -100)), **NOISE))
+
+
+def test_noise_fit_refuses_sources_on_one_circle():
+    # four sources on one circle of the impedance plane leave one noise
+    # term open, however far apart they are
+    centre, radius = 125.0, np.hypot(25.0, 100.0)
+    sources = [(round(centre + radius * np.cos(angle), 6), round(radius * np.sin(angle), 6))
+               for angle in (-1.2, -0.5, 0.4, 1.1)]
+    frequency = np.array([bench.TONE])
+    tables = [(complex(*source), frequency, nf_db(source, frequency=frequency, **NOISE)) for source in sources]
+    with pytest.raises(fit.FitError, match="one circle"):
+        fit.fit_noise(tables)
+
+
+def closed_form(source, r_noise, g_uncorrelated, correlation, frequency=NOISE_GRID):
+    admittance = 1 / bench.source_impedance(source, frequency)
+    return 10 * np.log10(1 + (g_uncorrelated + r_noise * np.abs(admittance + correlation) ** 2) / admittance.real)
 
 
 def test_noise_fit_stops_where_a_source_is_not_positive():
-    # F - 1 = 2 + 100/R gives Rn = 100 ohm and g_cor = 10 mS, so Gu = -10 mS
-    tables = [(source, np.full(5, 10 * np.log10(3 + 100 / source))) for source in (50, 100, 200)]
+    # Gu < 0 with F > 1 at every source: i_noise has no real value
+    tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
+               closed_form(source, 100, -1e-3, 6e-3 - 2e-3j)) for source in bench.FIT_SOURCES]
     with pytest.raises(fit.FitError, match="Gu .* lands on or outside"):
         fit.fit_noise(tables)
 
 
-@pytest.mark.parametrize("tables", [None, [(100, "x")], [(50, [4.0]), (100, [float("nan")]), (200, [3.0])],
-                                    [(50, [4.0]), (100, [-1.0]), (200, [3.0])]])
-def test_garbled_noise_tables_fail_clearly(tables):
-    with pytest.raises(fit.FitError):
+def test_noise_fit_refuses_a_form_it_cannot_hold():
+    # a correlation susceptance that swings from -3 to +3 mS across the band,
+    # as near a resonance, which no fixed c_cor follows (1.0 dB residual)
+    swing = np.linspace(-3e-3, 3e-3, len(NOISE_GRID))
+    tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
+               closed_form(source, 100, 3e-3, 2e-3 + 1j * swing)) for source in bench.FIT_SOURCES]
+    with pytest.raises(fit.FitError, match="form does not hold"):
         fit.fit_noise(tables)
 
 
+def test_noise_fit_refuses_an_inconsistent_set():
+    # 3 dB more from 100 + j100 ohm than the other sources allow (1.4 dB residual)
+    tables = synthetic_noise(bench.FIT_SOURCES, **NOISE)
+    impedance, frequency, figure = tables[4]
+    tables[4] = (impedance, frequency, figure + 3.0)
+    with pytest.raises(fit.FitError, match="form does not hold"):
+        fit.fit_noise(tables)
+
+
+@pytest.mark.parametrize("tables", [
+    None, [(100, NOISE_GRID, "x")], [(100, NOISE_GRID, [4.0, 4.1])], [("z", NOISE_GRID, np.full(21, 4.0))]])
+def test_garbled_noise_tables_fail_clearly(tables):
+    with pytest.raises(fit.FitError, match="noise tables must be"):
+        fit.fit_noise(tables)
+
+
+@pytest.mark.parametrize("where, value, message", [
+    ("nf", float("nan"), "nan or inf"), ("nf", 0.0, "at or below 0 dB"), ("nf", -1.0, "at or below 0 dB"),
+    ("z", complex(float("inf"), 0), "nan or inf"), ("z", complex(-50, 10), "must be positive")])
+def test_bad_noise_values_fail_clearly(where, value, message):
+    tables = synthetic_noise(bench.FIT_SOURCES, **NOISE)
+    impedance, frequency, figure = (np.array(part) for part in tables[2])
+    if where == "nf":
+        figure[4] = value
+    else:
+        impedance[4] = value
+    tables[2] = (impedance, frequency, figure)
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_noise(tables)
+
+
+def test_fit_and_check_sources_are_apart():
+    assert not set(bench.FIT_SOURCES) & set(bench.CHECK_SOURCES)
+    assert {(70, 0), (140, 0), (100, -60), (100, 60)} == set(bench.CHECK_SOURCES)
+
+
+def test_source_impedance_and_legs(tmp_path):
+    # X is exact at 73.5 GHz and follows an inductor above, a capacitor below
+    grid = np.array([71e9, bench.TONE, 76e9])
+    assert bench.source_impedance((100, 60), grid) == pytest.approx([100 + 60j * 71 / 73.5, 100 + 60j,
+                                                                       100 + 60j * 76 / 73.5])
+    assert bench.source_impedance((100, -60), grid) == pytest.approx([100 - 60j * 73.5 / 71, 100 - 60j,
+                                                                        100 - 60j * 73.5 / 76])
+    omega = 2 * np.pi * bench.TONE
+    inductive = open(bench.write_source(str(tmp_path), "x", (100, 60))).read()
+    capacitive = open(bench.write_source(str(tmp_path), "x", (100, -60))).read()
+    resistive = open(bench.write_source(str(tmp_path), "x", (70, 0))).read()
+    assert f"lsp   leg_p src_p  {30 / omega:.10g}" in inductive
+    assert f"csn   leg_n in_n   {1 / (30 * omega):.10g}" in capacitive
+    assert "rsp   in_p  src_p  35  noisy=0" in resistive and "leg_p" not in resistive
+
+
+def test_noise_figure_from_input_noise():
+    # input noise equal to the source's own doubles F
+    r_ohm = 140.0
+    inoise = np.sqrt(4 * fit.BOLTZMANN * fit.T_SOURCE * r_ohm)
+    assert bench.noise_figure(inoise, r_ohm) == pytest.approx(10 * np.log10(2), abs=1e-9)
+
+
+def test_reactive_error_is_the_worse_of_the_two():
+    transistor = {"nf_70_db": 4.8, "nf_140_db": 4.1, "nf_xm60_db": 4.0, "nf_xp60_db": 5.0}
+    model = {"nf_70_db": 4.82, "nf_140_db": 4.05, "nf_xm60_db": 4.25, "nf_xp60_db": 4.9}
+    errors = bench.nf_errors(transistor, model)
+    assert errors["nf_error_xm60_db"] == pytest.approx(0.25)
+    assert errors["nf_error_xp60_db"] == pytest.approx(0.1)
+    assert errors["nf_error_reactive_db"] == pytest.approx(0.25)
+    assert errors["nf_error_140_db"] == pytest.approx(0.05)
+    model.update(nf_xm60_db=4.1, nf_xp60_db=4.7)
+    assert bench.nf_errors(transistor, model)["nf_error_reactive_db"] == pytest.approx(0.3)
+
+
 def write_noise(folder, source, rows):
-    (folder / f"transistor_noise_{source}.dat").write_text("".join(f"{f:.6e} {v:.6f}\n" for f, v in rows))
+    name = f"transistor_noise_{bench.source_name(source)}.dat"
+    (folder / name).write_text("".join(f"{f:.6e} {v:.6e}\n" for f, v in rows))
 
 
 def test_noise_files_read_as_a_set(tmp_path):
     frequency = np.linspace(71, 76, 21) * GHZ
     for source in bench.NOISE_SOURCES:
-        write_noise(tmp_path, source, [(f, 4 + source / 1000) for f in frequency])
+        inoise = np.sqrt(4 * fit.BOLTZMANN * fit.T_SOURCE * source[0])
+        write_noise(tmp_path, source, [(f, inoise) for f in frequency])
     grid, tables = bench.read_noise_set(str(tmp_path), "transistor_noise")
     assert np.allclose(grid, frequency)
     assert sorted(tables) == sorted(bench.NOISE_SOURCES)
-    assert tables[140][0] == pytest.approx(4.14)
+    assert tables[(100, -60)][0] == pytest.approx(10 * np.log10(2), abs=1e-5)
 
 
 def test_missing_garbled_or_unmatched_noise_files_fail(tmp_path):
     frequency = np.linspace(71, 76, 21) * GHZ
     for source in bench.NOISE_SOURCES[:-1]:
-        write_noise(tmp_path, source, [(f, 4.0) for f in frequency])
+        write_noise(tmp_path, source, [(f, 1.5e-9) for f in frequency])
     with pytest.raises(bench.BenchError, match="no noise data"):
         bench.read_noise_set(str(tmp_path), "transistor_noise")
-    write_noise(tmp_path, bench.NOISE_SOURCES[-1], [(f + 1e6, 4.0) for f in frequency])
+    last = bench.NOISE_SOURCES[-1]
+    write_noise(tmp_path, last, [(f + 1e6, 1.5e-9) for f in frequency])
     with pytest.raises(bench.BenchError, match="frequencies differ"):
         bench.read_noise_set(str(tmp_path), "transistor_noise")
-    (tmp_path / f"transistor_noise_{bench.NOISE_SOURCES[-1]}.dat").write_text("7.1e10 4.6\n7.2e10 nf\n7.3e10 4.7\n")
+    write_noise(tmp_path, last, [(f, 0.0) for f in frequency])
+    with pytest.raises(bench.BenchError, match="zero or negative"):
+        bench.read_noise_set(str(tmp_path), "transistor_noise")
+    path = tmp_path / f"transistor_noise_{bench.source_name(last)}.dat"
+    path.write_text("7.1e10 1.5e-9\n7.2e10 nf\n7.3e10 1.5e-9\n")
     with pytest.raises(bench.BenchError, match="not a table"):
         bench.read_noise_set(str(tmp_path), "transistor_noise")
 
@@ -220,7 +333,7 @@ def test_missing_and_garbled_bench_files_fail(tmp_path):
         bench.differential(str(tmp_path / "absent.dat"))
     garbled = tmp_path / "noise.dat"
     garbled.write_text("7.1e10 4.6 9\n7.2e10 4.6 9\n7.3e10 4.7 9\n")
-    with pytest.raises(bench.BenchError, match="frequency and NF"):
+    with pytest.raises(bench.BenchError, match="frequency and input noise"):
         bench.read_noise(str(garbled))
     with pytest.raises(bench.BenchError, match="sweep_count"):
         bench.read_sweep("sweep -30 18.0\nsweep -29.5 18.0\n")
@@ -234,7 +347,7 @@ def test_missing_and_garbled_bench_files_fail(tmp_path):
 PARAMETERS = [("g_in", 12e-3), ("c_in", 40e-15), ("l_in", 120e-12), ("g_out", 8e-3),
               ("c_out", 100e-15), ("l_out", 45e-12), ("gm", 0.19), ("f_band", 70e9),
               ("q_band", 2.5), ("v_sat", 0.05), ("knee", fit.KNEE), ("e_noise", 1.3e-9),
-              ("i_noise", 7.5e-12), ("g_cor", 2.1e-3), ("g_common", 20e-3)]
+              ("i_noise", 6.0e-12), ("g_cor", 2.1e-3), ("c_cor", -5.8e-15), ("g_common", 20e-3)]
 
 
 @pytest.fixture(scope="module")
@@ -248,9 +361,23 @@ def model_run(tmp_path_factory):
     with open(card, "w") as handle:
         handle.write(bench.model_card([(name, value, "", "") for name, value in PARAMETERS]))
     decks = os.path.join(ROOT, "benches", "model")
-    bench.run_decks(folder, {name: bench.write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
-                             for name in bench.MODEL_DECKS})
+    bench.run_decks(folder, bench.model_decks(folder, decks, card, osdi))
     return folder
+
+
+@pytest.fixture(scope="module")
+def swapped_run(tmp_path_factory):
+    """Noise runs of the model with c_cor of the other sign."""
+    folder = str(tmp_path_factory.mktemp("swapped"))
+    osdi = os.path.join(folder, "sicboost.osdi")
+    assert os.system(f"openvaf {ROOT}/model/sicboost.va -o {osdi} > /dev/null") == 0
+    card = os.path.join(folder, "model_card.sp")
+    values = dict(PARAMETERS, c_cor=-dict(PARAMETERS)["c_cor"])
+    with open(card, "w") as handle:
+        handle.write(bench.model_card([(name, value, "", "") for name, value in values.items()]))
+    deck = os.path.join(ROOT, "benches", "model", "model_noise.sp")
+    bench.run_decks(folder, bench.noise_decks(folder, "model_noise", [card], deck, osdi))
+    return folder, values
 
 
 def test_model_s_parameters_follow_equations(model_run):
@@ -265,13 +392,19 @@ def test_model_s_parameters_follow_equations(model_run):
     assert np.max(np.abs(sdd[:, 0, 1])) < 1e-6
 
 
-def test_model_noise_follows_equations(model_run):
-    # g_cor with the wrong sign in the model would miss by over 1 dB at 50 ohm
-    frequency, tables = bench.read_noise_set(model_run, "model_noise")
-    values = dict(PARAMETERS)
-    for source, nf_db in tables.items():
-        expected = 10 * np.log10(fit.noise_factor(source, values["e_noise"], values["i_noise"], values["g_cor"]))
-        assert np.max(np.abs(nf_db - expected)) < 0.02, f"{source} ohm"
+@pytest.mark.parametrize("run", ["model_run", "swapped_run"])
+def test_model_noise_follows_equations(run, request):
+    # a swapped sign of c_cor in the model misses by over 0.5 dB from
+    # 100 +- j60 ohm, and of g_cor by over 1 dB at 50 ohm
+    found = request.getfixturevalue(run)
+    folder, values = found if run == "swapped_run" else (found, dict(PARAMETERS))
+    frequency, tables = bench.read_noise_set(folder, "model_noise")
+    assert {(100, -60), (100, 60), (100, -100), (100, 100)} <= set(tables)
+    for source, figure in tables.items():
+        z_source = bench.source_impedance(source, frequency)
+        expected = 10 * np.log10(fit.noise_factor(z_source, frequency, values["e_noise"], values["i_noise"],
+                                                  values["g_cor"], values["c_cor"]))
+        assert np.max(np.abs(figure - expected)) < 0.02, f"{source} ohm"
 
 
 def test_model_sweep_follows_describing_function(model_run):

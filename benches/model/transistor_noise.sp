@@ -1,32 +1,23 @@
 * ============================================================================
-* transistor_noise.sp   NF of the amplifier at five source resistances
+* transistor_noise.sp   input noise of the amplifier from one source
 * ============================================================================
-* Included after the corner header and the core netlist.
+* Included after the corner header, the core netlist and the source legs,
+* which hold vsrc between in_p and in_n. The bench sets noise_data and adds
+* the source's 290 K noise in closed form, because the legs are noiseless.
+* One source a run: repeated alter and noise in one session once lost the
+* operating point at slow_hot.
 .include ../../circuit/sicboost.sp
 .include ../fixtures.sp
 
 xbias  vcc_cb vcc_cas iref en  dc_bias
 
-* noiseless terminations; the 290 K source noise is added in closed form
-rsp    in_p  src_p  50  noisy=0
-vsrc   src_p src_n  dc 0 ac 1
-rsn    src_n in_n   50  noisy=0
 rlp    out_p 0      50  noisy=0
 rln    out_n 0      50  noisy=0
 
 xdut   in_p in_n out_p out_n vcc_cb vcc_cas 0 iref en  sicboost
 
-* differential source resistance in ohm, half of it each side
 .control
-foreach source 50 70 100 140 200
-  let half = $source/2
-  alter rsp $&half
-  alter rsn $&half
-  noise v(out_p,out_n) vsrc lin 21 71e9 76e9
-  setplot noise1
-  let source_psd = 4*1.380649e-23*290*$source
-  let nf_db = 10*log10(1 + inoise_spectrum^2/source_psd)
-  wrdata transistor_noise_{$source}.dat nf_db
-  destroy all
-end
+noise v(out_p,out_n) vsrc lin 21 71e9 76e9
+setplot noise1
+wrdata $noise_data inoise_spectrum
 .endc
