@@ -33,7 +33,7 @@ CHECK_NAMES = {(70, 0): "70", (140, 0): "140", (100, -60): "xm60", (100, 60): "x
 REACTIVE_CHECKS = ("xm60", "xp60")
 NOMINAL_SOURCE = (100, 0)
 
-# one ngspice run a source impedance, the decks read noise_data
+# decks beside the noise runs, which take one source impedance each
 TRANSISTOR_DECKS = ("transistor_drive", "transistor_sparam")
 MODEL_DECKS = ("model_sweep", "model_sparam")
 

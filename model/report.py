@@ -28,7 +28,7 @@ def main(argv=None):
             noise_line = (f"  noise parameters at {noise['frequency_ghz']:g} GHz from {len(noise['sources'])} "
                           f"transistor runs: NFmin {noise['nfmin_db']:.2f} dB, Rn {noise['rn_ohm']:.1f} ohm, "
                           f"Zopt {zopt[0]:.1f}{zopt[1]:+.1f}j ohm, Gamma_opt {gamma[0]:.3f} at {gamma[1]:.1f} deg "
-                          f"({noise['reference_ohm']:g} ohm), residual {noise['residual_db']:.3f} dB")
+                          f"({noise['reference_ohm']:g} ohm), residual {noise['residual_db']:.4f} dB")
             drive = transistor["drive"]
             ip1db, error = model["ip1db_dbm"], model["gain_error_db"]
             parameters = record["parameters"]
