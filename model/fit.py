@@ -228,6 +228,8 @@ def fit_noise(tables):
         target = 1 - carried * spread / excess
         solution, *_ = np.linalg.lstsq(weighted, target, rcond=None)
         r_noise, rg, rc, quadratic = solution / scale
+        if not r_noise > 0:
+            break
         previous, carried = carried, rc * rc / r_noise
         if abs(carried - previous) * reference ** 2 <= 1e-12 * abs(quadratic):
             break
@@ -236,6 +238,8 @@ def fit_noise(tables):
 
     _inside("e_noise as noise resistance Rn", r_noise, 0, np.inf)
     g_cor, c_cor = rg / r_noise, rc / r_noise
+    _inside("g_cor", g_cor, -np.inf, np.inf)
+    _inside("c_cor", c_cor, -np.inf, np.inf)
     g_uncorrelated = quadratic - r_noise * (g_cor ** 2 + (reference * c_cor) ** 2)
     _inside("i_noise as uncorrelated conductance Gu", g_uncorrelated, 0, np.inf)
     density = 4 * BOLTZMANN * T_SOURCE

@@ -212,6 +212,14 @@ def test_noise_fit_stops_where_a_source_is_not_positive():
         fit.fit_noise(tables)
 
 
+def test_noise_fit_stops_where_the_noise_resistance_is_not_positive():
+    # Rn < 0 with F > 1 at every source: e_noise has no real value
+    tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
+               closed_form(source, -5, 8e-3, 2e-3 - 1e-3j)) for source in bench.FIT_SOURCES]
+    with pytest.raises(fit.FitError, match="Rn .* lands on or outside"):
+        fit.fit_noise(tables)
+
+
 def test_noise_fit_refuses_a_form_it_cannot_hold():
     # a correlation susceptance that swings from -3 to +3 mS across the band,
     # as near a resonance, which no fixed c_cor follows (1.0 dB residual)
