@@ -9,7 +9,7 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
     electrical in_p, in_n, out_p, out_n;
 
     // internal states: inductor currents scaled by r_state, band node, noise
-    electrical l_in_state, l_out_state, band, band_l_state, noise_e;
+    electrical l_in_state, l_out_state, band, band_l_state, noise_e, l_cor_state;
 
     // ------------------------------------------------------------------------
     // Input port: G + C in parallel with L, differential
@@ -35,13 +35,16 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
     parameter real knee    = 1.75  from [0.5:10];   // sharpness of the limiter knee
 
     // ------------------------------------------------------------------------
-    // Input-referred noise, white; e_noise also drives (g_cor + jw c_cor)*e
-    // across the port
+    // Input-referred noise, white; e_noise also drives
+    // (g_cor + jw c_cor + 1/(jw l_cor))*e across the port
     // ------------------------------------------------------------------------
     parameter real e_noise = 1n    from [0:inf);    // V/sqrt(Hz), series voltage
     parameter real i_noise = 1p    from [0:inf);    // A/sqrt(Hz), uncorrelated shunt current
     parameter real g_cor   = 0     from (-inf:inf); // S, correlation conductance
     parameter real c_cor   = 0     from (-inf:inf); // F, correlation capacitance
+    // The fit leaves l_cor at 1 H where the data need no inductive term,
+    // because 1/(w l_cor) is then a few pS beside a Bcor of mS.
+    parameter real l_cor   = 1     from (0:inf);    // H, correlation inductance
 
     // ------------------------------------------------------------------------
     // Common mode: each port's centre tap is grounded in the amplifier
@@ -50,6 +53,7 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
 
     localparam real r_state = 1k;                   // ohm, scale of the state nodes
     localparam real r_band  = 1.0;                  // ohm, band node impedance at f_band
+    localparam real r_cor   = 1m;                   // ohm, in series with l_cor
 
     real v_in, v_out, u, c_band, l_band;
 
@@ -73,13 +77,18 @@ module sicboost_lna(in_p, in_n, out_p, out_n);
         I(out_n) <+ 0.5*g_common*(V(out_p) + V(out_n));
 
         // one noise voltage across 1 ohm at noise_e, in series with the port
-        // and, through g_cor and c_cor, the correlated part of the shunt
-        // current; noise_e rests at zero outside .noise, so neither term
-        // loads the port in AC or transient
+        // and, through g_cor, c_cor and l_cor, the correlated part of the
+        // shunt current; noise_e rests at zero outside .noise, so none of
+        // these terms loads the port in AC or transient
         I(noise_e) <+ V(noise_e);
         I(noise_e) <+ white_noise(e_noise*e_noise, "e_noise");
-        I(in_p, in_n) <+ g_cor*V(noise_e) + c_cor*ddt(V(noise_e));
+        I(in_p, in_n) <+ g_cor*V(noise_e) + c_cor*ddt(V(noise_e)) + V(l_cor_state)/r_state;
         I(in_p, in_n) <+ white_noise(i_noise*i_noise, "i_noise");
+
+        // l_cor carries r_cor in series, because V(noise_e) is zero at DC
+        // and would otherwise leave its state node undefined (a singular
+        // matrix). r_cor is 1e-5 of w l_cor at 200 pH.
+        I(l_cor_state) <+ (l_cor/r_state)*ddt(V(l_cor_state)) + (r_cor/r_state)*V(l_cor_state) - V(noise_e);
 
         // smooth compression of the drive voltage (Rapp law)
         u = v_in/pow(1 + pow(v_in*v_in/(v_sat*v_sat), knee), 1/(2*knee));
