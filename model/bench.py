@@ -251,7 +251,7 @@ def fit_parameters(frequency, sdd, noise_frequency, noise, drive):
     y21 = fit.transfer_admittance(s21, y11_model, y22_model)
     gm, f_band, q_band = fit.fit_band(frequency[shape], np.abs(y21[shape]))
 
-    e_noise, i_noise, g_cor, c_cor = fit.fit_noise(
+    e_noise, i_noise, g_cor, c_cor, l_cor = fit.fit_noise(
         [(source_impedance(source, noise_frequency), noise_frequency, noise[source]) for source in FIT_SOURCES])
 
     z_tone = 1 / complex(fit.port_model(TONE, g_in, c_in, k_in))
@@ -274,6 +274,7 @@ def fit_parameters(frequency, sdd, noise_frequency, noise, drive):
         ("i_noise",  i_noise,       "A/rtHz",  "input noise current, uncorrelated part"),
         ("g_cor",    g_cor,         "S",       "correlation conductance of the noise sources"),
         ("c_cor",    c_cor,         "F",       "correlation capacitance of the noise sources"),
+        ("l_cor",    l_cor,         "H",       "correlation inductance of the noise sources"),
         ("g_common", G_COMMON,      "S",       "common-mode conductance a port, fixed"),
     ]
 
@@ -404,7 +405,7 @@ def main():
     values = dict((name, value) for name, value, _, _ in parameters)
     fit_residual = fit.noise_residual_db(
         [(source_impedance(source, noise_frequency), noise_frequency, noise[source]) for source in FIT_SOURCES],
-        values["e_noise"], values["i_noise"], values["g_cor"], values["c_cor"])
+        values["e_noise"], values["i_noise"], values["g_cor"], values["c_cor"], values["l_cor"])
 
     record = {
         "corner": corner,

@@ -173,37 +173,45 @@ def one_db_point(levels, gains):
 # Noise: series voltage at the port, shunt current, complex correlation
 # ----------------------------------------------------------------------------
 # The model puts e in series with the port and i plus Ycor*e across it on
-# the source side, with Ycor = g_cor + jw c_cor. From a source Zs = R + jX
-# (differential, Ys = 1/Zs) the equivalent source EMF is e(1 + Zs Ycor) + Zs i,
-# so
+# the source side, with Ycor = g_cor + j(w c_cor - 1/(w l_cor)). From a
+# source Zs = R + jX (differential, Ys = 1/Zs) the equivalent source EMF is
+# e(1 + Zs Ycor) + Zs i, so
 #   F = 1 + (Gu + Rn |Ys + Ycor|^2) / Gs,  Rn = e^2/4kT0,  Gu = i^2/4kT0,
-# which the compiled model follows (the model test). Times R this is linear
-# in four coefficients:
+# which the compiled model follows (the model test). Without l_cor and
+# times R this is linear in four coefficients:
 #   (F - 1) R = Rn + 2 Rn g_cor R - 2 Rn c_cor w X + (Gu + Rn |Ycor|^2) |Zs|^2.
 # The last coefficient holds Rn c_cor^2 w^2, which moves by 14% across
 # 71-76 GHz. It is taken at a reference frequency and its small spread is
 # carried over from the previous solution until the solution stands still.
+# That solution seeds a nonlinear least squares in all five terms on the
+# NF in dB.
 NOISE_COEFFICIENTS = 4
 LEAST_SOURCE_DISTANCE = 0.04
+LEAST_NOISE_SPAN = 0.01
 NOISE_ITERATIONS = 50
-# The transistor runs on the extracted core of a45a4ab left 0.31 to 0.40 dB
-# at the four corners, at the band edges from 100 +- j100 ohm, because
-# their Bcor rises across the band where w c_cor falls. 0.6 dB is beyond
-# that by a margin for the input retuning.
-LARGEST_NOISE_RESIDUAL_DB = 0.6
+# The inverse of l_cor is fitted from 1/H up, so where the data need no
+# inductive term it rests at 1 H, whose 1/(w l_cor) of a few pS is nothing
+# beside a Bcor of mS.
+L_COR_NONE = 1.0
+# The transistor runs on the extracted core of a45a4ab leave 0.05 to
+# 0.25 dB at the four corners, most at 76 GHz from 100 - j100 ohm at
+# slow_hot, because their Gu and g_cor rise across the band where the
+# model's are white. 0.35 dB is beyond that by a margin for the input
+# retuning.
+LARGEST_NOISE_RESIDUAL_DB = 0.35
 
 
-def noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor=0.0):
+def noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor=0.0, l_cor=np.inf):
     """Noise factor of the model from a differential source impedance."""
     z_source = np.asarray(z_source, complex)
     omega = 2 * np.pi * np.asarray(frequency, float)
-    correlation = g_cor + 1j * omega * c_cor
+    correlation = g_cor + 1j * (omega * c_cor - 1 / (omega * l_cor))
     emf = e_noise ** 2 * np.abs(1 + z_source * correlation) ** 2 + i_noise ** 2 * np.abs(z_source) ** 2
     return 1 + emf / (4 * BOLTZMANN * T_SOURCE * z_source.real)
 
 
 def fit_noise(tables):
-    """e_noise (V/rtHz), i_noise (A/rtHz), g_cor (S) and c_cor (F) from NF tables.
+    """e_noise (V/rtHz), i_noise (A/rtHz), g_cor (S), c_cor (F) and l_cor (H) from NF tables.
 
     tables is a list of (z_source, frequency, nf_db): the differential source
     impedance in ohm (one value, or one a frequency), the frequency grid in
@@ -211,10 +219,54 @@ def fit_noise(tables):
     """
     sources = _noise_tables(tables)
     _distinct_sources(sources)
-
     impedance = np.concatenate([z for z, _, _ in sources])
-    omega = 2 * np.pi * np.concatenate([f for _, f, _ in sources])
-    excess = np.concatenate([10 ** (nf / 10) - 1 for _, _, nf in sources])
+    frequency = np.concatenate([f for _, f, _ in sources])
+    figure = np.concatenate([nf for _, _, nf in sources])
+    if frequency.max() < (1 + LEAST_NOISE_SPAN) * frequency.min():
+        raise FitError(f"NF over less than {100 * LEAST_NOISE_SPAN:g}% of frequency cannot tell c_cor from l_cor")
+
+    # seed without l_cor
+    r_noise, g_uncorrelated, g_cor, c_cor, reference = _linear_noise(impedance, frequency, figure)
+
+    # five terms on the NF in dB, each scaled to about one
+    scale = np.array([Z_DIFF, 1 / Z_DIFF, 1 / Z_DIFF, 1 / (Z_DIFF * reference), reference / Z_DIFF])
+    low = np.array([0, 0, -np.inf, -np.inf, 1 / L_COR_NONE]) / scale
+    high = np.full(5, np.inf)
+
+    def residual(terms):
+        r_noise, g_uncorrelated, g_cor, c_cor, inverse = terms * scale
+        e_noise, i_noise = np.sqrt(4 * BOLTZMANN * T_SOURCE * np.array([r_noise, g_uncorrelated]))
+        model = noise_factor(impedance, frequency, e_noise, i_noise, g_cor, c_cor, 1 / inverse)
+        return 10 * np.log10(model) - figure
+
+    # a seed Gu that is not positive starts just inside its range, so the
+    # refusal below comes from the five-term solution
+    start = np.array([r_noise, max(g_uncorrelated, 1e-6 / Z_DIFF), g_cor, c_cor, 1 / L_COR_NONE]) / scale
+    result = least_squares(residual, start, bounds=(low, high), xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success:
+        raise FitError(f"noise fit did not converge: {result.message}")
+    r_noise, g_uncorrelated, g_cor, c_cor, inverse = np.where(result.active_mask < 0, low, result.x) * scale
+
+    _inside("e_noise as noise resistance Rn", r_noise, 0, np.inf)
+    _inside("i_noise as uncorrelated conductance Gu", g_uncorrelated, 0, np.inf)
+    _inside("g_cor", g_cor, -np.inf, np.inf)
+    _inside("c_cor", c_cor, -np.inf, np.inf)
+    _inside("l_cor", 1 / inverse, 0, np.inf)
+    density = 4 * BOLTZMANN * T_SOURCE
+    fitted = (float(np.sqrt(density * r_noise)), float(np.sqrt(density * g_uncorrelated)),
+              float(g_cor), float(c_cor), float(1 / inverse))
+
+    residual = noise_residual_db(sources, *fitted)
+    if residual > LARGEST_NOISE_RESIDUAL_DB:
+        raise FitError(f"the fitted noise misses the data by {residual:.3f} dB, more than "
+                       f"{LARGEST_NOISE_RESIDUAL_DB} dB: the model's form does not hold them")
+    return fitted
+
+
+def _linear_noise(impedance, frequency, figure):
+    """Rn, Gu, g_cor, c_cor and the reference frequency (rad/s) of the four-coefficient fit."""
+    omega = 2 * np.pi * frequency
+    excess = 10 ** (figure / 10) - 1
     r, x = impedance.real, impedance.imag
     reference = np.sqrt(np.mean(omega ** 2))
     columns = np.column_stack([1 / r, 2 * np.ones_like(r), -2 * omega * x / r, np.abs(impedance) ** 2 / r])
@@ -241,21 +293,12 @@ def fit_noise(tables):
     _inside("g_cor", g_cor, -np.inf, np.inf)
     _inside("c_cor", c_cor, -np.inf, np.inf)
     g_uncorrelated = quadratic - r_noise * (g_cor ** 2 + (reference * c_cor) ** 2)
-    _inside("i_noise as uncorrelated conductance Gu", g_uncorrelated, 0, np.inf)
-    density = 4 * BOLTZMANN * T_SOURCE
-    fitted = (float(np.sqrt(density * r_noise)), float(np.sqrt(density * g_uncorrelated)),
-              float(g_cor), float(c_cor))
-
-    residual = noise_residual_db(sources, *fitted)
-    if residual > LARGEST_NOISE_RESIDUAL_DB:
-        raise FitError(f"the fitted noise misses the data by {residual:.3f} dB, more than "
-                       f"{LARGEST_NOISE_RESIDUAL_DB} dB: the model's form does not hold them")
-    return fitted
+    return r_noise, g_uncorrelated, g_cor, c_cor, reference
 
 
-def noise_residual_db(tables, e_noise, i_noise, g_cor, c_cor):
+def noise_residual_db(tables, e_noise, i_noise, g_cor, c_cor, l_cor=np.inf):
     """Largest NF difference in dB between the model and the tables."""
-    return float(max(np.max(np.abs(10 * np.log10(noise_factor(z, f, e_noise, i_noise, g_cor, c_cor)) - nf))
+    return float(max(np.max(np.abs(10 * np.log10(noise_factor(z, f, e_noise, i_noise, g_cor, c_cor, l_cor)) - nf))
                      for z, f, nf in _noise_tables(tables, least=1)))
 
 
@@ -272,7 +315,7 @@ def _noise_tables(tables, least=NOISE_COEFFICIENTS):
     except (TypeError, ValueError):
         raise FitError("noise tables must be (source impedance, frequencies, NF in dB) with matching lengths") from None
     if len(sources) < least:
-        raise FitError(f"NF from {len(sources)} sources; the four noise terms need at least {least}")
+        raise FitError(f"NF from {len(sources)} sources; the noise terms need at least {least}")
     for z_source, frequency, nf_db in sources:
         where = f"{z_source[0]:.4g} ohm"
         _finite(frequency, f"frequency grid at {where}")

@@ -120,13 +120,14 @@ def test_band_fit_stops_on_a_bound():
         fit.fit_band(frequency, np.full(len(frequency), 0.2))
 
 
-NOISE = {"e_noise": 1.3e-9, "i_noise": 6.0e-12, "g_cor": 2.1e-3, "c_cor": -5.8e-15}
+NOISE = {"e_noise": 1.3e-9, "i_noise": 6.0e-12, "g_cor": 2.1e-3, "c_cor": 17e-15, "l_cor": 206e-12}
 NOISE_GRID = np.linspace(71, 76, 21) * GHZ
+OMEGA = 2 * np.pi * bench.TONE
 
 
-def nf_db(source, e_noise, i_noise, g_cor, c_cor, frequency=bench.TONE):
+def nf_db(source, e_noise, i_noise, g_cor, c_cor, l_cor=np.inf, frequency=bench.TONE):
     z_source = bench.source_impedance(source, frequency)
-    return 10 * np.log10(fit.noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor))
+    return 10 * np.log10(fit.noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor, l_cor))
 
 
 def synthetic_noise(sources, frequency=NOISE_GRID, **values):
@@ -134,11 +135,16 @@ def synthetic_noise(sources, frequency=NOISE_GRID, **values):
             for source in sources]
 
 
+@pytest.mark.parametrize("l_cor", [206e-12, 60e-12, np.inf])
 @pytest.mark.parametrize("signs", [(1, 1), (1, -1), (-1, 1), (-1, -1)])
-def test_noise_fit_recovers_complex_correlation(signs):
-    truth = dict(NOISE, g_cor=signs[0] * NOISE["g_cor"], c_cor=signs[1] * NOISE["c_cor"])
+def test_noise_fit_recovers_complex_correlation(signs, l_cor):
+    # 1/(w l_cor) is 10.5 mS at 206 pH, so 1 nS holds it to 1e-7, and with
+    # no inductive term the fit must leave l_cor at 1 H
+    truth = dict(NOISE, g_cor=signs[0] * NOISE["g_cor"], c_cor=signs[1] * NOISE["c_cor"], l_cor=l_cor)
     fitted = fit.fit_noise(synthetic_noise(bench.FIT_SOURCES, **truth))
-    assert fitted == pytest.approx((truth["e_noise"], truth["i_noise"], truth["g_cor"], truth["c_cor"]), rel=1e-6)
+    assert fitted[:4] == pytest.approx((truth["e_noise"], truth["i_noise"], truth["g_cor"], truth["c_cor"]), rel=1e-6)
+    assert 1 / (OMEGA * fitted[4]) == pytest.approx(1 / (OMEGA * l_cor), abs=1e-9)
+    assert 0 < fitted[4] <= fit.L_COR_NONE
 
 
 def test_noise_fit_takes_sources_in_any_order():
@@ -153,9 +159,10 @@ def test_noise_off_by_two_or_sign_is_caught():
         right = nf_db(source, **NOISE)
         assert abs(nf_db(source, **dict(NOISE, e_noise=2 * NOISE["e_noise"])) - right) > 0.5
         assert abs(nf_db(source, **dict(NOISE, i_noise=2 * NOISE["i_noise"])) - right) > 0.5
-    swapped = dict(NOISE, c_cor=-NOISE["c_cor"])
-    assert abs(nf_db((100, 60), **swapped) - nf_db((100, 60), **NOISE)) > 0.5
-    assert abs(nf_db((100, -60), **swapped) - nf_db((100, -60), **NOISE)) > 0.5
+    for wrong in (dict(NOISE, c_cor=-NOISE["c_cor"]), dict(NOISE, l_cor=2 * NOISE["l_cor"]),
+                  dict(NOISE, l_cor=np.inf)):
+        assert abs(nf_db((100, 60), **wrong) - nf_db((100, 60), **NOISE)) > 0.5
+        assert abs(nf_db((100, -60), **wrong) - nf_db((100, -60), **NOISE)) > 0.5
 
 
 def test_noise_factor_known_answers():
@@ -170,6 +177,11 @@ def test_noise_factor_known_answers():
     assert nf_db((100, 100), 1.3e-9, 0, -5e-3, c_cor) == pytest.approx(0, abs=1e-9)
     # and not from 100 - j100 ohm: |1 + Zs Ycor|^2 = 2, so F - 1 = 2 x 1.055
     assert nf_db((100, -100), 1.3e-9, 0, -5e-3, c_cor) == pytest.approx(10 * np.log10(1 + 2 * 1.0551), abs=0.002)
+    # the same Ycor from 20 fF (9.236 mS) beside 1/(w l_cor) = 4.236 mS
+    l_cor = 1 / (OMEGA * (OMEGA * 20e-15 - 5e-3))
+    assert nf_db((100, 100), 1.3e-9, 0, -5e-3, 20e-15, l_cor) == pytest.approx(0, abs=1e-9)
+    assert nf_db((100, -100), 1.3e-9, 0, -5e-3, 20e-15, l_cor) == pytest.approx(10 * np.log10(1 + 2 * 1.0551),
+                                                                               abs=0.002)
 
 
 def test_noise_fit_needs_four_sources():
@@ -199,6 +211,13 @@ def test_noise_fit_refuses_sources_on_one_circle():
         fit.fit_noise(tables)
 
 
+def test_noise_fit_needs_a_spread_of_frequency():
+    # at one frequency c_cor and l_cor give the same susceptance
+    frequency = np.array([bench.TONE])
+    with pytest.raises(fit.FitError, match="cannot tell c_cor from l_cor"):
+        fit.fit_noise(synthetic_noise(bench.FIT_SOURCES, frequency=frequency, **NOISE))
+
+
 def closed_form(source, r_noise, g_uncorrelated, correlation, frequency=NOISE_GRID):
     admittance = 1 / bench.source_impedance(source, frequency)
     return 10 * np.log10(1 + (g_uncorrelated + r_noise * np.abs(admittance + correlation) ** 2) / admittance.real)
@@ -221,17 +240,19 @@ def test_noise_fit_stops_where_the_noise_resistance_is_not_positive():
 
 
 def test_noise_fit_refuses_a_form_it_cannot_hold():
-    # a correlation susceptance that swings from -3 to +3 mS across the band,
-    # as near a resonance, which no fixed c_cor follows (1.0 dB residual)
-    swing = np.linspace(-3e-3, 3e-3, len(NOISE_GRID))
+    # a correlation susceptance that falls from +3 to -3 mS at the band
+    # centre and rises back, as near a series resonance, which no parallel
+    # LC follows (1.1 dB residual)
+    across = np.linspace(-1, 1, len(NOISE_GRID))
     tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
-               closed_form(source, 100, 3e-3, 2e-3 + 1j * swing)) for source in bench.FIT_SOURCES]
+               closed_form(source, 100, 3e-3, 2e-3 + 1j * (6e-3 * across ** 2 - 3e-3)))
+              for source in bench.FIT_SOURCES]
     with pytest.raises(fit.FitError, match="form does not hold"):
         fit.fit_noise(tables)
 
 
 def test_noise_fit_refuses_an_inconsistent_set():
-    # 3 dB more from 100 + j100 ohm than the other sources allow (1.4 dB residual)
+    # 3 dB more from 100 + j100 ohm than the other sources allow (0.9 dB residual)
     tables = synthetic_noise(bench.FIT_SOURCES, **NOISE)
     impedance, frequency, figure = tables[4]
     tables[4] = (impedance, frequency, figure + 3.0)
@@ -355,7 +376,12 @@ def test_missing_and_garbled_bench_files_fail(tmp_path):
 PARAMETERS = [("g_in", 12e-3), ("c_in", 40e-15), ("l_in", 120e-12), ("g_out", 8e-3),
               ("c_out", 100e-15), ("l_out", 45e-12), ("gm", 0.19), ("f_band", 70e9),
               ("q_band", 2.5), ("v_sat", 0.05), ("knee", fit.KNEE), ("e_noise", 1.3e-9),
-              ("i_noise", 6.0e-12), ("g_cor", 2.1e-3), ("c_cor", -5.8e-15), ("g_common", 20e-3)]
+              ("i_noise", 6.0e-12), ("g_cor", 2.1e-3), ("c_cor", 17e-15), ("l_cor", 206e-12),
+              ("g_common", 20e-3)]
+
+# one noise term changed in each noise run beside the nominal one
+NOISE_VARIANTS = {"g_cor_swapped": {"g_cor": -2.1e-3}, "c_cor_swapped": {"c_cor": -17e-15},
+                  "without_l_cor": {"l_cor": fit.L_COR_NONE}}
 
 
 @pytest.fixture(scope="module")
@@ -373,14 +399,16 @@ def model_run(tmp_path_factory):
     return folder
 
 
-@pytest.fixture(scope="module")
-def swapped_run(tmp_path_factory):
-    """Noise runs of the model with c_cor of the other sign."""
-    folder = str(tmp_path_factory.mktemp("swapped"))
+@pytest.fixture(scope="module", params=sorted(NOISE_VARIANTS))
+def variant_run(request, tmp_path_factory):
+    """Noise runs of the model with one noise term changed."""
+    if not (shutil.which("openvaf") and shutil.which("ngspice")):
+        pytest.fail("openvaf and ngspice are needed on PATH")
+    folder = str(tmp_path_factory.mktemp(request.param))
     osdi = os.path.join(folder, "sicboost.osdi")
     assert os.system(f"openvaf {ROOT}/model/sicboost.va -o {osdi} > /dev/null") == 0
     card = os.path.join(folder, "model_card.sp")
-    values = dict(PARAMETERS, c_cor=-dict(PARAMETERS)["c_cor"])
+    values = dict(PARAMETERS, **NOISE_VARIANTS[request.param])
     with open(card, "w") as handle:
         handle.write(bench.model_card([(name, value, "", "") for name, value in values.items()]))
     deck = os.path.join(ROOT, "benches", "model", "model_noise.sp")
@@ -400,19 +428,32 @@ def test_model_s_parameters_follow_equations(model_run):
     assert np.max(np.abs(sdd[:, 0, 1])) < 1e-6
 
 
-@pytest.mark.parametrize("run", ["model_run", "swapped_run"])
-def test_model_noise_follows_equations(run, request):
-    # a swapped sign of c_cor in the model misses by over 0.5 dB from
-    # 100 +- j60 ohm, and of g_cor by over 1 dB at 50 ohm
-    found = request.getfixturevalue(run)
-    folder, values = found if run == "swapped_run" else (found, dict(PARAMETERS))
+def closed_form_noise(frequency, source, values):
+    z_source = bench.source_impedance(source, frequency)
+    return 10 * np.log10(fit.noise_factor(z_source, frequency, values["e_noise"], values["i_noise"],
+                                          values["g_cor"], values["c_cor"], values["l_cor"]))
+
+
+def check_noise_runs(folder, values):
     frequency, tables = bench.read_noise_set(folder, "model_noise")
     assert {(100, -60), (100, 60), (100, -100), (100, 100)} <= set(tables)
     for source, figure in tables.items():
-        z_source = bench.source_impedance(source, frequency)
-        expected = 10 * np.log10(fit.noise_factor(z_source, frequency, values["e_noise"], values["i_noise"],
-                                                  values["g_cor"], values["c_cor"]))
-        assert np.max(np.abs(figure - expected)) < 0.02, f"{source} ohm"
+        assert np.max(np.abs(figure - closed_form_noise(frequency, source, values))) < 0.02, f"{source} ohm"
+    return frequency, tables
+
+
+def test_model_noise_follows_equations(model_run):
+    check_noise_runs(model_run, dict(PARAMETERS))
+
+
+def test_model_noise_follows_equations_with_a_term_changed(variant_run):
+    # each change moves NF by over 0.3 dB from some source, so a model that
+    # ignored the term or swapped its sign would miss the 0.02 dB above
+    folder, values = variant_run
+    frequency, tables = check_noise_runs(folder, values)
+    moved = max(np.max(np.abs(closed_form_noise(frequency, source, values)
+                              - closed_form_noise(frequency, source, dict(PARAMETERS)))) for source in tables)
+    assert moved > 0.3
 
 
 def test_model_sweep_follows_describing_function(model_run):
