@@ -189,9 +189,9 @@ NOISE_COEFFICIENTS = 4
 LEAST_SOURCE_DISTANCE = 0.04
 LEAST_NOISE_SPAN = 0.01
 NOISE_ITERATIONS = 50
-# The inverse of l_cor is fitted from 1/H up, so where the data need no
-# inductive term it rests at 1 H, whose 1/(w l_cor) of a few pS is nothing
-# beside a Bcor of mS.
+# The inverse of l_cor is fitted no lower than 1/(1 H), so where the data
+# need no inductive term l_cor rests at 1 H, whose 1/(w l_cor) of a few pS
+# is nothing beside a Bcor of mS.
 L_COR_NONE = 1.0
 # The transistor runs on the extracted core of a45a4ab leave 0.05 to
 # 0.25 dB at the four corners, most at 76 GHz from 100 - j100 ohm at
