@@ -26,6 +26,7 @@ from matplotlib.patches import FancyBboxPatch, Patch  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure import MeasurementError, band, mixed_mode, sparam_bench, touchstone  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 GENERATOR = "doc/make_datasheet.py"
 DPI = 100
@@ -885,6 +886,13 @@ def listing(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
+def source_list(sources):
+    """Source impedances (R, X) in ohm as words, for example 100 - j60 ohm."""
+    names = [f"{r_ohm:g}" if x_ohm == 0 else f"{r_ohm:g} {'+' if x_ohm > 0 else '-'} j{abs(x_ohm):g}"
+             for r_ohm, x_ohm in sources]
+    return ", ".join(names[:-1]) + f" and {names[-1]} ohm"
+
+
 def plain(value):
     """A value set by the configuration or a netlist, as given."""
     return f"{value:g}"
@@ -1538,10 +1546,11 @@ class Datasheet:
                 f"({plain(drive[0, 0])} and {plain(drive[1, 0])} dBm at tt) and then swept on the model, "
                 "because ngspice has no harmonic balance. IP1dB is therefore a figure of the model. Every NF "
                 "comes from .noise. The noise is held by a series voltage, a shunt current and their complex "
-                "correlation admittance, a conductance and a susceptance, fitted to the transistors' NF from "
-                "resistive and reactive differential sources. The model's NF is checked against the "
-                "transistors' from 70 ohm and from 100 ohm with -60 ohm and with +60 ohm in series, all "
-                "differential.")
+                "correlation admittance, a conductance beside the susceptance of a capacitance and an "
+                "inductance in parallel, fitted across 71 to 76 GHz to the transistors' NF from "
+                f"{source_list(model_bench.FIT_SOURCES)} differential. The model's NF is checked against "
+                f"the transistors' from {source_list(model_bench.CHECK_SOURCES)}, which the fit does not "
+                "see.")
         rows = [[escape(parameter["name"]), escape(parameter["about"]), parameter["unit"] or "-"]
                 + [fmt(self.model[corner]["parameters"][index]["value"]) for corner in corners]
                 for index, parameter in enumerate(self.model["tt"]["parameters"])]
