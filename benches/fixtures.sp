@@ -4,8 +4,10 @@
 * A test fixture outside the IP. The reference current comes from vcc_cb
 * through 1 Mohm of output resistance and collapses below about 0.2 V of
 * headroom, like a real current source, so its power is counted with vcc_cb.
+* It is proportional to absolute temperature, 100 uA at 27 C, because the
+* extra current at 85 C holds the gain and NF at slow_hot (19% more bias).
 .subckt reference_source supply out
-bsource supply out i = 100u*tanh(max(v(supply,out),0)/0.1)
+bsource supply out i = 100u*(temper+273.15)/300.15*tanh(max(v(supply,out),0)/0.1)
 rout    supply out 1meg
 .ends reference_source
 

@@ -24,11 +24,12 @@ xq1b_5  c1_n  b_n  e_n  gnd  npn13G2  Nx=1    ; same unit
 * ----------------------------------------------------------------------------
 * Emitter tuning and tail
 * ----------------------------------------------------------------------------
-* The emitter capacitor is sized for NF, not for the centre of the match.
-* Sdd11 dips at 68.5 GHz at tt and stays below -13.9 dB across the band.
-* A 6 um square (about 55 fF) moves the dip into the band, with Sdd11 1.5
-* to 2.4 dB lower at the four corners, but adds 0.1 dB of NF at slow_hot.
-xctune  e_p  e_n  cap_cmim  w=7.6u  l=7.6u    ; 87 fF
+* The emitter capacitor is sized for NF together with the balun, not for
+* the centre of the match. Sdd11 dips near 63 GHz at tt and is worst at
+* 76 GHz. With the balun as placed, the 7.6 um square of the power match
+* gave 0.12 dB more NF at tt, 0.33 dB more at slow_hot and 0.8 dB more
+* Sdd11.
+xctune  e_p  e_n  cap_cmim  w=6.4u  l=6.4u    ; 62 fF
 xrtail  ect  gnd  gnd  rppd  w=40u  l=0.5u    ; 5 ohm, 15 mV at 3 mA keeps the emitters near ground
 
 * ----------------------------------------------------------------------------

@@ -153,8 +153,12 @@ def choose():
 # current at f/fT near 0.37 and feedback through Cbc into the driven base
 # both load the input. The base winding was therefore shortened in ngspice
 # with the extracted core and the shunt-feedback cascode in place, until
-# Sdd11 was below -11 dB across 71 to 76 GHz at every corner.
-BALUN = dict(lp=LP, lb=95e-12, le=23e-12, k12=K_PRIMARY, k13=K_PRIMARY,
+# Sdd11 was below -11 dB across 71 to 76 GHz at every corner. That left the
+# input at its power match, 0.35 to 0.6 dB of NF above NFmin, so the windings
+# and couplings were searched again on the extracted core toward the noise
+# match, with Sdd11 held below -10 dB at every corner. The base coupling
+# comes near the 0.85 that a stacked balun reaches.
+BALUN = dict(lp=142e-12, lb=120e-12, le=33e-12, k12=0.84, k13=0.79,
              k23=K_BASE_EMITTER, kh=KH, ciw=10e-15, cg=10e-15)
 I_SIDE = 1.5e-3
 R_LOAD = 120.0            # each side, near the T1 primary at resonance

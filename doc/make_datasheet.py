@@ -684,7 +684,8 @@ def reference_current():
     match = re.search(r"^bsource\s+\S+\s+\S+\s+i\s*=\s*([0-9.]+)u\b", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise DatasheetError(f"{path}: no reference current source (bsource ... i = N u)")
-    return float(match.group(1))
+    line = text[match.start():text.index("\n", match.start())]
+    return float(match.group(1)), "temper" in line
 
 
 # ============================================================================
@@ -992,7 +993,7 @@ class Datasheet:
         if run.inputs.get(fixtures) != sha256(os.path.join(ROOT, fixtures)):
             raise DatasheetError(f"{fixtures} differs from the file that {run.label} simulated "
                                  f"at commit {run.record['commit']}; make the datasheet from that tree")
-        self.iref_ua = reference_current()
+        self.iref_ua, self.iref_ptat = reference_current()
 
         self.statuses = {row["name"]: status(run, row) for row in config.rows}
         self.core_statuses = {row["name"]: status(core_run, row) for row in core_run.config.rows}
@@ -1182,7 +1183,9 @@ class Datasheet:
             "vcc_cb": f", {plain(cb)} V ({plain(cb_low)} to {plain(cb_high)} V)",
             "vcc_cas": f", {plain(cas)} V ({plain(cas_low)} to {plain(cas_high)} V)",
             "gnd": "",
-            "iref": f", {plain(self.iref_ua)} uA from a source on vcc_cb in the testbenches",
+            "iref": (f", {plain(self.iref_ua)} uA at 27 C"
+                     + (", proportional to absolute temperature," if self.iref_ptat else "")
+                     + " from a source on vcc_cb in the testbenches"),
             "en": f" (vcc_cb level), low turns it off",
         }
         rows = [[port, TOP_PORTS[port][0], TOP_PORTS[port][1] + extra[port]]

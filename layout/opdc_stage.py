@@ -12,7 +12,7 @@ from common import (UNIT_VIA1, UNIT_VIA2, box, interleaved_row, kit_cell, pcell,
 # ----------------------------------------------------------------------------
 Q1_UNITS = 5                      # units on each side
 Q1_PITCH = 6.3                    # npn13G2 cell pitch, substrate rings abut
-CTUNE    = ("7.6u", "7.6u")       # xctune w, l
+CTUNE    = ("6.4u", "6.4u")       # xctune w, l
 CDEC     = ("20u", "20u")         # xcdec w, l
 RTAIL    = (40e-6, 0.5e-6)        # xrtail w, l
 RSNUB    = (10e-6, 0.5e-6)        # xrsnub w, l

@@ -25,7 +25,7 @@ def value(text, names):
 def logical_lines(path):
     lines = []
     for raw in open(path):
-        line = raw.split("$")[0].rstrip()
+        line = re.split(r"[;$]", raw)[0].rstrip()
         if not line or line.lstrip().startswith("*"):
             continue
         if line.startswith("+") and lines:

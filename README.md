@@ -103,7 +103,7 @@ The ports of the top level (`circuit/sicboost.sp`) are listed below.
 | vcc_cb | supply | 1.2 V, plus or minus 5% | common-base stage and mirror |
 | vcc_cas | supply | 1.8 V, plus or minus 5% | cascode stage |
 | gnd | supply | 0 V | ground and substrate |
-| iref | input | 100 uA into the pin | bench reference current |
+| iref | input | 100 uA into the pin at 27 C, proportional to absolute temperature | bench reference current |
 | en | input | 1.2 V logic | high enables the bias |
 
 ## 4. Use
