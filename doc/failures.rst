@@ -327,3 +327,61 @@ Fix: the fault is replaced by a slip of the same kind that is caught, the
 supply taps of T1 and T2 swapped (``tests/faults/supply_taps_swapped.patch``).
 In the CI run at commit ffbdd21 it failed device_voltage at every corner
 (1.71 to 1.89 V) and ip1db at fast_cold (-20.13 dBm).
+
+27. Correlation inductor left a node with no DC path
+====================================================
+
+The first model with a correlation inductance carried its current on a state
+node driven by V(noise_e) alone. ngspice stopped the operating point with
+"singular matrix: check node l_cor_state" and fell back to a transient one,
+because V(noise_e) rests at zero and the node had nothing to fix its DC
+level (model bench at tt on the extracted core, branch of the model work).
+
+Fix: 1 mohm (r_cor) in series with l_cor, about 1e-5 of its reactance at
+200 pH. The compiled model's NF from ten sources then matched its closed
+form to 6e-5 dB (tests/test_model.py).
+
+28. Supply-tap fault no longer caught by the model row
+======================================================
+
+After the input retune the swapped supply taps of T1 and T2 moved the
+model's IP1dB at fast_cold from -17.44 to -18.39 dBm only, 1.6 dB short of
+the -20 dBm of row ip1db (``signoff sim signoff/sicboost.toml model
+--corner fast_cold`` on a patched copy of commit e9f9636). The PTAT
+reference lowers the bias at -20 C, and the output stage keeps more room
+than the stage that now compresses first. The T2 centre tap on vcc_cb
+(-18.12 dBm), T1's coupling written 0.74 for 0.47 (-15.84 dBm), T1's
+windings swapped and T2's coupling written 0.58 for 0.85 (both stop the
+fit with f_band on its bound) were tried and none fails a model row.
+
+Fix: the slip stays aimed at device_voltage, which it fails at every corner
+(1.71 to 1.89 V). A sign slip in the model's correlation capacitance is
+planted in its place and fails model_noise_reactive by 5.9 to 6.7 dB. No
+circuit slip that fails a model row is planted, which stands in
+``signoff/pending`` as circuit-fault-model-row.
+
+29. Coil comments broke the netlist parsers
+===========================================
+
+The reasons placed beside the new coil values in ``circuit/sicboost.sp``
+first made ``tests/test_coils.py`` read the comment's last word as the
+subcircuit name, because it stripped only ``$`` comments. The test now
+strips ``;`` and ``$`` comments alike, as the other readers of the netlist
+do. The comments hold no ``=``, because three readers take ``key=value``
+words from the coil lines.
+
+30. A test fixed on one coil value
+==================================
+
+``test_top_level_balun_mismatch_is_refused`` replaced the literal
+``lb=95p``, so it would have stopped testing once the base winding changed.
+It now replaces whatever lb value the top level holds.
+
+31. Exploration edit that changed nothing
+=========================================
+
+In the exploration of the emitter capacitor, the size substitution looked
+for ``w= l=`` while the extracted netlist writes ``l= w=``. Points at 6.5
+and 8.5 um therefore read exactly like 7.6 um. The edit is now checked to
+change the deck before a point is run, and the capacitor turned out to be a
+strong lever (noise match attempt 3).
