@@ -16,8 +16,11 @@ finding was shown by a run. D1 to D7 come from runs of the drawn design at
 commit f8a82ed. G1 and G2 come from an independent review of the design
 rebalanced against D1 to D7 (commit 76ad4be), made from the specification,
 the netlists and the targets alone, in which every finding was shown by a
-run. The table below gives each failing case, its severity, the fix and the
-test or run that covers it. Findings whose figures are still missed stand
+run. E1 to E4 come from runs of the released design at commit a45a4ab, and
+H1 onwards from an independent review of the retuned input (section 5.8),
+made from the specification, the netlists and the targets alone, in which
+every finding was shown by a run. The table below gives each failing case,
+its severity, the fix and the test or run that covers it. Findings whose figures are still missed stand
 in ``signoff/pending``.
 
 .. list-table::
@@ -325,6 +328,43 @@ in ``signoff/pending``.
        by under 0.2 dB (section 4.8).
      - rows stability_k_cm and stability_delta_cm on the extracted core;
        the scratch case of section 4.
+   * - E1
+     - The model's correlation admittance was real, so its NF was even in
+       the source reactance and the transistors' was not. From 100 ohm
+       with -60 ohm in series the model read 4.55 dB at tt against the
+       transistors' 4.01 dB, and from +60 ohm 4.55 against 5.01 dB.
+     - serious
+     - A complex correlation (g_cor, and c_cor in parallel with l_cor)
+       fitted across the band from resistive and reactive sources, none of
+       them a check source (section 5.4).
+     - row model_noise_reactive (at most 0.3 dB, 0.025 dB at slow_hot);
+       ``tests/test_model.py`` known-answer and refusal tests; fault
+       correlation_capacitance_sign.
+   * - E2
+     - The input sat at its power match, 0.4 to 0.7 dB of NF above NFmin
+       (Zopt near 141 to 155 ohm with -48 to -102 ohm reactance).
+     - margin
+     - Balun windings and couplings, T1 at 0.9 with k = 0.47, emitter
+       capacitor 7.6 to 6.4 um square (drawn), reference current
+       proportional to absolute temperature (section 5.1).
+     - rows noise_figure and input_match at every corner; noise parameters
+       of the model bench at every corner (section 5.3); attempts
+       noise_match-1 to -3.
+   * - E3
+     - The gain peak lay at 64 to 68 GHz, below the band, with 1.19 dB of
+       droop at slow_cold.
+     - minor
+     - The retune of E2 with T1 at 0.9 of its inductance. Droop is at most
+       0.94 dB. The peak stays at 67.5 to 67.75 GHz, because the input
+       resonance that the noise match needs lies below the band.
+     - row flatness at every corner (section 5.2).
+   * - E4
+     - The upper band on the drawn core, with the three coils scaled by
+       0.775, left slow_hot 0.7 dB of gain over the 11 dB row.
+     - note
+     - None here. The upper band needs its own coil set with a step-down
+       T1.
+     - not run in this work.
 
 2. Recorded runs
 ================
