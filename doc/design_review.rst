@@ -1082,3 +1082,403 @@ entries. The faults check of the CI run gave the catches below.
    * - swap_bias_nets (signoff/core.toml)
      - lvs
      - vb_cb and vb_ce unmatched
+
+5. Noise match and noise parameters
+===================================
+
+The release met every row with its input at the power match (E2), and its
+model held NF for resistive sources only (E1). The input was moved toward
+its noise match on the extracted core, and the model's noise correlation
+was made complex. The figures of this section come from the CI run of
+commit a1b7035 (``.ci/run`` on a clean clone, 8 cores) unless a run is named.
+The figures before the change come from the benches of that commit run on
+the circuit files of commit a45a4ab (``signoff sim`` of sparam, noise and
+model at the four corners), which reproduce the release's CI figures to
+0.01 dB.
+
+5.1 Changes
+-----------
+
+The changes are listed below, each with the finding that it answers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Finding
+   * - Input balun
+     - lp 150 to 142 pH, lb 95 to 120 pH, le 23 to 33 pH, k12 0.80 to
+       0.84, k13 0.80 to 0.79, k23 0.5 kept
+     - E2
+   * - T1
+     - 179 and 105 pH at k = 0.45 to 161 and 94.5 pH at k = 0.47
+     - E2, E3
+   * - OPDC stage (drawn)
+     - emitter capacitor xctune from a 7.6 um to a 6.4 um square cmim
+       (87 to about 62 fF)
+     - E2
+   * - Reference current
+     - 100 uA at 27 C, proportional to absolute temperature (84.3 uA at
+       -20 C, 119.3 uA at 85 C), in the bench fixture, the README and the
+       datasheet
+     - E2
+   * - Model
+     - correlation capacitance c_cor and inductance l_cor beside g_cor,
+       fitted by nonlinear least squares across 71 to 76 GHz from six
+       sources; one ngspice run a source
+     - E1
+   * - Model bench
+     - noise parameters NFmin, Rn, Zopt and the optimum reflection at
+       73.5 GHz from all ten transistor noise runs
+     - E2
+   * - Sparam bench
+     - sdd12_max_db, the worst reverse isolation in the band
+     - E2
+
+Without the temperature-proportional reference the same coils gave 12.70 dB
+and 5.95 dB of NF at slow_hot in the exploration runs, so it was taken.
+
+5.2 Figures before and after
+----------------------------
+
+The targets of the retune were NF at most 4.2 dB at tt and 5.8 dB at
+slow_hot, Sdd11 and Sdd22 at most -10 dB and droop at most 1.0 dB at every
+corner, and Sdd21 at least 13 dB at slow_hot. The figures across 71 to
+76 GHz at every corner are given below, before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF max (dB)
+     - Sdd11 max (dB)
+     - Sdd22 max (dB)
+     - Droop (dB)
+     - Sdd21 at 73.5 GHz (dB)
+   * - tt
+     - 4.42 / 4.10
+     - -15.74 / -10.21
+     - -12.23 / -14.96
+     - 0.69 / 0.63
+     - 18.06 / 17.38
+   * - slow_hot
+     - 6.16 / 5.70
+     - -18.10 / -10.33
+     - -14.52 / -17.02
+     - 1.08 / 0.91
+     - 13.16 / 13.31
+   * - slow_cold
+     - 4.54 / 4.33
+     - -14.94 / -10.25
+     - -16.04 / -20.72
+     - 1.19 / 0.94
+     - 16.12 / 14.82
+   * - fast_cold
+     - 3.30 / 3.05
+     - -14.54 / -10.72
+     - -9.26 / -11.44
+     - 0.28 / 0.42
+     - 22.01 / 20.46
+
+Every target is met. Sdd11 keeps 0.21 dB under the -10 dB target at tt and
+2.2 dB under the specification's -8 dB. The Sdd21 ceiling of 20 dB at
+fast_cold is still missed, by 0.46 dB against 2.01 dB before, and stays
+pending as gain-window. The gain peaks at 67.5 to 67.75 GHz at every corner,
+so E3 is answered by the droop, not by the peak.
+
+5.3 Noise parameters
+--------------------
+
+The amplifier's noise parameters at 73.5 GHz are found by least squares on
+F = Fmin + Rn/Gs |Ys - Yopt|^2 from the transistor .noise runs of the model
+bench, at ten differential sources (50, 70, 100, 140 and 200 ohm, 100 - j100,
+100 - j60, 100 + j60, 100 + j100 and 150 - j50 ohm). The fit residual is
+under 1e-9 dB at every corner. They are listed below, before and after, with
+the NF from 100 ohm at the same frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF from 100 ohm (dB)
+     - NFmin (dB)
+     - Rn (ohm)
+     - Zopt (ohm)
+     - Optimum reflection, 100 ohm
+   * - tt
+     - 4.34 / 3.98
+     - 3.82 / 3.84
+     - 102.1 / 75.6
+     - 153.3 - j78.1 / 139.9 - j21.2
+     - 0.357 at -38.5 deg / 0.188 at -22.9 deg
+   * - slow_hot
+     - 6.02 / 5.61
+     - 5.67 / 5.57
+     - 157.5 / 109.7
+     - 153.0 - j47.6 / 120.6 - j4.3
+     - 0.277 at -31.3 deg / 0.095 at -10.7 deg
+   * - slow_cold
+     - 4.46 / 4.24
+     - 4.04 / 4.15
+     - 102.2 / 78.3
+     - 154.7 - j63.6 / 134.7 - j7.3
+     - 0.320 at -35.3 deg / 0.151 at -10.1 deg
+   * - fast_cold
+     - 3.18 / 2.89
+     - 2.57 / 2.66
+     - 68.3 / 53.4
+     - 141.5 - j101.5 / 150.4 - j45.5
+     - 0.419 at -45.0 deg / 0.267 at -31.8 deg
+
+The NF from 100 ohm now lies 0.04 to 0.23 dB above NFmin at 73.5 GHz,
+against 0.35 to 0.61 dB before. NFmin itself moved by at most 0.11 dB, so
+the gain came from the match, as the noise parameters of the release
+predicted. The lower Rn also makes the NF less sensitive to a source that
+differs from 100 ohm.
+
+5.4 Model noise from reactive sources
+-------------------------------------
+
+The model's noise is a series voltage e_noise, a shunt current i_noise and
+their correlation admittance Ycor = g_cor + j(w c_cor - 1/(w l_cor)), so
+F = 1 + (Gu + Rn |Ys + Ycor|^2)/Gs. It is fitted across 71 to 76 GHz to the
+transistors' NF from 50, 100 and 200 ohm, 100 - j100, 100 + j100 and
+150 - j50 ohm, and checked at 73.5 GHz from 70 and 140 ohm and from 100 ohm
+with -60 and +60 ohm in series, which the fit does not see. The fit stops
+where its residual across the band exceeds 0.35 dB. A real correlation
+alone (E1) cannot follow the transistors, whose correlation susceptance
+rose by about 1.3 mS across the band at tt on the release's coils. There a capacitance alone left a
+residual of 0.31 to 0.40 dB, and the parallel inductance brings it to the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, -60 / +60 ohm (dB)
+     - Model, -60 / +60 ohm (dB)
+     - Error, 70 / 140 ohm (dB)
+     - Fit residual across the band (dB)
+   * - tt
+     - 4.05 / 4.36
+     - 4.07 / 4.39
+     - 0.018 / 0.021
+     - 0.110
+   * - slow_hot
+     - 5.88 / 5.96
+     - 5.90 / 5.98
+     - 0.021 / 0.022
+     - 0.141
+   * - slow_cold
+     - 4.42 / 4.54
+     - 4.45 / 4.56
+     - 0.022 / 0.024
+     - 0.105
+   * - fast_cold
+     - 2.80 / 3.30
+     - 2.81 / 3.33
+     - 0.013 / 0.020
+     - 0.126
+
+The model's NF error from the reactive sources is at most 0.025 dB
+(slow_hot), against the 0.3 dB of row model_noise_reactive. On the release's
+coils the same fit gave 4.03 and 5.02 dB at tt against the transistors' 4.01
+and 5.00 dB, where the real correlation of E1 gave 4.55 dB for both. Across
+the band the largest NF error from 100 ohm is 0.09 dB (fast_cold). The
+residual that remains sits at the band edges: on the release's coils the transistors' Gu and g_cor
+rise by about 17% across the band, which white sources cannot follow.
+
+5.5 Transistor drive sweep
+--------------------------
+
+The drive sweep (``make sweep``) ran once on the extracted core of commit
+4de9f54, outside CI. The table below gives the gain drop against -40 dBm at
+each input level and the 1 dB point, with the model's IP1dB of the CI run
+beside it at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - -21 / -19 / -17 / -15 / -13 dBm (dB)
+     - Transistor 1 dB point (dBm)
+     - Model IP1dB (dBm)
+   * - tt
+     - 0.14 / 0.24 / 0.42 / 0.79 / 1.47
+     - -14.4
+     - -14.25
+   * - slow_hot
+     - 0.08 / 0.14 / 0.25 / 0.45 / 0.82
+     - -12.4
+     - -12.67
+   * - slow_cold
+     - 0.17 / 0.27 / 0.44 / 0.77 / 1.41
+     - -14.3
+     - -14.19
+   * - fast_cold
+     - 0.29 / 0.54 / 1.08 / 2.04 / 3.35
+     - -17.3
+     - -17.44
+   * - slow_cold_high
+     - 0.15 / 0.25 / 0.41 / 0.73 / 1.37
+     - -14.2
+     - not run
+   * - fast_hot_low
+     - 0.14 / 0.26 / 0.49 / 0.95 / 1.71
+     - -14.9
+     - not run
+   * - hbt slow, passives fast, hot, low supplies
+     - 0.15 / 0.27 / 0.46 / 0.78 / 1.24
+     - -14.1
+     - not run
+   * - hbt fast, passives slow, cold, high supplies
+     - 0.26 / 0.42 / 0.68 / 1.18 / 2.11
+     - -15.7
+     - not run
+
+Every corner and crossing is at least 1.7 dB inside the -19 dBm target, and
+the model lies within 0.3 dB of the transistors.
+
+5.6 Corner crossings and mismatch
+---------------------------------
+
+The short benches ran once at the four crossings of ``design/crossings.toml``
+on the extracted core of commit c161aed, outside CI (``signoff sim
+design/crossings.toml BENCH``). The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - hbt slow, passives fast
+     - hbt fast, passives slow
+   * - Sdd21 at 73.5 GHz (dB)
+     - 15.27
+     - 19.25
+     - 13.48
+     - 19.99
+   * - Droop (dB)
+     - 0.91
+     - 0.33
+     - 0.73
+     - 0.56
+   * - Sdd11 max (dB)
+     - -10.07
+     - -10.61
+     - -10.75
+     - -10.26
+   * - Sdd22 max (dB)
+     - -20.03
+     - -11.47
+     - -12.57
+     - -11.46
+   * - NF max (dB)
+     - 4.26
+     - 4.03
+     - 5.69
+     - 3.05
+   * - K, differential / common mode
+     - 6.91 / 80.7
+     - 5.69 / 47.6
+     - 10.07 / 100.1
+     - 4.57 / 44.8
+   * - Supply power (mW)
+     - 25.86
+     - 34.78
+     - 30.99
+     - 27.35
+   * - Largest DC device voltage (V)
+     - 1.346
+     - 1.494
+     - 1.405
+     - 1.370
+   * - Gain drop at -20 dBm (dB)
+     - 0.193
+     - 0.189
+     - 0.201
+     - 0.331
+
+Sdd21 is at least 13.48 dB at every crossing, against the 12 dB target, and
+every binding row holds with at least 2 dB of margin. Under mismatch (10
+fixed-seed samples at tt, ``signoff sim ... --samples 10`` at commit
+c161aed) Sdd21 spans 16.92 to 17.97 dB, NF 3.93 to 4.27 dB and supply power
+26.61 to 32.08 mW (-10.2% to +8.2% of 29.64 mW).
+
+5.7 Review of the retuned input
+-------------------------------
+
+The findings H1 to H9 come from an independent review of the retuned input
+at commit 4de9f54, made from the specification, the netlists and the targets
+alone, in which every finding was shown by a run on the extracted core. No
+binding row failed. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none, and run
+   * - H1, H2
+     - Sdd11 under mismatch (10 samples): -8.58 dB at tt, -8.94, -8.80
+       and -8.75 dB at slow_hot, slow_cold and fast_cold in one draw,
+       against -10 dB, and 0.58 dB from the -8 dB row. The same draw is
+       the worst at every corner.
+     - margin
+     - A trial with lb at 115 pH and T1's primary at 156 pH moved the worst
+       sample to -9.29 dB but NF at tt to 4.24 dB, over its 4.2 dB target
+       (attempt input_match_mismatch-1). Pending input-match-mismatch.
+       Run: ``signoff sim signoff/sicboost.toml sparam --samples 10``.
+   * - H3, H4, H5
+     - Under mismatch: droop 1.18 and 1.23 dB at slow_hot and slow_cold,
+       Sdd21 12.96 dB at slow_hot, NF at tt up to 4.27 dB, against the
+       nominal targets.
+     - margin
+     - None. The targets are nominal. Pending input-match-mismatch.
+   * - H6, H7, H8
+     - With one coil value 4% off: Sdd11 -9.66 dB at tt with lb +4%,
+       droop 1.13 dB at slow_cold with T1's primary +4%, NF 4.22 dB at tt
+       with T1's primary -4%.
+     - margin
+     - None. Scratch copies of the sparam and noise run folders.
+   * - H9
+     - Sdd21 at fast_cold 20.46 dB nominal and 21.12 dB under mismatch,
+       over the 20 dB ceiling.
+     - minor
+     - Pending gain-window, unchanged.
+
+The cases that held include the bias and startup benches at the four
+corners and four crossings with the temperature-proportional reference
+(largest DC device voltage 1.494 V and largest power-up Vce 1.560 V, both at
+fast_hot_low, every node settled within 4.2 mV), the common-mode step at the
+crossings (ratio at most 0.0437) and plus or minus 4% on each balun and T1
+value (Sdd21 at slow_hot at least 13.11 dB, NF at slow_hot at most
+5.77 dB, K_dd at least 4.04). The model bench, function and compress were
+not run in the review.
+
+5.8 Planted faults
+------------------
+
+The supply-tap slip no longer fails ip1db (failure 28). It stays aimed at
+device_voltage, and a sign slip in the model's correlation capacitance is
+planted with the part that it guards. The catches confirmed by one run each
+on a patched copy are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Figure
+   * - reverse_base_winding
+     - input_match
+     - Sdd11 -0.42, -2.55, -1.92 and +1.78 dB at the four corners
+   * - supply_taps_swapped
+     - device_voltage
+     - 1.71 to 1.89 V at the four corners
+   * - correlation_capacitance_sign
+     - model_noise_reactive
+     - 5.94 dB at tt, 6.71 dB at fast_cold
