@@ -21,7 +21,7 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/sicboost.toml --release` inside `.ci/run` (through `make check`) on a clean clone of main at commit ffbdd21, with the drawn core extracted (capacitance only) between the coil models. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks higher in frequency (77 GHz against 68 GHz).
+The tables of this section still give the release of commit ffbdd21, before the input was moved to its noise match; the figures of the retuned design (CI run of commit a1b7035) are in `doc/datasheet.rst` and in doc/design_review.rst, section 5. The figures below come from `signoff run signoff/sicboost.toml --release` inside `.ci/run` (through `make check`) on a clean clone of main at commit ffbdd21, with the drawn core extracted (capacitance only) between the coil models. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks higher in frequency (77 GHz against 68 GHz).
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
