@@ -21,76 +21,76 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The tables of this section still give the release of commit ffbdd21, before the input was moved to its noise match; the figures of the retuned design (CI run of commit a1b7035) are in `doc/datasheet.rst` and in doc/design_review.rst, section 5. The figures below come from `signoff run signoff/sicboost.toml --release` inside `.ci/run` (through `make check`) on a clean clone of main at commit ffbdd21, with the drawn core extracted (capacitance only) between the coil models. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. The schematic column comes from `signoff sim signoff/sicboost.toml BENCH --corner tt --samples 0 --schematic` on the same commit: the core as SPICE with no wire loads, between the same coils, which were tuned for the extracted core, so the schematic peaks higher in frequency (77 GHz against 68 GHz).
+The figures below come from `signoff run signoff/sicboost.toml --release` inside `.ci/run` (through `make check`) on a clean clone of main at commit a1b7035, with the drawn core extracted (capacitance only) between the coil models. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run on this design.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
-| Figure | Extracted | Schematic | Specification | Bench |
-|---|---|---|---|---|
-| Sdd21 at 73.5 GHz | 18.06 dB | 16.30 dB | at least 11 dB | sparam |
-| Sdd21 droop, 71 to 76 GHz | 0.69 dB | 0.69 dB | at most 3 dB | sparam |
-| Sdd11, worst of 71 to 76 GHz | -15.7 dB | -15.6 dB | at most -8 dB | sparam |
-| Sdd22, worst of 71 to 76 GHz (own row) | -12.2 dB | -10.0 dB | at most -8 dB | sparam |
-| NF, worst of 71 to 76 GHz | 4.42 dB | 6.67 dB | at most 7.5 dB (6 dB stretch) | noise |
-| Rollett K, differential, least of 1 to 200 GHz | 5.29 | 5.84 | above 1 | sparam |
-| Rollett K, common mode, least of 1 to 200 GHz | 62.9 | 65.8 | above 1 | sparam |
-| Supply power, both supplies and iref | 29.66 mW | not run | at most 45 mW | bias |
-| Transient gain at 73.5 GHz, -30 dBm, from power-up | 18.02 dB | 16.30 dB | at least 11 dB | function |
-| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | 0.21 dB | 0.34 dB | at most 1 dB | compress |
-| Sdd21, least of 71 to 86 GHz | 13.9 dB | 15.8 dB | at least 8 dB (stretch) | sparam |
-| IP1dB at 73.5 GHz, from the model | -14.85 dBm | not run | at least -20 dBm | model |
-| Model Sdd21 against the transistors', 73.5 GHz | 0.023 dB | not run | at most 1 dB | model |
-| Model NF against the transistors', 70 ohm source (own row) | 0.016 dB | not run | at most 0.3 dB | model |
-
-The bias, startup and model benches probe the flat net names of the extracted core or fit the model to it, so they were not run on the schematic.
+| Figure | Extracted | Specification | Bench |
+|---|---|---|---|
+| Sdd21 at 73.5 GHz | 17.38 dB | at least 11 dB | sparam |
+| Sdd21 droop, 71 to 76 GHz | 0.63 dB | at most 3 dB | sparam |
+| Sdd11, worst of 71 to 76 GHz | -10.21 dB | at most -8 dB | sparam |
+| Sdd22, worst of 71 to 76 GHz (own row) | -14.96 dB | at most -8 dB | sparam |
+| NF, worst of 71 to 76 GHz | 4.10 dB | at most 7.5 dB (6 dB stretch) | noise |
+| Rollett K, differential, least of 1 to 200 GHz | 6.13 | above 1 | sparam |
+| Rollett K, common mode, least of 1 to 200 GHz | 61.9 | above 1 | sparam |
+| Supply power, both supplies and iref | 29.64 mW | at most 45 mW | bias |
+| Transient gain at 73.5 GHz, -30 dBm, from power-up | 17.34 dB | at least 11 dB | function |
+| Gain drop from -40 to -20 dBm at 73.5 GHz (own row) | 0.18 dB | at most 1 dB | compress |
+| Sdd21, least of 71 to 86 GHz | 13.69 dB | at least 8 dB (stretch) | sparam |
+| IP1dB at 73.5 GHz, from the model | -14.25 dBm | at least -20 dBm | model |
+| Model Sdd21 against the transistors', 73.5 GHz | 0.009 dB | at most 1 dB | model |
+| Model NF against the transistors', 70 ohm source (own row) | 0.018 dB | at most 0.3 dB | model |
+| Model NF against the transistors', 100 ohm with -60 or +60 ohm in series (own row) | 0.023 dB | at most 0.3 dB | model |
 
 Every row at every corner, extracted, is summarised below with its worst value and corner.
 
 | Row | Worst value | Corner | Limit |
 |---|---|---|---|
-| Sdd21 at 73.5 GHz | 13.16 dB | slow_hot | at least 11 dB |
-| Sdd21 droop, 71 to 76 GHz | 1.19 dB | slow_cold | at most 3 dB |
-| NF, worst of 71 to 76 GHz | 6.16 dB | slow_hot | at most 7.5 dB |
-| Sdd11, worst of 71 to 76 GHz | -14.5 dB | fast_cold | at most -8 dB |
-| Rollett K and \|Delta\|, differential | 3.75 and 0.829 | fast_cold, slow_hot | above 1, below 1 |
-| Rollett K and \|Delta\|, common mode | 39.4 and 0.830 | fast_cold | above 1, below 1 |
-| Transient gain at 73.5 GHz | 13.10 dB | slow_hot | at least 11 dB |
+| Sdd21 at 73.5 GHz | 13.31 dB | slow_hot | at least 11 dB |
+| Sdd21 droop, 71 to 76 GHz | 0.94 dB | slow_cold | at most 3 dB |
+| NF, worst of 71 to 76 GHz | 5.70 dB | slow_hot | at most 7.5 dB |
+| Sdd11, worst of 71 to 76 GHz | -10.21 dB | tt | at most -8 dB |
+| Rollett K and \|Delta\|, differential | 4.28 and 0.834 | fast_cold, slow_cold | above 1, below 1 |
+| Rollett K and \|Delta\|, common mode | 39.7 and 0.837 | fast_cold | above 1, below 1 |
+| Transient gain at 73.5 GHz | 13.26 dB | slow_hot | at least 11 dB |
 | IP1dB at 73.5 GHz, from the model | -17.44 dBm | fast_cold | at least -20 dBm |
-| Model Sdd21 against the transistors' | 0.028 dB | slow_cold | at most 1 dB |
-| Model NF against the transistors', 70 ohm (own row) | 0.020 dB | slow_hot | at most 0.3 dB |
+| Model Sdd21 against the transistors' | 0.017 dB | slow_hot | at most 1 dB |
+| Model NF against the transistors', 70 ohm (own row) | 0.022 dB | slow_cold | at most 0.3 dB |
+| Model NF against the transistors', reactive sources (own row) | 0.025 dB | slow_hot | at most 0.3 dB |
 | Gain drop at -20 dBm (own row) | 0.39 dB | fast_cold | at most 1 dB |
-| Sdd22, worst of 71 to 76 GHz (own row) | -9.26 dB | fast_cold | at most -8 dB |
+| Sdd22, worst of 71 to 76 GHz (own row) | -11.44 dB | fast_cold | at most -8 dB |
 | Largest DC Vce, Vcb or Vds, five supply states (own row) | 1.41 V | fast_cold | at most 1.6 V |
 | Largest transient Vce from power-up, three orders (own row) | 1.49 V | fast_cold | at most 1.6 V |
-| Common-mode settling after a centre-tap step (own row) | 0.036 | slow_cold | at most 0.05 |
-| Sdd21, least of 71 to 86 GHz (stretch) | 8.18 dB | slow_hot | at least 8 dB |
+| Common-mode settling after a centre-tap step (own row) | 0.037 | slow_cold | at most 0.05 |
+| Sdd21, least of 71 to 86 GHz (stretch) | 8.87 dB | slow_hot | at least 8 dB |
 
-Sdd21 at fast_cold (22.01 dB) lies above the plan's 20 dB ceiling, which stood for the compression there; it is listed in `signoff/pending` as gain-window.
+Sdd21 at fast_cold (20.46 dB) lies above the plan's 20 dB ceiling, which stood for the compression there; it is listed in `signoff/pending` as gain-window. The amplifier's noise parameters at every corner (NFmin 3.84 dB and Zopt 139.9 - j21.2 ohm at tt) are in the datasheet and in doc/design_review.rst, section 5.3.
 
 Under mismatch (10 fixed-seed samples at tt, extracted) the spreads are listed below.
 
 | Row | Least | Greatest | Nominal |
 |---|---|---|---|
-| Sdd21 at 73.5 GHz | 17.54 dB | 18.66 dB | 18.06 dB |
-| NF, worst of 71 to 76 GHz | 4.28 dB | 4.60 dB | 4.42 dB |
-| Supply power | 26.53 mW (-10.6%) | 31.68 mW (+6.8%) | 29.66 mW |
+| Sdd21 at 73.5 GHz | 16.92 dB | 17.97 dB | 17.38 dB |
+| NF, worst of 71 to 76 GHz | 3.93 dB | 4.27 dB | 4.10 dB |
+| Supply power | 26.61 mW (-10.2%) | 32.08 mW (+8.2%) | 29.64 mW |
 
-The model's IP1dB at each corner of the same run is set against the transistors' 1 dB point below. The transistor points come from the drive sweep of the compress bench on the extracted core (`make sweep`), recorded outside CI (doc/design_review.rst, section 4.3). Compression is fitted from two transistor drive levels (-40 and -15 dBm) and swept on the model, because ngspice has no harmonic balance.
+The model's IP1dB at each corner of the same run is set against the transistors' 1 dB point below. The transistor points come from the drive sweep of the compress bench on the extracted core (`make sweep`), recorded outside CI (doc/design_review.rst, section 5.5). Compression is fitted from two transistor drive levels (-40 and -15 dBm) and swept on the model, because ngspice has no harmonic balance.
 
 | Corner or crossing | Model IP1dB | Transistor 1 dB point | Model gain error |
 |---|---|---|---|
-| tt | -14.85 dBm | -14.9 dBm | 0.023 dB |
-| slow_hot | -12.83 dBm | -12.6 dBm | 0.023 dB |
-| slow_cold | -14.31 dBm | -14.4 dBm | 0.028 dB |
-| fast_cold | -17.44 dBm | -17.2 dBm | 0.013 dB |
-| slow_cold_high | not run | -14.0 dBm | not run |
-| fast_hot_low | not run | -15.7 dBm | not run |
-| hbt slow, passives fast, hot, low supplies | not run | -14.7 dBm | not run |
-| hbt fast, passives slow, cold, high supplies | not run | -16.0 dBm | not run |
+| tt | -14.25 dBm | -14.4 dBm | 0.009 dB |
+| slow_hot | -12.67 dBm | -12.4 dBm | 0.017 dB |
+| slow_cold | -14.19 dBm | -14.3 dBm | 0.016 dB |
+| fast_cold | -17.44 dBm | -17.3 dBm | 0.008 dB |
+| slow_cold_high | not run | -14.2 dBm | not run |
+| fast_hot_low | not run | -14.9 dBm | not run |
+| hbt slow, passives fast, hot, low supplies | not run | -14.1 dBm | not run |
+| hbt fast, passives slow, cold, high supplies | not run | -15.7 dBm | not run |
 
-The sweep ran once on the extracted core of commit ffbdd21. The model bench runs at the four corners only. Every binding row also holds at the four crossings (doc/design_review.rst, section 4.4), where Sdd21 is at least 13.2 dB.
+The sweep ran once on the extracted core of commit 4de9f54, which holds the same circuit as a1b7035 (doc/design_review.rst, section 5.5). The model bench runs at the four corners only. Every binding row also holds at the four crossings (doc/design_review.rst, section 5.6), where Sdd21 is at least 13.48 dB.
 
-The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 94 devices and 18 ports matched, covers 28,931 um2, and draws 29.5 mW from its supplies alone at tt (26.3 to 32.0 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the runs that `make signoff` leaves in `build/signoff`, and simulates nothing. The committed datasheet was written from the runs of the CI run named above.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 94 devices and 18 ports matched, covers 28,931 um2, and draws 29.5 mW from its supplies alone at tt (27.0 to 30.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the runs that `make signoff` leaves in `build/signoff`, and simulates nothing. The committed datasheet was written from the runs of the CI run named above.
 
 ## 3. Ports
 
