@@ -121,7 +121,7 @@ The project needs these tools on PATH: ngspice 45, OpenVAF, KLayout, Magic and N
 
 ## 5. Status
 
-The whole circuit is built at transistor level, and the core is drawn, DRC and LVS clean, and extracted. Every binding row of the specification and every row of the project's own is judged on the extracted core, or on the model fitted to it, at every corner and under mismatch, and met, so both configurations pass `signoff run --release`. The planted circuit faults and the layout fault are caught. Two budgets of the plan are not met and stand in `signoff/pending` with their reasons and three recorded attempts each (doc/attempts): Sdd21 at fast_cold lies above the plan's 20 dB ceiling, and the supply power spread under mismatch is wider than the plan's 10%. Neither is a row. Design faults found on the way are in `doc/failures.rst`, and the review findings, each with the test or run that covers it, in `doc/design_review.rst`.
+The whole circuit is built at transistor level, and the core is drawn, DRC and LVS clean, and extracted. Every binding row of the specification and every row of the project's own is judged on the extracted core, or on the model fitted to it, at every corner and under mismatch, and met, so both configurations pass `signoff run --release`. The planted faults (the reversed base winding, the swapped supply taps, a sign slip in the model's correlation capacitance and the layout's swapped bias nets) are caught. Four items stand in `signoff/pending` with their reasons, and none is a row. Sdd21 at fast_cold lies above the plan's 20 dB ceiling, and the supply power spread under mismatch is wider than the plan's 10%, each with three recorded attempts (doc/attempts). Sdd11 under mismatch reaches -8.58 dB at tt against a nominal -10.21 dB, with one recorded attempt. No circuit slip of the top level fails a row of the model since the input was moved to its noise match. Design faults found on the way are in `doc/failures.rst`, and the review findings, each with the test or run that covers it, in `doc/design_review.rst`.
 
 The targets `make core` (layout, DRC, LVS and extraction through signoff), `make pex` (S-parameters and NF of the extracted core at tt), `make sweep` (the transistor drive sweep for the 1 dB point at every corner and crossing), `make crossings` (the short benches at the corner crossings) and `make xor REF=COMMIT` (a KLayout XOR of the drawn core against another commit's, cell by cell) run outside CI, and their results are recorded in `doc/design_review.rst`.
 
