@@ -8,6 +8,7 @@
 .param dbm_high = {level_high}
 .param vlow  = {2*sqrt(2*100*1e-3*pwr(10, dbm_low/10))}
 .param vhigh = {2*sqrt(2*100*1e-3*pwr(10, dbm_high/10))}
+.csparam tone_hz = {ftone}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference current and enable, one set a copy
@@ -54,7 +55,7 @@ bsin_high sin_high 0  v = v(out_p_high,out_n_high)*sin(2*pi*{ftone}*time)
 option method=trap trtol=1 reltol=1e-4
 save v(cos_low) v(sin_low) v(cos_high) v(sin_high) v(level_low_node) v(level_high_node)
 let tstart = 0.4e-9
-let tstop = tstart + 10/73.5e9
+let tstop = tstart + 10/tone_hz
 tran 0.25p $&tstop 0 0.25p
 
 * no preset values: a measure that fails leaves its vector undefined, and the

@@ -1,11 +1,12 @@
-* sicboost function bench: transient gain at 73.5 GHz from power-up
+* sicboost function bench: transient gain at the band centre from power-up
 .include circuit/core.sp
 .include circuit/sicboost.sp
 .include benches/fixtures.sp
 
-.param ftone  = 73.5e9
+.param ftone  = {f_centre}
 .param vtone  = 28.2843m
 .param tstart = 62n
+.csparam tone_hz = {ftone}
 
 * ----------------------------------------------------------------------------
 * Power-up: supplies ramp in 1 ns, en rises at 2 ns
@@ -39,18 +40,22 @@ bsin   out_sin 0  v = v(out_p,out_n)*sin(2*pi*{ftone}*(time-{tstart}))
 .control
 * Trapezoidal steps under a tight truncation-error bound follow the tone
 * without damping it (gear at 1 ps read 2.6 dB low), and stay long while only
-* the bias settles. The read window holds 29 whole periods.
+* the bias settles. The read window holds the whole periods of about 0.4 ns,
+* 29 at 73.5 GHz and 33 at 83.5 GHz.
 option method=trap trtol=1 reltol=1e-4
-tran 10p 62.79456n 0 10p
-meas tran sum_cos integ v(out_cos) from=62.4n to=62.79456n
-meas tran sum_sin integ v(out_sin) from=62.4n to=62.79456n
-meas tran current_cb avg i(vcb) from=62.4n to=62.79456n
-meas tran current_cas avg i(vcas) from=62.4n to=62.79456n
-meas tran level_cb avg v(vcc_cb) from=62.4n to=62.79456n
-meas tran level_cas avg v(vcc_cas) from=62.4n to=62.79456n
+let periods = floor(0.4e-9*tone_hz)
+let tread = 62.4e-9
+let tstop = tread + periods/tone_hz
+tran 10p $&tstop 0 10p
+meas tran sum_cos integ v(out_cos) from=$&tread to=$&tstop
+meas tran sum_sin integ v(out_sin) from=$&tread to=$&tstop
+meas tran current_cb avg i(vcb) from=$&tread to=$&tstop
+meas tran current_cas avg i(vcas) from=$&tread to=$&tstop
+meas tran level_cb avg v(vcc_cb) from=$&tread to=$&tstop
+meas tran level_cas avg v(vcc_cas) from=$&tread to=$&tstop
 
 * transducer gain into 100 ohm from a 100 ohm source: 2 |vout| / vs
-let amplitude = 2*sqrt(sum_cos^2 + sum_sin^2)/(62.79456e-9 - 62.4e-9)
+let amplitude = 2*sqrt(sum_cos^2 + sum_sin^2)/(tstop - tread)
 let gain = 20*log10(2*amplitude/28.2843e-3)
 let power = -1000*(current_cb*level_cb + current_cas*level_cas)
 echo "gain_db = $&gain"

@@ -1,4 +1,4 @@
-* sicboost noise bench: NF from .noise across 71 to 76 GHz
+* sicboost noise bench: NF from .noise across the band
 .include circuit/core.sp
 .include circuit/sicboost.sp
 .include benches/fixtures.sp
@@ -24,7 +24,8 @@ rln    out_n 0      50  noisy=0
 xdut   in_p in_n out_p out_n vcc_cb vcc_cas 0 iref en  sicboost
 
 .control
-noise v(out_p,out_n) vsrc lin 51 71e9 76e9
+* the band's edges come from its band file (f_low, f_high)
+noise v(out_p,out_n) vsrc lin 51 $&f_low $&f_high
 setplot noise1
 
 * F = 1 + added noise / source noise, source 100 ohm at 290 K

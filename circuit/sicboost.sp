@@ -1,43 +1,20 @@
 * ============================================================================
-* sicboost.sp           top level, drawn core between the coil models
+* sicboost.sp           top level, drawn core between the band's coil set
 * ============================================================================
 * The core's definition comes from circuit/core.sp or from its extracted
-* netlist, so it is neither defined nor included here.
+* netlist, so it is neither defined nor included here. The coil set
+* (subcircuit coil_set) comes from the band file that the configuration
+* includes, circuit/band_low.sp or circuit/band_high.sp: the band changes the
+* balun, T1 and T2 and nothing inside the core.
 .include coils.sp
 
 .subckt sicboost in_p in_n out_p out_n vcc_cb vcc_cas gnd iref en
 
-* input balun, primary centre tap grounded; windings as in
-* python3 design/opdc_design.py (circuit as built). They were searched on the
-* extracted core at the four corners for NF near the noise match, with Sdd11
-* below -10 dB and droop under 1 dB across the band.
-xbalun in_p gnd in_n  b_p bct_cb b_n  e_p ect e_n  gnd  balun
-+ lp=142p       ; primary, shorter than 150p for 0.035 dB of NF against 0.5 dB of Sdd11
-+ lb=120p       ; base ratio 0.77, longer moves the source toward Zopt until Sdd11 stops it
-+ le=33p        ; emitter ratio 0.38, longer than 25.5p for 0.04 dB of NF at tt and droop under 1 dB
-+ k12=0.84      ; near the 0.85 that a stacked balun reaches
-+ k13=0.79      ; 0.8 reads the same within 0.01 dB, 0.79 leaves the coupling matrix further from singular
-+ k23=0.5       ; 0.6 gives 0.05 dB less NF and 0.95 dB more Sdd11
-+ kh=0.3 ciw=10f cg=10f
+* balun, T1 and T2 of the band
+xcoils in_p in_n out_p out_n  e_p e_n ect b_p b_n bct_cb c1_p c1_n
++ b2_p b2_n bct_ce c3_p c3_n  vcc_cb vcc_cas gnd  coil_set
 
 * drawn core
 xcore  e_p e_n ect b_p b_n bct_cb c1_p c1_n b2_p b2_n bct_ce c3_p c3_n
 + vcc_cb vcc_cas gnd iref en  core
-
-* interstage T1, primary fed from vcc_cb at its centre tap. The coil values
-* of T1 and T2 were searched on the extracted core at the four corners and
-* the hbt-slow crossing, for Sdd21 of at least 13 dB at slow_hot and Sdd22
-* below -8 dB everywhere. The looser, stepped-down T1 lowers the Q2 base
-* swing for the same gain, which the compression at fast_cold needs.
-xt1    c1_p vcc_cb c1_n  b2_p bct_ce b2_n  gnd  xfmr2
-+ lp=161p       ; 0.9 of the first search, for droop under 1 dB with the longer base winding
-+ ls=94.5p      ; same scale, same step-down ratio
-+ k=0.47        ; 0.45 gives 0.06 dB more NF at tt
-+ kh=0.3 ciw=10f cg=10f
-
-* output T2, primary fed from vcc_cas, secondary centre tap grounded; about
-* 1.3:1 in turns, because the lead-capacitor feedback leaves 200 to 400 ohm
-* differential at the Q3 collectors
-xt2    c3_p vcc_cas c3_n  out_p gnd out_n  gnd  xfmr2
-+ lp=158p ls=94p k=0.85 kh=0.3 ciw=10f cg=10f
 .ends sicboost

@@ -174,7 +174,7 @@ def stage_units(path):
 
 
 def check_top_level(path):
-    """The balun in the top level must carry the values chosen here."""
+    """The balun of the 71 to 76 GHz coil set must carry the values chosen here."""
     text = re.sub(r"\n\+", " ", open(path).read())
     line = re.search(r"^xbalun\b.*$", text, re.M | re.I)
     if not line:
@@ -385,7 +385,7 @@ def junction(vbias, operating_point, a_emitter, a_base):
 def check_circuit():
     """Figures of the stage as built, from ngspice."""
     units = stage_units(os.path.join(ROOT, "circuit", "opdc_stage.sp"))
-    check_top_level(os.path.join(ROOT, "circuit", "sicboost.sp"))
+    check_top_level(os.path.join(ROOT, "circuit", "band_low.sp"))
     write_setup()
     vbias = find_bias()
 

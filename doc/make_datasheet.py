@@ -31,8 +31,9 @@ from model import bench as model_bench  # noqa: E402
 GENERATOR = "doc/make_datasheet.py"
 DPI = 100
 GHZ = 1e9
-BAND = sparam_bench.BAND
-CENTRE = sparam_bench.CENTRE
+LOW_BAND = band.read_band(os.path.join(ROOT, "circuit", "band_low.sp"))
+BAND = (LOW_BAND.low, LOW_BAND.high)
+CENTRE = LOW_BAND.centre
 STRETCH_BAND = sparam_bench.STRETCH_BAND
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RECORD_KEYS = ("config", "commit", "uncommitted", "date", "report")
@@ -422,7 +423,7 @@ def read_sparam(run, corner):
     path = os.path.join(run.folder, "spec", "sparam", corner, "sparam.dat")
     try:
         network = touchstone.from_wrdata(path, 4)
-        figures, problems, _ = sparam_bench.figures(network)
+        figures, problems, _ = sparam_bench.figures(network, LOW_BAND)
     except MeasurementError as error:
         raise DatasheetError(str(error)) from None
     if problems:

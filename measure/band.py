@@ -1,9 +1,66 @@
 # ============================================================================
 # band.py            figures picked from a swept quantity
 # ============================================================================
+import os
+import re
+from typing import NamedTuple
+
 import numpy as np
 
 from measure import MeasurementError
+
+# .param lines of a band file (circuit/band_low.sp, circuit/band_high.sp)
+BAND_PARAMETERS = ("f_low", "f_high", "f_centre")
+
+
+class Band(NamedTuple):
+    """Edges and centre of a band in Hz, and the file that gave them."""
+    low: float
+    high: float
+    centre: float
+    path: str
+
+
+def read_band(path):
+    """Band edges and centre from the .param lines of a band file."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"band file {path}: {error.strerror}") from None
+    values = {}
+    for name in BAND_PARAMETERS:
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if len(found) != 1:
+            raise MeasurementError(f"band file {path}: {len(found)} lines set {name}, expected one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"band file {path}: {name} = {found[0]} is not a plain number in Hz") from None
+    if not 0 < values["f_low"] < values["f_centre"] < values["f_high"]:
+        raise MeasurementError(f"band file {path}: expected 0 < f_low < f_centre < f_high")
+    return Band(values["f_low"], values["f_high"], values["f_centre"], os.path.abspath(path))
+
+
+def band_of_deck(path):
+    """The band of the one band file that a deck or header includes."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"deck {path}: {error.strerror}") from None
+    folder = os.path.dirname(os.path.abspath(path))
+    bands = []
+    for name in re.findall(r"^\.include\s+\"?([^\"\s]+)\"?", text, re.M | re.I):
+        included = name if os.path.isabs(name) else os.path.join(folder, name)
+        if not os.path.isfile(included):
+            continue
+        with open(included) as handle:
+            if re.search(r"^\.param\s+f_centre\b", handle.read(), re.M | re.I):
+                bands.append(read_band(included))
+    if len(bands) != 1:
+        raise MeasurementError(f"deck {path} includes {len(bands)} band files, expected one")
+    return bands[0]
 
 
 def window(frequency, values, low, high):

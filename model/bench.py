@@ -14,16 +14,16 @@ from measure import MeasurementError, band, mixed_mode, noise_parameters, touchs
 from model import fit
 
 GHZ = 1e9
-TONE = 73.5 * GHZ
-BAND = (71 * GHZ, 76 * GHZ)
-SHAPE_BAND = (66 * GHZ, 81 * GHZ)
+# The band (edges and centre, the tone) comes from the band file that the
+# corner header includes. The band-pass is fitted over the centre +-7.5 GHz.
+SHAPE_HALF_WIDTH = 7.5 * GHZ
 G_COMMON = 20e-3
 NGSPICE_MINUTES = 40
 # The drive transient sets the bench's time, and the other decks run two
 # at a time beside it, because every corner runs its bench side by side.
 PARALLEL_RUNS = 3
 
-# Differential source impedances of the noise runs at 73.5 GHz, (R, X) in
+# Differential source impedances of the noise runs at the tone, (R, X) in
 # ohm. The model is fitted at the first set and checked at the second,
 # which the fit never sees. The noise parameters come from both.
 FIT_SOURCES = ((50, 0), (100, 0), (200, 0), (100, -100), (100, 100), (150, -50))
@@ -117,23 +117,23 @@ def source_name(source):
     return f"{r_ohm:g}{'p' if x_ohm > 0 else 'm'}{abs(x_ohm):g}"
 
 
-def source_impedance(source, frequency):
-    """Differential source impedance on a grid: X is set at 73.5 GHz by an L or a C."""
+def source_impedance(source, frequency, tone):
+    """Differential source impedance on a grid: X is set at the tone by an L or a C."""
     r_ohm, x_ohm = source
-    ratio = np.asarray(frequency, float) / TONE
+    ratio = np.asarray(frequency, float) / tone
     return r_ohm + 1j * x_ohm * (ratio if x_ohm > 0 else 1 / ratio)
 
 
-def write_source(folder, prefix, source):
+def write_source(folder, prefix, source, tone):
     """Include with the source legs, half of R and half of X in each."""
     r_ohm, x_ohm = source
     half = r_ohm / 2
-    lines = [f"* source {r_ohm:g} {'+' if x_ohm >= 0 else '-'} j{abs(x_ohm):g} ohm at 73.5 GHz, differential"]
+    lines = [f"* source {r_ohm:g} {'+' if x_ohm >= 0 else '-'} j{abs(x_ohm):g} ohm at {tone / GHZ:g} GHz, differential"]
     if x_ohm == 0:
         lines += [f"rsp   in_p  src_p  {half:.10g}  noisy=0",
                   f"rsn   src_n in_n   {half:.10g}  noisy=0"]
     else:
-        omega = 2 * np.pi * TONE
+        omega = 2 * np.pi * tone
         if x_ohm > 0:
             element = f"{x_ohm / 2 / omega:.10g}"
             kind = "l"
@@ -155,12 +155,12 @@ def write_source(folder, prefix, source):
     return path
 
 
-def noise_decks(folder, prefix, includes, deck, osdi=None, sources=NOISE_SOURCES):
+def noise_decks(folder, prefix, includes, deck, tone, osdi=None, sources=NOISE_SOURCES):
     """One deck a source: includes, then the source legs, then the noise deck."""
     decks = {}
     for source in sources:
         name = f"{prefix}_{source_name(source)}"
-        legs = write_source(folder, prefix, source)
+        legs = write_source(folder, prefix, source, tone)
         decks[name] = write_deck(folder, name, list(includes) + [legs, deck], osdi,
                                  {"noise_data": f"{name}.dat"})
     return decks
@@ -233,17 +233,19 @@ def differential(path):
 # ----------------------------------------------------------------------------
 # Fit of the model parameters
 # ----------------------------------------------------------------------------
-def fit_parameters(frequency, sdd, noise_frequency, noise, drive):
+def fit_parameters(frequency, sdd, noise_frequency, noise, drive, judged):
     s11, s21, s22 = sdd[:, 0, 0], sdd[:, 1, 0], sdd[:, 1, 1]
-    in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
-    shape = (frequency >= SHAPE_BAND[0] - 1) & (frequency <= SHAPE_BAND[1] + 1)
+    edges = (judged.low, judged.high)
+    tone = judged.centre
+    in_band = (frequency >= judged.low - 1) & (frequency <= judged.high + 1)
+    shape = np.abs(frequency - tone) <= SHAPE_HALF_WIDTH + 1
 
     # The input susceptance is small beside the conductance and can fall
-    # across 71-76 GHz, which no positive L and C follow, so its trend over
+    # across the band, which no positive L and C follow, so its trend over
     # the wider band sets them.
     y11 = fit.port_admittance(s11)
     y22 = fit.port_admittance(s22)
-    g_in, c_in, k_in = fit.fit_port(frequency[shape], y11[shape], "in", conductance_band=BAND)
+    g_in, c_in, k_in = fit.fit_port(frequency[shape], y11[shape], "in", conductance_band=edges)
     g_out, c_out, k_out = fit.fit_port(frequency[in_band], y22[in_band], "out")
     y11_model = fit.port_model(frequency, g_in, c_in, k_in)
     y22_model = fit.port_model(frequency, g_out, c_out, k_out)
@@ -252,9 +254,10 @@ def fit_parameters(frequency, sdd, noise_frequency, noise, drive):
     gm, f_band, q_band = fit.fit_band(frequency[shape], np.abs(y21[shape]))
 
     e_noise, i_noise, g_cor, c_cor, l_cor = fit.fit_noise(
-        [(source_impedance(source, noise_frequency), noise_frequency, noise[source]) for source in FIT_SOURCES])
+        [(source_impedance(source, noise_frequency, tone), noise_frequency, noise[source])
+         for source in FIT_SOURCES])
 
-    z_tone = 1 / complex(fit.port_model(TONE, g_in, c_in, k_in))
+    z_tone = 1 / complex(fit.port_model(tone, g_in, c_in, k_in))
     port_ratio = abs(z_tone / (z_tone + fit.Z_DIFF))
     v_sat = fit.fit_limit(drive, port_ratio)
 
@@ -279,19 +282,22 @@ def fit_parameters(frequency, sdd, noise_frequency, noise, drive):
     ]
 
 
-def transistor_decks(folder, decks, header, netlist, sources=NOISE_SOURCES):
-    """The drive transient first, because it sets the bench's time."""
+def transistor_decks(folder, decks, header, netlist, tone, sources=NOISE_SOURCES):
+    """The drive transient first, because it sets the bench's time. The
+    header includes the band file."""
     runs = {name: write_deck(folder, name, [header, netlist, os.path.join(decks, f"{name}.sp")])
             for name in TRANSISTOR_DECKS}
     runs.update(noise_decks(folder, "transistor_noise", [header, netlist],
-                            os.path.join(decks, "transistor_noise.sp"), sources=sources))
+                            os.path.join(decks, "transistor_noise.sp"), tone, sources=sources))
     return runs
 
 
-def model_decks(folder, decks, card, osdi, sources=NOISE_SOURCES):
-    runs = {name: write_deck(folder, name, [card, os.path.join(decks, f"{name}.sp")], osdi)
+def model_decks(folder, decks, judged, card, osdi, sources=NOISE_SOURCES):
+    """The model decks take the band file of the transistor runs."""
+    runs = {name: write_deck(folder, name, [judged.path, card, os.path.join(decks, f"{name}.sp")], osdi)
             for name in MODEL_DECKS}
-    runs.update(noise_decks(folder, "model_noise", [card], os.path.join(decks, "model_noise.sp"), osdi, sources))
+    runs.update(noise_decks(folder, "model_noise", [judged.path, card], os.path.join(decks, "model_noise.sp"),
+                            judged.centre, osdi, sources))
     return runs
 
 
@@ -303,8 +309,8 @@ def model_card(parameters):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def at_tone(frequency, values):
-    return band.at(frequency, values, TONE)
+def at_tone(frequency, values, tone):
+    return band.at(frequency, values, tone)
 
 
 def nf_errors(transistor, model):
@@ -315,12 +321,12 @@ def nf_errors(transistor, model):
     return errors
 
 
-def amplifier_noise_parameters(frequency, noise, sources=NOISE_SOURCES):
-    """Noise parameters at 73.5 GHz from the transistor runs, and their record."""
-    figures = [at_tone(frequency, noise[source]) for source in sources]
+def amplifier_noise_parameters(frequency, noise, tone, sources=NOISE_SOURCES):
+    """Noise parameters at the tone from the transistor runs, and their record."""
+    figures = [at_tone(frequency, noise[source], tone) for source in sources]
     found = noise_parameters.fit([complex(*source) for source in sources], figures)
     record = {
-        "frequency_ghz": TONE / GHZ,
+        "frequency_ghz": tone / GHZ,
         "nfmin_db": found.nfmin_db,
         "rn_ohm": found.rn_ohm,
         "zopt_ohm": [found.zopt_ohm.real, found.zopt_ohm.imag],
@@ -350,8 +356,10 @@ def main():
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise BenchError(f"{path}: missing")
+        judged = band.band_of_deck(header)
+        tone = judged.centre
         remove_stale(folder, "transistor_noise")
-        run_decks(folder, transistor_decks(folder, decks, header, netlist))
+        run_decks(folder, transistor_decks(folder, decks, header, netlist, tone))
         frequency, sdd = differential(os.path.join(folder, "transistor_sparam.dat"))
         noise_frequency, noise = read_noise_set(folder, "transistor_noise")
         drive_log = read_log(folder, "transistor_drive")
@@ -359,8 +367,8 @@ def main():
                  (figure_from_log(drive_log, "pin_high_dbm"), figure_from_log(drive_log, "gain_high_db"))]
 
         # fit and compile
-        parameters = fit_parameters(frequency, sdd, noise_frequency, noise, drive)
-        found, noise_record = amplifier_noise_parameters(noise_frequency, noise)
+        parameters = fit_parameters(frequency, sdd, noise_frequency, noise, drive, judged)
+        found, noise_record = amplifier_noise_parameters(noise_frequency, noise, tone)
         card = os.path.join(folder, "model_card.sp")
         with open(card, "w") as handle:
             handle.write(model_card(parameters))
@@ -372,7 +380,7 @@ def main():
 
         # model
         remove_stale(folder, "model_noise")
-        run_decks(folder, model_decks(folder, decks, card, osdi))
+        run_decks(folder, model_decks(folder, decks, judged, card, osdi))
         model_frequency, model_sdd = differential(os.path.join(folder, "model_sparam.dat"))
         model_noise_frequency, model_noise = read_noise_set(folder, "model_noise")
         levels, gains = read_sweep(read_log(folder, "model_sweep"))
@@ -383,33 +391,35 @@ def main():
 
     # comparison at the tone
     transistor = {
-        "sdd21_db": at_tone(frequency, band.db20(sdd[:, 1, 0])),
-        "sdd11_db": at_tone(frequency, band.db20(sdd[:, 0, 0])),
-        "nf_db": at_tone(noise_frequency, noise[NOMINAL_SOURCE]),
-        **{f"nf_{CHECK_NAMES[source]}_db": at_tone(noise_frequency, noise[source]) for source in CHECK_SOURCES},
+        "sdd21_db": at_tone(frequency, band.db20(sdd[:, 1, 0]), tone),
+        "sdd11_db": at_tone(frequency, band.db20(sdd[:, 0, 0]), tone),
+        "nf_db": at_tone(noise_frequency, noise[NOMINAL_SOURCE], tone),
+        **{f"nf_{CHECK_NAMES[source]}_db": at_tone(noise_frequency, noise[source], tone) for source in CHECK_SOURCES},
         "drive": [{"pin_dbm": level, "gain_db": gain} for level, gain in drive],
     }
     model = {
-        "sdd21_db": at_tone(model_frequency, band.db20(model_sdd[:, 1, 0])),
-        "sdd11_db": at_tone(model_frequency, band.db20(model_sdd[:, 0, 0])),
-        "nf_db": at_tone(model_noise_frequency, model_noise[NOMINAL_SOURCE]),
-        **{f"nf_{CHECK_NAMES[source]}_db": at_tone(model_noise_frequency, model_noise[source])
+        "sdd21_db": at_tone(model_frequency, band.db20(model_sdd[:, 1, 0]), tone),
+        "sdd11_db": at_tone(model_frequency, band.db20(model_sdd[:, 0, 0]), tone),
+        "nf_db": at_tone(model_noise_frequency, model_noise[NOMINAL_SOURCE], tone),
+        **{f"nf_{CHECK_NAMES[source]}_db": at_tone(model_noise_frequency, model_noise[source], tone)
            for source in CHECK_SOURCES},
         "ip1db_dbm": ip1db,
     }
     model.update(nf_errors(transistor, model))
     model["gain_error_db"] = abs(model["sdd21_db"] - transistor["sdd21_db"])
-    in_band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
+    in_band = (frequency >= judged.low - 1) & (frequency <= judged.high + 1)
     band_error = float(np.max(np.abs(band.db20(model_sdd[in_band, 1, 0]) - band.db20(sdd[in_band, 1, 0]))))
     nf_band_error = float(np.max(np.abs(model_noise[NOMINAL_SOURCE] - noise[NOMINAL_SOURCE])))
     values = dict((name, value) for name, value, _, _ in parameters)
     fit_residual = fit.noise_residual_db(
-        [(source_impedance(source, noise_frequency), noise_frequency, noise[source]) for source in FIT_SOURCES],
+        [(source_impedance(source, noise_frequency, tone), noise_frequency, noise[source]) for source in FIT_SOURCES],
         values["e_noise"], values["i_noise"], values["g_cor"], values["c_cor"], values["l_cor"])
 
     record = {
         "corner": corner,
-        "ftone_ghz": TONE / GHZ,
+        "ftone_ghz": tone / GHZ,
+        "band_ghz": [judged.low / GHZ, judged.high / GHZ],
+        "band_file": os.path.relpath(judged.path, root),
         "parameters": [{"name": n, "value": v, "unit": u, "about": a} for n, v, u, a in parameters],
         "transistor": transistor,
         "model": model,
@@ -420,6 +430,7 @@ def main():
         json.dump(record, handle, indent=1)
 
     # figures
+    print(f"band_centre_ghz = {tone / GHZ:.6g}")
     print(f"gain_error_db = {model['gain_error_db']:.6g}")
     print(f"ip1db_dbm = {ip1db:.6g}")
     print(f"gain_error_band_db = {band_error:.6g}")

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from measure import band
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -89,26 +90,35 @@ def inductance_matrix(subcircuit, overrides):
 
 
 COILS = subcircuits(os.path.join(ROOT, "circuit", "coils.sp"))
-TOP = instances(os.path.join(ROOT, "circuit", "sicboost.sp"), set(COILS))
+BANDS = {name: os.path.join(ROOT, "circuit", f"band_{name}.sp") for name in ("low", "high")}
+SETS = {name: instances(path, set(COILS)) for name, path in BANDS.items()}
+PLACED = sorted((name, instance) for name, coils in SETS.items() for instance in coils)
 
 
-def test_top_level_uses_three_coils():
-    assert sorted(kind for kind, _ in TOP.values()) == ["balun", "xfmr2", "xfmr2"]
+@pytest.mark.parametrize("name", sorted(BANDS))
+def test_band_uses_three_coils(name):
+    assert sorted(kind for kind, _ in SETS[name].values()) == ["balun", "xfmr2", "xfmr2"]
 
 
-@pytest.mark.parametrize("instance", sorted(TOP))
-def test_inductance_matrix_positive_definite(instance):
-    kind, overrides = TOP[instance]
+@pytest.mark.parametrize("name, instance", PLACED)
+def test_inductance_matrix_positive_definite(name, instance):
+    kind, overrides = SETS[name][instance]
     matrix, _ = inductance_matrix(COILS[kind], overrides)
     assert np.linalg.eigvalsh(matrix).min() > 0
 
 
-@pytest.mark.parametrize("instance", sorted(TOP))
-def test_quality_factor_twelve(instance):
-    kind, overrides = TOP[instance]
+@pytest.mark.parametrize("name, instance", PLACED)
+def test_quality_factor_twelve_at_band_centre(name, instance):
+    kind, overrides = SETS[name][instance]
     _, names = inductance_matrix(COILS[kind], overrides)
     assert names["q"] == pytest.approx(12)
-    assert names["f0"] == pytest.approx(73.5e9)
+    assert names["f0"] == pytest.approx(band.read_band(BANDS[name]).centre)
+
+
+def test_high_band_interstage_steps_down():
+    _, overrides = SETS["high"]["xt1"]
+    names = {}
+    assert value(overrides["lp"], names) > value(overrides["ls"], names)
 
 
 def test_unphysical_coupling_is_refused():

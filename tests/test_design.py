@@ -65,8 +65,8 @@ def test_noise_figure_above_relations(report):
 
 
 def test_top_level_balun_mismatch_is_refused(tmp_path):
-    source = open(os.path.join(ROOT, "circuit", "sicboost.sp")).read()
-    altered = tmp_path / "sicboost.sp"
+    source = open(os.path.join(ROOT, "circuit", "band_low.sp")).read()
+    altered = tmp_path / "band_low.sp"
     altered.write_text(re.sub(r"\blb=\S+", "lb=140p", source, count=1))
     with pytest.raises(RuntimeError, match="balun lb"):
         opdc_design.check_top_level(str(altered))

@@ -14,6 +14,8 @@ from conftest import ROOT
 from measure import MeasurementError, band, mixed_mode, sparam_bench, stability, touchstone
 
 CASES = os.path.join(ROOT, "tests", "cases")
+LOW = band.read_band(os.path.join(ROOT, "circuit", "band_low.sp"))
+HIGH = band.read_band(os.path.join(ROOT, "circuit", "band_high.sp"))
 
 
 # ----------------------------------------------------------------------------
@@ -68,7 +70,7 @@ def test_rlc_touchstone_round_trip(rlc_network, tmp_path):
 
 
 def test_rlc_bench_figures(rlc_network):
-    result, problems, _ = sparam_bench.figures(rlc_network)
+    result, problems, _ = sparam_bench.figures(rlc_network, LOW)
     _, s21, _ = half_circuit(np.array([73.5e9]), 30e-15 + 2 * 20e-15, 10.0, 50e-12)
     assert result["sdd21_db"] == pytest.approx(20 * np.log10(abs(s21[0])), abs=1e-4)
     assert problems == []
@@ -163,7 +165,7 @@ def amplifier_network(reverse_db):
 def test_reverse_isolation_worst_both_orders(reverse_db):
     # Sdd21 is +9.5 dB and the out-of-band Sdd12 -10 dB, so a swapped pair or
     # a pick outside 71 to 76 GHz lands far from -31.5 dB
-    result, problems, _ = sparam_bench.figures(amplifier_network(reverse_db))
+    result, problems, _ = sparam_bench.figures(amplifier_network(reverse_db), LOW)
     assert problems == []
     assert result["sdd12_max_db"] == pytest.approx(-31.5, abs=1e-6)
     assert result["sdd21_db"] == pytest.approx(20 * np.log10(3.0), abs=1e-6)
@@ -179,7 +181,7 @@ def test_common_mode_open_fails_cli(tmp_path):
 
 
 def test_common_mode_open_leaves_k_unprinted():
-    result, problems, _ = sparam_bench.figures(common_mode_open_network())
+    result, problems, _ = sparam_bench.figures(common_mode_open_network(), LOW)
     assert "k_cc_min" not in result and "delta_cc_max" not in result
     assert any(problem.startswith("cc:") for problem in problems)
 
@@ -253,7 +255,72 @@ def test_missing_wrdata(tmp_path):
 
 
 def test_bench_post_fails_on_missing_data(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "measure.sparam_bench", str(tmp_path / "absent.dat")],
+    run = subprocess.run([sys.executable, "-m", "measure.sparam_bench", str(tmp_path / "absent.dat"),
+                          "--band", LOW.path],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "no such" in run.stderr
+
+
+# ----------------------------------------------------------------------------
+# Band files and the band a deck includes
+# ----------------------------------------------------------------------------
+def test_band_files():
+    assert (LOW.low, LOW.centre, LOW.high) == (71e9, 73.5e9, 76e9)
+    assert (HIGH.low, HIGH.centre, HIGH.high) == (81e9, 83.5e9, 86e9)
+
+
+def test_rlc_bench_figures_high_band(rlc_network):
+    # the same network read in the upper band gives its own centre and edges
+    result, _, _ = sparam_bench.figures(rlc_network, HIGH)
+    _, s21, _ = half_circuit(np.array([83.5e9]), 30e-15 + 2 * 20e-15, 10.0, 50e-12)
+    assert result["sdd21_db"] == pytest.approx(20 * np.log10(abs(s21[0])), abs=1e-4)
+    inside = (rlc_network.f >= 81e9) & (rlc_network.f <= 86e9)
+    _, _, s22 = half_circuit(rlc_network.f[inside], 30e-15 + 2 * 20e-15, 10.0, 50e-12)
+    assert result["sdd22_max_db"] == pytest.approx(20 * np.log10(np.abs(s22).max()), abs=1e-4)
+
+
+def write_deck(folder, includes):
+    deck = folder / "run.sp"
+    deck.write_text("* deck\n" + "".join(f'.include "{path}"\n' for path in includes) + ".end\n")
+    return str(deck)
+
+
+def test_band_of_deck_finds_its_band(tmp_path):
+    other = tmp_path / "cells.spice"
+    other.write_text(".subckt core a b\n.ends core\n")
+    deck = write_deck(tmp_path, [HIGH.path, str(other)])
+    assert band.band_of_deck(deck) == HIGH
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_band_of_deck_refuses_none_or_two(tmp_path, count):
+    deck = write_deck(tmp_path, [LOW.path, HIGH.path][:count])
+    with pytest.raises(MeasurementError, match=f"includes {count} band files"):
+        band.band_of_deck(deck)
+
+
+def test_band_file_refuses_missing_edge(tmp_path):
+    broken = tmp_path / "band_broken.sp"
+    broken.write_text(open(LOW.path).read().replace(".param f_high", "* .param f_high"))
+    with pytest.raises(MeasurementError, match="0 lines set f_high"):
+        band.read_band(str(broken))
+
+
+def test_band_file_refuses_centre_outside(tmp_path):
+    broken = tmp_path / "band_broken.sp"
+    broken.write_text(open(LOW.path).read().replace("f_centre = 73.5e9", "f_centre = 77e9"))
+    with pytest.raises(MeasurementError, match="f_low < f_centre < f_high"):
+        band.read_band(str(broken))
+
+
+def test_bench_post_fails_without_band(tmp_path, rlc_network):
+    # data but no deck that names a band: the figures must not stand
+    data = tmp_path / "sparam.dat"
+    shutil.copy(os.path.join(CASES, "truncated_sparam.dat"), data)
+    run = subprocess.run([sys.executable, "-m", "measure.sparam_bench", str(data)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60,
+                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode != 0
+    assert "run.sp" in run.stderr
+    assert "sdd21_db" not in run.stdout

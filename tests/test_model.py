@@ -13,6 +13,9 @@ from model import bench, fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GHZ = 1e9
+LOW = band.read_band(os.path.join(ROOT, "circuit", "band_low.sp"))
+HIGH = band.read_band(os.path.join(ROOT, "circuit", "band_high.sp"))
+TONE = LOW.centre
 
 
 def synthetic_sweep(v_sat, port_ratio, levels, gain_db=18.0):
@@ -122,16 +125,16 @@ def test_band_fit_stops_on_a_bound():
 
 NOISE = {"e_noise": 1.3e-9, "i_noise": 6.0e-12, "g_cor": 2.1e-3, "c_cor": 17e-15, "l_cor": 206e-12}
 NOISE_GRID = np.linspace(71, 76, 21) * GHZ
-OMEGA = 2 * np.pi * bench.TONE
+OMEGA = 2 * np.pi * TONE
 
 
-def nf_db(source, e_noise, i_noise, g_cor, c_cor, l_cor=np.inf, frequency=bench.TONE):
-    z_source = bench.source_impedance(source, frequency)
+def nf_db(source, e_noise, i_noise, g_cor, c_cor, l_cor=np.inf, frequency=TONE):
+    z_source = bench.source_impedance(source, frequency, TONE)
     return 10 * np.log10(fit.noise_factor(z_source, frequency, e_noise, i_noise, g_cor, c_cor, l_cor))
 
 
 def synthetic_noise(sources, frequency=NOISE_GRID, **values):
-    return [(bench.source_impedance(source, frequency), frequency, nf_db(source, frequency=frequency, **values))
+    return [(bench.source_impedance(source, frequency, TONE), frequency, nf_db(source, frequency=frequency, **values))
             for source in sources]
 
 
@@ -173,7 +176,7 @@ def test_noise_factor_known_answers():
     # g_cor = -1/R cancels the series voltage at that source
     assert nf_db((100, 0), 1.3e-9, 0, -1e-2, 0) == pytest.approx(0, abs=1e-9)
     # Ycor = -1/Zs cancels it from 100 + j100 ohm: Ycor = -5 mS + j5 mS
-    c_cor = 5e-3 / (2 * np.pi * bench.TONE)
+    c_cor = 5e-3 / (2 * np.pi * TONE)
     assert nf_db((100, 100), 1.3e-9, 0, -5e-3, c_cor) == pytest.approx(0, abs=1e-9)
     # and not from 100 - j100 ohm: |1 + Zs Ycor|^2 = 2, so F - 1 = 2 x 1.055
     assert nf_db((100, -100), 1.3e-9, 0, -5e-3, c_cor) == pytest.approx(10 * np.log10(1 + 2 * 1.0551), abs=0.002)
@@ -205,7 +208,7 @@ def test_noise_fit_refuses_sources_on_one_circle():
     centre, radius = 125.0, np.hypot(25.0, 100.0)
     sources = [(round(centre + radius * np.cos(angle), 6), round(radius * np.sin(angle), 6))
                for angle in (-1.2, -0.5, 0.4, 1.1)]
-    frequency = np.array([bench.TONE])
+    frequency = np.array([TONE])
     tables = [(complex(*source), frequency, nf_db(source, frequency=frequency, **NOISE)) for source in sources]
     with pytest.raises(fit.FitError, match="one circle"):
         fit.fit_noise(tables)
@@ -213,19 +216,19 @@ def test_noise_fit_refuses_sources_on_one_circle():
 
 def test_noise_fit_needs_a_spread_of_frequency():
     # at one frequency c_cor and l_cor give the same susceptance
-    frequency = np.array([bench.TONE])
+    frequency = np.array([TONE])
     with pytest.raises(fit.FitError, match="cannot tell c_cor from l_cor"):
         fit.fit_noise(synthetic_noise(bench.FIT_SOURCES, frequency=frequency, **NOISE))
 
 
 def closed_form(source, r_noise, g_uncorrelated, correlation, frequency=NOISE_GRID):
-    admittance = 1 / bench.source_impedance(source, frequency)
+    admittance = 1 / bench.source_impedance(source, frequency, TONE)
     return 10 * np.log10(1 + (g_uncorrelated + r_noise * np.abs(admittance + correlation) ** 2) / admittance.real)
 
 
 def test_noise_fit_stops_where_a_source_is_not_positive():
     # Gu < 0 with F > 1 at every source: i_noise has no real value
-    tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
+    tables = [(bench.source_impedance(source, NOISE_GRID, TONE), NOISE_GRID,
                closed_form(source, 100, -1e-3, 6e-3 - 2e-3j)) for source in bench.FIT_SOURCES]
     with pytest.raises(fit.FitError, match="Gu .* lands on or outside"):
         fit.fit_noise(tables)
@@ -233,7 +236,7 @@ def test_noise_fit_stops_where_a_source_is_not_positive():
 
 def test_noise_fit_stops_where_the_noise_resistance_is_not_positive():
     # Rn < 0 with F > 1 at every source: e_noise has no real value
-    tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
+    tables = [(bench.source_impedance(source, NOISE_GRID, TONE), NOISE_GRID,
                closed_form(source, -5, 8e-3, 2e-3 - 1e-3j)) for source in bench.FIT_SOURCES]
     with pytest.raises(fit.FitError, match="Rn .* lands on or outside"):
         fit.fit_noise(tables)
@@ -244,7 +247,7 @@ def test_noise_fit_refuses_a_form_it_cannot_hold():
     # centre and rises back, as near a series resonance, which no parallel
     # LC follows (1.1 dB residual)
     across = np.linspace(-1, 1, len(NOISE_GRID))
-    tables = [(bench.source_impedance(source, NOISE_GRID), NOISE_GRID,
+    tables = [(bench.source_impedance(source, NOISE_GRID, TONE), NOISE_GRID,
                closed_form(source, 100, 3e-3, 2e-3 + 1j * (6e-3 * across ** 2 - 3e-3)))
               for source in bench.FIT_SOURCES]
     with pytest.raises(fit.FitError, match="form does not hold"):
@@ -287,17 +290,19 @@ def test_fit_and_check_sources_are_apart():
     assert {(70, 0), (140, 0), (100, -60), (100, 60)} == set(bench.CHECK_SOURCES)
 
 
-def test_source_impedance_and_legs(tmp_path):
-    # X is exact at 73.5 GHz and follows an inductor above, a capacitor below
-    grid = np.array([71e9, bench.TONE, 76e9])
-    assert bench.source_impedance((100, 60), grid) == pytest.approx([100 + 60j * 71 / 73.5, 100 + 60j,
-                                                                       100 + 60j * 76 / 73.5])
-    assert bench.source_impedance((100, -60), grid) == pytest.approx([100 - 60j * 73.5 / 71, 100 - 60j,
-                                                                        100 - 60j * 73.5 / 76])
-    omega = 2 * np.pi * bench.TONE
-    inductive = open(bench.write_source(str(tmp_path), "x", (100, 60))).read()
-    capacitive = open(bench.write_source(str(tmp_path), "x", (100, -60))).read()
-    resistive = open(bench.write_source(str(tmp_path), "x", (70, 0))).read()
+@pytest.mark.parametrize("judged", [LOW, HIGH], ids=["low", "high"])
+def test_source_impedance_and_legs(tmp_path, judged):
+    # X is exact at the band centre and follows an inductor above, a capacitor below
+    tone, low, high = judged.centre, judged.low, judged.high
+    grid = np.array([low, tone, high])
+    assert bench.source_impedance((100, 60), grid, tone) == pytest.approx(
+        [100 + 60j * low / tone, 100 + 60j, 100 + 60j * high / tone])
+    assert bench.source_impedance((100, -60), grid, tone) == pytest.approx(
+        [100 - 60j * tone / low, 100 - 60j, 100 - 60j * tone / high])
+    omega = 2 * np.pi * tone
+    inductive = open(bench.write_source(str(tmp_path), "x", (100, 60), tone)).read()
+    capacitive = open(bench.write_source(str(tmp_path), "x", (100, -60), tone)).read()
+    resistive = open(bench.write_source(str(tmp_path), "x", (70, 0), tone)).read()
     assert f"lsp   leg_p src_p  {30 / omega:.10g}" in inductive
     assert f"csn   leg_n in_n   {1 / (30 * omega):.10g}" in capacitive
     assert "rsp   in_p  src_p  35  noisy=0" in resistive and "leg_p" not in resistive
@@ -395,7 +400,7 @@ def model_run(tmp_path_factory):
     with open(card, "w") as handle:
         handle.write(bench.model_card([(name, value, "", "") for name, value in PARAMETERS]))
     decks = os.path.join(ROOT, "benches", "model")
-    bench.run_decks(folder, bench.model_decks(folder, decks, card, osdi))
+    bench.run_decks(folder, bench.model_decks(folder, decks, LOW, card, osdi))
     return folder
 
 
@@ -412,7 +417,7 @@ def variant_run(request, tmp_path_factory):
     with open(card, "w") as handle:
         handle.write(bench.model_card([(name, value, "", "") for name, value in values.items()]))
     deck = os.path.join(ROOT, "benches", "model", "model_noise.sp")
-    bench.run_decks(folder, bench.noise_decks(folder, "model_noise", [card], deck, osdi))
+    bench.run_decks(folder, bench.noise_decks(folder, "model_noise", [LOW.path, card], deck, TONE, osdi))
     return folder, values
 
 
@@ -429,7 +434,7 @@ def test_model_s_parameters_follow_equations(model_run):
 
 
 def closed_form_noise(frequency, source, values):
-    z_source = bench.source_impedance(source, frequency)
+    z_source = bench.source_impedance(source, frequency, TONE)
     return 10 * np.log10(fit.noise_factor(z_source, frequency, values["e_noise"], values["i_noise"],
                                           values["g_cor"], values["c_cor"], values["l_cor"]))
 
@@ -459,6 +464,6 @@ def test_model_noise_follows_equations_with_a_term_changed(variant_run):
 def test_model_sweep_follows_describing_function(model_run):
     levels, gains = bench.read_sweep(bench.read_log(model_run, "model_sweep"))
     values = dict(PARAMETERS)
-    z_in = 1 / complex(fit.port_model(bench.TONE, values["g_in"], values["c_in"], 1 / values["l_in"]))
+    z_in = 1 / complex(fit.port_model(TONE, values["g_in"], values["c_in"], 1 / values["l_in"]))
     port_ratio = abs(z_in / (z_in + fit.Z_DIFF))
     assert fit.one_db_point(levels, gains) == pytest.approx(ideal_one_db(values["v_sat"], port_ratio), abs=0.2)

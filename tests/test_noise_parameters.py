@@ -12,6 +12,8 @@ from measure import MeasurementError, noise_parameters
 from model import bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the case's inductors give X = +40 ohm at 73.5 GHz
+TONE = 73.5e9
 SOURCES = [(50, 0), (100, 0), (200, 0), (100, -100), (100, 100), (150, -50), (70, 0), (100, -60), (100, 60)]
 
 # series r + jX, then shunt g: the passive network of the ngspice case
@@ -63,9 +65,9 @@ def passive_run(tmp_path_factory):
         pytest.fail("ngspice is needed on PATH")
     folder = str(tmp_path_factory.mktemp("passive"))
     deck = os.path.join(ROOT, "tests", "cases", "passive_noise.sp")
-    bench.run_decks(folder, bench.noise_decks(folder, "passive", [], deck, sources=SOURCES))
+    bench.run_decks(folder, bench.noise_decks(folder, "passive", [], deck, TONE, sources=SOURCES))
     frequency, tables = bench.read_noise_set(folder, "passive", SOURCES)
-    return [bench.at_tone(frequency, tables[source]) for source in SOURCES]
+    return [bench.at_tone(frequency, tables[source], TONE) for source in SOURCES]
 
 
 def test_ngspice_network_matches_its_available_gain(passive_run):

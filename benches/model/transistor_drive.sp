@@ -1,5 +1,5 @@
 * ============================================================================
-* transistor_drive.sp   gain at -40 and -15 dBm, 73.5 GHz
+* transistor_drive.sp   gain at -40 and -15 dBm, band centre
 * ============================================================================
 * Included after the corner header and the core netlist. The upper level
 * compresses the transistors by 0.47 dB at slow_hot and 2.1 dB at fast_cold,
@@ -7,7 +7,7 @@
 .include ../../circuit/sicboost.sp
 .include ../fixtures.sp
 
-.param ftone      = 73.5e9
+.param ftone      = {f_centre}
 .param level_low  = -40
 .param level_high = -15
 
