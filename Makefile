@@ -5,7 +5,16 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VENV    := build/venv
 VPY     := $(VENV)/bin/python
-CONFIG  := signoff/sicboost.toml
+# BAND=low is 71 to 76 GHz, BAND=high is 81 to 86 GHz, around the same core
+BAND    ?= low
+ifeq ($(BAND),low)
+NAME    := sicboost
+else ifeq ($(BAND),high)
+NAME    := sicboost_high
+else
+$(error BAND is low or high, not $(BAND))
+endif
+CONFIG  := signoff/$(NAME).toml
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passives_fast_hot hbt_fast_passives_slow_cold
 
@@ -23,7 +32,8 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Mixed-mode S-parameters and NF of the extracted core between the coils
+# Mixed-mode S-parameters and NF of the extracted core between the coils of
+# the band, for example make typ BAND=high
 # ----------------------------------------------------------------------------
 # signoff sim exits non-zero where a row is missed, which these targets only
 # report. A figure that was not measured stops them.
@@ -32,14 +42,14 @@ SIM = sim() { signoff sim $$1 $$2 --corner $$3 --samples 0 | tee build/sim.log; 
 
 typ: setup layout
 	@$(SIM); sim $(CONFIG) sparam tt && sim $(CONFIG) noise tt
-	@echo; cat build/signoff/sicboost.sim.sparam/spec/table.md
-	@echo; cat build/signoff/sicboost.sim.noise/spec/table.md
+	@echo; cat build/signoff/$(NAME).sim.sparam/spec/table.md
+	@echo; cat build/signoff/$(NAME).sim.noise/spec/table.md
 
 corners: setup layout
 	@$(SIM); for corner in $(CORNERS); do \
 	  for bench in sparam noise; do \
 	    sim $(CONFIG) $$bench $$corner || exit 1; \
-	    cat build/signoff/sicboost.sim.$$bench/spec/table.md; echo; \
+	    cat build/signoff/$(NAME).sim.$$bench/spec/table.md; echo; \
 	  done; \
 	done
 
@@ -61,7 +71,8 @@ core: layout
 pex: core typ
 
 # ----------------------------------------------------------------------------
-# Behavioural model: compiled, fitted and simulated at typical
+# Behavioural model: compiled, fitted at the band centre and simulated at
+# typical
 # ----------------------------------------------------------------------------
 # The model bench compiles its own copy in its run folder; this one is only
 # to stop early on a Verilog-A error.
@@ -69,20 +80,22 @@ model: setup layout
 	mkdir -p build/model
 	openvaf model/sicboost.va -o build/model/sicboost.osdi
 	@$(SIM); sim $(CONFIG) model tt
-	$(VPY) -m model.report build/signoff/sicboost.sim.model/spec/model/tt/model_fit.json
+	$(VPY) -m model.report build/signoff/$(NAME).sim.model/spec/model/tt/model_fit.json
 
 # ----------------------------------------------------------------------------
-# Records outside CI: drive sweep and corner crossings
+# Records outside CI: drive sweep and corner crossings of the band
 # ----------------------------------------------------------------------------
 sweep: setup layout
-	$(VPY) design/sweep_compression.py
-	$(VPY) design/sweep_compression.py --config design/crossings.toml --corners $(CROSSINGS)
+	$(VPY) design/sweep_compression.py --config $(CONFIG)
+	$(VPY) design/sweep_compression.py --config design/crossings.toml -D configuration=$(NAME) \
+	  --corners $(CROSSINGS)
 
 crossings: setup layout
-	@$(SIM); for corner in $(CROSSINGS); do \
-	  for bench in sparam noise bias cmstep compress; do \
-	    sim design/crossings.toml $$bench $$corner || exit 1; \
-	  done; \
+	@for corner in $(CROSSINGS); do \
+	  signoff sim design/crossings.toml sparam noise bias cmstep compress --corner $$corner \
+	    --samples 0 -D configuration=$(NAME) --out build/crossings/$(NAME)/$$corner \
+	    | tee build/sim.log; \
+	  ! grep -q "not measured" build/sim.log || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

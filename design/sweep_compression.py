@@ -13,11 +13,14 @@ LEVELS = [-21, -19, -17, -15, -13, -11, -9]
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 
 
-def sweep(config, corner, levels=LEVELS):
+def sweep(config, corner, levels=LEVELS, defines=()):
     """Gain drop against -40 dBm at each level, from one signoff sim run."""
     text = ",".join(str(level) for level in levels)
-    run = subprocess.run(["signoff", "sim", config, "compress", "--corner", corner, "--samples", "0",
-                          "--at", f"level_high={text}"], capture_output=True, text=True)
+    command = ["signoff", "sim", config, "compress", "--corner", corner, "--samples", "0",
+               "--at", f"level_high={text}"]
+    for define in defines:
+        command += ["-D", define]
+    run = subprocess.run(command, capture_output=True, text=True)
     drops = {}
     for line in run.stdout.splitlines():
         match = re.match(rf"^compress {re.escape(corner)} level_high=(\S+): .*gain_drop_db=(\S+?),", line)
@@ -44,8 +47,10 @@ def one_db_point(levels, drops):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Transistor 1 dB compression point at 73.5 GHz")
+    parser = argparse.ArgumentParser(description="Transistor 1 dB compression point at the band centre")
     parser.add_argument("--config", default="signoff/sicboost.toml")
+    parser.add_argument("--define", "-D", action="append", default=[], metavar="NAME=VALUE",
+                        help="a variable of the configuration, passed to signoff sim")
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--levels", nargs="+", type=float, default=LEVELS, help="input levels in dBm, rising")
     args = parser.parse_args(argv)
@@ -53,7 +58,7 @@ def main(argv=None):
 
     print(f"{'corner':<30}" + "".join(f"{level:>7g}" for level in levels) + "   IP1dB dBm")
     for corner in args.corners:
-        drops = sweep(args.config, corner, levels)
+        drops = sweep(args.config, corner, levels, args.define)
         point = one_db_point(levels, drops)
         text = f"{point:.1f}" if point is not None else f"above {levels[-1]:g}"
         print(f"{corner:<30}" + "".join(f"{drop:7.2f}" for drop in drops) + f"   {text}", flush=True)
