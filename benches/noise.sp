@@ -36,5 +36,15 @@ let nf_mid = nf_db[25]
 wrdata noise.dat nf_db
 echo "nf_max_db = $&nf_max"
 echo "nf_735_db = $&nf_mid"
+
+* OPDC base drive: the base winding must swing against the emitter winding
+* across the band, or the boost collapses (design review U4)
+ac lin 51 $&f_low $&f_high
+let drive = (v(xdut.b_p) - v(xdut.b_n))/(v(xdut.e_p) - v(xdut.e_n))
+let phase_error = 180 - abs(180/pi*cph(drive))
+let base_phase_error = vecmax(abs(phase_error))
+let base_ratio = vecmin(mag(drive))
+echo "base_phase_error_max_deg = $&base_phase_error"
+echo "base_ratio_min = $&base_ratio"
 .endc
 .end

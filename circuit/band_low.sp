@@ -11,6 +11,9 @@
 .csparam f_high   = {f_high}
 .csparam f_centre = {f_centre}
 
+* upper drive level of the model's fit, over 0.3 dB of compression everywhere
+.param fit_drive_dbm = -15
+
 .subckt coil_set in_p in_n out_p out_n e_p e_n ect b_p b_n bct_cb c1_p c1_n
 + b2_p b2_n bct_ce c3_p c3_n vcc_cb vcc_cas gnd
 
