@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# make_datasheet.py    datasheet and curves from one signoff run
+# make_datasheet.py    datasheet and curves from the signoff runs
 # ============================================================================
 import argparse
 import cmath
@@ -31,11 +31,12 @@ from model import bench as model_bench  # noqa: E402
 GENERATOR = "doc/make_datasheet.py"
 DPI = 100
 GHZ = 1e9
-LOW_BAND = band.read_band(os.path.join(ROOT, "circuit", "band_low.sp"))
-BAND = (LOW_BAND.low, LOW_BAND.high)
-CENTRE = LOW_BAND.centre
+CURVE_SIZE = (6.4, 2.9)
 STRETCH_BAND = sparam_bench.STRETCH_BAND
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+CURVES = ("sdd21", "sdd11", "sdd22", "nf", "compression")
+ROW_HEADER = (["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Judged at", "Source", "Status"],
+              [12, 24, 9, 7, 7, 7, 6, 10, 8, 10])
 RECORD_KEYS = ("config", "commit", "uncommitted", "date", "report")
 WHOLE_RUN_VERDICTS = ("PASS", "OPEN", "FAIL")
 
@@ -70,11 +71,16 @@ TOP_PORTS = {
     "en": ("input", "enable, high turns the bias on"),
 }
 
+# The top level holds the band's coil set and the drawn core, and the blocks
+# sit one level down in either.
+CONTAINERS = {
+    "xcoils": "coil set of the band",
+    "xcore": "drawn core",
+}
 BLOCKS = {
     "xbalun": "input balun",
     "xt1": "interstage transformer T1",
     "xt2": "output transformer T2",
-    "xcore": "drawn core",
     "xopdc": "OPDC common-base stage Q1",
     "xcas": "cascode stage Q2/Q3",
     "xout": "output match",
@@ -163,6 +169,8 @@ class Configuration:
         if "tt" not in self.corner_names:
             raise DatasheetError(f"{path}: no corner named tt, so no typical figure")
 
+        self.band_file, self.band = self.read_band(own.get("spice", {}).get("include", []))
+
         self.rows = []
         for origin, table in (("specification", included), ("own", own)):
             for row in table.get("spec", []):
@@ -170,6 +178,23 @@ class Configuration:
         names = [row["name"] for row in self.rows]
         if len(set(names)) != len(names):
             raise DatasheetError(f"{path}: a [[spec]] name is used twice")
+
+    def read_band(self, includes):
+        """The one band file among the [spice] includes, or none for a run without coils."""
+        if isinstance(includes, str) or not isinstance(includes, list):
+            raise DatasheetError(f"{self.path}: [spice] include must be a list of files")
+        found = []
+        for relative in includes:
+            text = read_text(os.path.join(ROOT, relative), f"[spice] include of {self.path}")
+            if re.search(r"^\.param\s+f_centre\b", text, re.M | re.I):
+                try:
+                    found.append((relative, band.read_band(os.path.join(ROOT, relative))))
+                except MeasurementError as error:
+                    raise DatasheetError(f"{self.path}: {error}") from None
+        if len(found) > 1:
+            raise DatasheetError(f"{self.path}: [spice] include names {len(found)} band files "
+                                 f"({', '.join(name for name, _ in found)}), expected one")
+        return found[0] if found else (None, None)
 
     def checked_row(self, row, origin):
         where = f"{self.path}: [[spec]] {row.get('name', '?')}"
@@ -204,9 +229,12 @@ class Configuration:
 # One signoff run: record, report and values
 # ----------------------------------------------------------------------------
 class Run:
-    def __init__(self, folder):
+    def __init__(self, folder, option):
         self.folder = folder.rstrip("/")
         self.label = project_path(self.folder)
+        if not os.path.isdir(self.folder):
+            raise DatasheetError(f"{self.folder}: no such run folder ({option}); make signoff runs every "
+                                 "configuration and writes it")
         self.record = self.read_record(self.folder + ".run")
         self.config = Configuration(self.record["config"])
 
@@ -230,6 +258,18 @@ class Run:
         if not isinstance(self.inputs, dict):
             raise DatasheetError(f"{report_path}: inputs is not a table")
         self.values = self.read_values()
+        self.band, self.band_file = self.config.band, self.config.band_file
+        if self.band_file is not None:
+            self.check_input(self.band_file)
+
+    def check_input(self, relative):
+        """A project file must be the one that the run simulated."""
+        recorded = self.inputs.get(relative)
+        if recorded is None:
+            raise DatasheetError(f"{relative} is not among the inputs of {self.label}")
+        if sha256(os.path.join(ROOT, relative)) != recorded:
+            raise DatasheetError(f"{relative} differs from the file that {self.label} simulated "
+                                 f"at commit {self.record['commit']}; make the datasheet from that tree")
 
     def read_record(self, path):
         record = {}
@@ -319,7 +359,7 @@ class Run:
         if netlist == "schematic":
             return "schematic"
         if netlist in ("configured", "layout") and self.config.library.get("layout"):
-            return "extracted"
+            return "extracted layout"
         if netlist == "configured":
             return "schematic"
         raise DatasheetError(f"{self.folder}: row {row['name']} on netlist {netlist!r}, which is not known here")
@@ -423,14 +463,15 @@ def read_sparam(run, corner):
     path = os.path.join(run.folder, "spec", "sparam", corner, "sparam.dat")
     try:
         network = touchstone.from_wrdata(path, 4)
-        figures, problems, _ = sparam_bench.figures(network, LOW_BAND)
+        figures, problems, _ = sparam_bench.figures(network, run.band)
     except MeasurementError as error:
         raise DatasheetError(str(error)) from None
     if problems:
         raise DatasheetError(f"{path}: {'; '.join(problems)}")
     for name, value in figures.items():
         cross_check(run, f"sparam.{name}", corner, value, path)
-    log, printed = read_printed(run, "sparam", corner, ("sdd12_max_db",))
+    log, printed = read_printed(run, "sparam", corner, ("sdd12_max_db", "band_centre_ghz"))
+    check_centre(run, printed["band_centre_ghz"], f"{log}: band_centre_ghz")
     for name, value in printed.items():
         if name in figures and not same(value, figures[name]):
             raise DatasheetError(
@@ -445,6 +486,13 @@ def read_sparam(run, corner):
         "sdd12_max_db": printed["sdd12_max_db"],
         "z0": float(np.real(network.z0[0, 0])),
     }
+
+
+def check_centre(run, centre_ghz, where):
+    if not math.isclose(centre_ghz * GHZ, run.band.centre, rel_tol=1e-6):
+        raise DatasheetError(
+            f"{where} is {centre_ghz:g} GHz, but {run.config.path} takes the band of {run.band_file}, "
+            f"centred on {plain(run.band.centre / GHZ)} GHz, so the run and its band file disagree")
 
 
 def read_printed(run, bench, corner, needed):
@@ -483,7 +531,7 @@ def read_noise(run, corner):
     if not np.all(np.diff(frequency) > 0):
         raise DatasheetError(f"{path}: frequencies are not increasing")
     try:
-        inside = band.window(frequency, nf_db, *BAND)
+        inside = band.window(frequency, nf_db, run.band.low, run.band.high)
     except MeasurementError as error:
         raise DatasheetError(f"{path}: {error}") from None
     cross_check(run, "noise.nf_max_db", corner, float(inside.max()), path)
@@ -495,9 +543,7 @@ def read_model(run, corner):
     data = read_json(path, "model fit of the model bench")
     if field(data, "corner", path) != corner:
         raise DatasheetError(f"{path}: fit of corner {data['corner']!r}, found in the folder of {corner}")
-    tone = number(field(data, "ftone_ghz", path), f"{path}: ftone_ghz")
-    if not math.isclose(tone * GHZ, CENTRE, rel_tol=1e-9):
-        raise DatasheetError(f"{path}: figures at {tone} GHz, but the rows are judged at {CENTRE / GHZ:g} GHz")
+    check_model_band(run, data, path)
 
     parameters = field(data, "parameters", path)
     if not isinstance(parameters, list) or not parameters:
@@ -566,9 +612,30 @@ def read_model(run, corner):
     cross_check(run, "model.nf_error_70_db", corner, abs(model["nf_error_70_db"]), path)
     for figure in tuple(REACTIVE_ERRORS.values()) + ("nf_error_reactive_db",):
         cross_check(run, f"model.{figure}", corner, abs(model[figure]), path)
-    noise_parameters = read_noise_parameters(data, path, figures["transistor"])
+    noise_parameters = read_noise_parameters(data, path, figures["transistor"], run.band)
     return {"parameters": checked, "transistor": figures["transistor"], "model": model,
             "drive": drive, "sweep": sweep, "noise_parameters": noise_parameters}
+
+
+def check_model_band(run, data, path):
+    """The fit must be of the run's band file, at its centre."""
+    judged = run.band
+    named = text_field(data, "band_file", path)
+    if os.path.normpath(named) != os.path.normpath(run.band_file):
+        raise DatasheetError(f"{path}: fitted in the band of {named}, but {run.config.path} "
+                             f"includes {run.band_file}, so the run and its band file disagree")
+    edges = field(data, "band_ghz", path)
+    if not isinstance(edges, list) or len(edges) != 2:
+        raise DatasheetError(f"{path}: band_ghz must be a list of two numbers")
+    edges = [number(edge, f"{path}: band_ghz") for edge in edges]
+    if not all(math.isclose(edge * GHZ, expected, rel_tol=1e-6)
+               for edge, expected in zip(edges, (judged.low, judged.high))):
+        raise DatasheetError(f"{path}: band {plain(edges[0])} to {plain(edges[1])} GHz, but {run.band_file} "
+                             f"gives {band_name(judged)}, so the run and its band file disagree")
+    tone = number(field(data, "ftone_ghz", path), f"{path}: ftone_ghz")
+    if not math.isclose(tone * GHZ, judged.centre, rel_tol=1e-6):
+        raise DatasheetError(f"{path}: figures at {plain(tone)} GHz, but the rows of {run.config.path} "
+                             f"are judged at the centre of {run.band_file}, {plain(judged.centre / GHZ)} GHz")
 
 
 def noise_figure_db(nfmin_db, rn_ohm, zopt_ohm, source_ohm):
@@ -578,12 +645,13 @@ def noise_figure_db(nfmin_db, rn_ohm, zopt_ohm, source_ohm):
     return 10 * math.log10(factor)
 
 
-def read_noise_parameters(data, path, transistor):
+def read_noise_parameters(data, path, transistor, judged):
     where = f"{path}: noise_parameters"
     table = field(data, "noise_parameters", path)
     frequency = number(field(table, "frequency_ghz", where), f"{where}: frequency_ghz")
-    if not math.isclose(frequency * GHZ, CENTRE, rel_tol=1e-9):
-        raise DatasheetError(f"{where}: fitted at {frequency:g} GHz, not at {CENTRE / GHZ:g} GHz")
+    if not math.isclose(frequency * GHZ, judged.centre, rel_tol=1e-6):
+        raise DatasheetError(f"{where}: fitted at {plain(frequency)} GHz, not at the band centre "
+                             f"{plain(judged.centre / GHZ)} GHz")
 
     def pair(key):
         value = field(table, key, where)
@@ -646,6 +714,15 @@ def impedance(resistance, reactance):
     return f"{short(resistance)} {sign} j{short(abs(reactance))} ohm"
 
 
+def band_name(judged):
+    return f"{plain(judged.low / GHZ)} to {plain(judged.high / GHZ)} GHz"
+
+
+def band_key(relative):
+    """Short name of a band for file names, low for circuit/band_low.sp."""
+    return os.path.splitext(os.path.basename(relative))[0].removeprefix("band_")
+
+
 def png_text(path):
     """tEXt chunks of a PNG file."""
     with open(path, "rb") as handle:
@@ -683,64 +760,118 @@ def spice_statements(path):
     return statements
 
 
-def read_circuits(run):
-    """Subcircuits of circuit/*.sp, each file checked against the run's inputs."""
-    folder = os.path.join(ROOT, "circuit")
+def is_band_file(relative):
+    text = read_text(os.path.join(ROOT, relative), "circuit")
+    return re.search(r"^\.param\s+f_centre\b", text, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def parse_subcircuits(relative):
+    """Subcircuits of one netlist file, each with its ports, defaults and instances."""
     subcircuits = {}
+    current = None
+    for statement in spice_statements(os.path.join(ROOT, relative)):
+        words = statement.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if words[1].lower() in subcircuits:
+                raise DatasheetError(f"{relative}: .subckt {words[1]} is defined twice")
+            current = {
+                "file": relative,
+                "ports": [word for word in words[2:] if "=" not in word],
+                "params": dict(word.split("=", 1) for word in words[2:] if "=" in word),
+                "instances": [],
+            }
+            subcircuits[words[1].lower()] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            plain_words = [word for word in words[1:] if "=" not in word]
+            current["instances"].append({
+                "name": words[0].lower(),
+                "nodes": plain_words[:-1],
+                "of": plain_words[-1],
+                "params": dict(word.split("=", 1) for word in words[1:] if "=" in word),
+            })
+    return subcircuits
+
+
+def read_circuits(runs):
+    """Subcircuits common to every band, and those of each run's band file.
+
+    Every file must be the one that each run simulated, and every band file
+    in circuit/ must be the band of one of the runs."""
+    folder = os.path.join(ROOT, "circuit")
+    band_files = [run.band_file for run in runs]
+    common = {}
     for name in sorted(os.listdir(folder)):
         if not name.endswith(".sp"):
             continue
         relative = f"circuit/{name}"
-        recorded = run.inputs.get(relative)
-        if recorded is None:
-            raise DatasheetError(f"{relative} is not among the inputs of {run.label}")
-        if sha256(os.path.join(ROOT, relative)) != recorded:
-            raise DatasheetError(f"{relative} differs from the file that {run.label} simulated "
-                                 f"at commit {run.record['commit']}; make the datasheet from that tree")
-        current = None
-        for statement in spice_statements(os.path.join(folder, name)):
-            words = statement.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = {
-                    "file": relative,
-                    "ports": [word for word in words[2:] if "=" not in word],
-                    "params": dict(word.split("=", 1) for word in words[2:] if "=" in word),
-                    "instances": [],
-                }
-                subcircuits[words[1].lower()] = current
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                plain = [word for word in words[1:] if "=" not in word]
-                current["instances"].append({
-                    "name": words[0].lower(),
-                    "nodes": plain[:-1],
-                    "of": plain[-1],
-                    "params": dict(word.split("=", 1) for word in words[1:] if "=" in word),
-                })
+        if is_band_file(relative):
+            if relative not in band_files:
+                raise DatasheetError(
+                    f"{relative} is a band file, but none of {listing(run.label for run in runs)} "
+                    "includes it, so the datasheet would leave its band out")
+            continue
+        for run in runs:
+            run.check_input(relative)
+        for key, definition in parse_subcircuits(relative).items():
+            if key in common:
+                raise DatasheetError(f"{relative}: .subckt {key} is also defined in {common[key]['file']}")
+            common[key] = definition
     for needed in ("sicboost", "core"):
-        if needed not in subcircuits:
+        if needed not in common:
             raise DatasheetError(f"circuit/*.sp: no .subckt {needed}")
-    return subcircuits
+
+    banded = {}
+    for relative in band_files:
+        found = parse_subcircuits(relative)
+        if "coil_set" not in found:
+            raise DatasheetError(f"{relative}: no .subckt coil_set")
+        for key in found:
+            if key in common:
+                raise DatasheetError(f"{relative}: .subckt {key} is also defined in {common[key]['file']}")
+        banded[relative] = found
+    return common, banded
 
 
-def describe_blocks(subcircuits):
-    """Blocks of the top level and the core, in signal order, with their devices."""
+def describe_blocks(common, banded):
+    """Blocks inside the coil set of one band and inside the drawn core, with their devices."""
+    subcircuits = dict(common, **banded)
     top = subcircuits["sicboost"]
-    core = subcircuits["core"]
-    instances = {instance["name"]: instance for instance in top["instances"] + core["instances"]}
-    for name in instances:
-        if name not in BLOCKS:
-            raise DatasheetError(f"instance {name} of the top level or the core has no place in the block diagram")
+    names = [instance["name"] for instance in top["instances"]]
+    for name in names:
+        if name not in CONTAINERS:
+            raise DatasheetError(f"instance {name} of the top level has no place in the block diagram")
+    for name in CONTAINERS:
+        if name not in names:
+            raise DatasheetError(f"the top level holds no instance {name}")
+
+    # one level down, nodes named as the top level names them
+    instances = {}
+    for container in top["instances"]:
+        definition = subcircuits.get(container["of"].lower())
+        if definition is None:
+            raise DatasheetError(f"{container['name']}: subcircuit {container['of']} is defined neither in "
+                                 f"circuit/*.sp nor in the band file")
+        if len(definition["ports"]) != len(container["nodes"]):
+            raise DatasheetError(f"{container['name']}: {len(container['nodes'])} nodes on "
+                                 f"{len(definition['ports'])} ports of {container['of']}")
+        outer = dict(zip(definition["ports"], container["nodes"]))
+        for instance in definition["instances"]:
+            if instance["name"] not in BLOCKS:
+                raise DatasheetError(f"instance {instance['name']} of {container['of']} ({definition['file']}) "
+                                     "has no place in the block diagram")
+            if instance["name"] in instances:
+                raise DatasheetError(f"instance {instance['name']} is in more than one block of the top level")
+            instances[instance["name"]] = dict(instance, nodes=[outer.get(node, node) for node in instance["nodes"]],
+                                               container=container["name"], placed=definition["file"])
     for name in BLOCKS:
         if name not in instances:
-            raise DatasheetError(f"the top level and the core hold no instance {name}")
+            raise DatasheetError(f"neither {listing(CONTAINERS)} of the top level holds an instance {name}")
 
     blocks = {}
     for name, instance in instances.items():
-        if name == "xcore":
-            continue
         definition = subcircuits.get(instance["of"].lower())
         if definition is None:
             raise DatasheetError(f"{name}: subcircuit {instance['of']} is not defined in circuit/*.sp")
@@ -752,6 +883,8 @@ def describe_blocks(subcircuits):
             "title": BLOCKS[name],
             "of": instance["of"],
             "file": definition["file"],
+            "container": instance["container"],
+            "placed": instance["placed"],
             "nodes": instance["nodes"],
             "params": params,
             "devices": devices,
@@ -789,12 +922,39 @@ def spread(names, centre, pitch):
     return list(zip(offsets, names))
 
 
-def coil_summary(block):
+SPICE_SCALE = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+               ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
+def spice_number(text, where):
+    """A SPICE value with its scale letter, e.g. 142p or 73.5g."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", str(text).strip().lower())
+    if match:
+        for suffix, scale in SPICE_SCALE:
+            if match.group(2).startswith(suffix):
+                return float(match.group(1)) * scale
+        if not match.group(2):
+            return float(match.group(1))
+    raise DatasheetError(f"{where}: {text!r} is not a plain SPICE value")
+
+
+# inductances and couplings of a coil, in the order of the netlists
+WINDINGS = ("lp", "lb", "le", "ls")
+COUPLINGS = ("k12", "k13", "k23", "k")
+
+
+def coil_values(block, where):
+    """Windings in pH, couplings, and Q at its frequency, as the band file sets them."""
     params = block["params"]
-    keys = [key for key in ("k12", "k13", "k") if key in params]
-    if not keys or "q" not in params:
-        raise DatasheetError(f"{block['file']}: {block['of']} gives no coupling or Q")
-    return ", ".join(f"{key} {params[key]}" for key in keys) + f", Q {params['q']}"
+    for key in ("q", "f0"):
+        if key not in params:
+            raise DatasheetError(f"{where}: {block['of']} gives no {key}")
+    windings = [f"{key} {short(spice_number(params[key], where) * 1e12)} pH" for key in WINDINGS if key in params]
+    couplings = [f"{key} {params[key]}" for key in COUPLINGS if key in params]
+    if not windings or not couplings:
+        raise DatasheetError(f"{where}: {block['of']} gives no winding or no coupling")
+    quality = f"Q {params['q']} at {plain(spice_number(params['f0'], where) / GHZ)} GHz"
+    return windings, couplings, quality
 
 
 def device_summary(block):
@@ -958,11 +1118,12 @@ def corner_colours(names):
     return {name: palette(index) for index, name in enumerate(names)}
 
 
-def save(figure, path, run, comment, source="extracted core"):
-    figure.text(0.01, 0.01, f"{run.describe()}, {source}", fontsize=7, color="0.35")
+def save(figure, path, runs, comment, source="extracted layout"):
+    footer = "; ".join(run.describe() for run in runs)
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(f"{footer}, {source}", 150)), fontsize=6, color="0.35")
     figure.savefig(path, dpi=DPI, metadata={
         "Software": None,
-        "Comment": f"Generated by {GENERATOR} from {run.label}. Do not edit.",
+        "Comment": f"Generated by {GENERATOR} from {' and '.join(run.label for run in runs)}. Do not edit.",
         "Description": comment,
     })
     plt.close(figure)
@@ -979,87 +1140,100 @@ def limit_segment(axis, config, figure, low, high):
         span = f"at {plain(low / GHZ)} GHz" if high - low < 2.5 * GHZ else \
             f"over {plain(low / GHZ)} to {plain(high / GHZ)} GHz"
         if high - low < 2.5 * GHZ:
-            low, high = CENTRE - GHZ, CENTRE + GHZ
+            middle = (low + high) / 2
+            low, high = middle - GHZ, middle + GHZ
         only = f" ({', '.join(row['corners'])})" if row.get("corners") else ""
-        axis.plot([low / GHZ, high / GHZ], [value, value], style, color="0.2", linewidth=1.2,
+        axis.plot([low / GHZ, high / GHZ], [value, value], style, color="0.2", linewidth=1.0,
                   label=f"{word} {span}, {limit_text(row)} {row['unit']}".rstrip() + only)
         values.append(value)
     return values
 
 
 def finish(figure, axis, title, ylabel, xlabel="frequency (GHz)"):
-    axis.set_xlabel(xlabel)
-    axis.set_ylabel(ylabel)
-    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.set_title(title, fontsize=8)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
 
 
-def plot_sparam(path, run, sparam, key, title, limits):
-    config = run.config
+def shade(axis, sheet):
+    axis.axvspan(sheet.band.low / GHZ, sheet.band.high / GHZ, color="0.9", zorder=0,
+                 label=f"band, {sheet.name}")
+
+
+def plot_sparam(path, sheet, key, title, limits):
+    config = sheet.run.config
     colours = corner_colours(config.corner_names)
-    figure, axis = plt.subplots(figsize=(8.0, 3.6))
+    figure, axis = plt.subplots(figsize=CURVE_SIZE)
     low, high = 40, 110
     shown = []
     for corner in config.corner_names:
-        data = sparam[corner]
+        data = sheet.sparam[corner]
         ghz = data["frequency"] / GHZ
-        axis.plot(ghz, data[key], color=colours[corner], linewidth=1.2, label=corner)
+        axis.plot(ghz, data[key], color=colours[corner], linewidth=1.0, label=corner)
         shown.append(data[key][(ghz >= low) & (ghz <= high)])
     for figure_name, start, stop in limits:
         shown.append(np.array(limit_segment(axis, config, figure_name, start, stop)))
     shown = np.concatenate(shown)
-    axis.axvspan(BAND[0] / GHZ, BAND[1] / GHZ, color="0.92", zorder=0)
+    shade(axis, sheet)
     axis.set_xlim(low, high)
     axis.set_ylim(max(shown.min(), -40) - 2, shown.max() + 2)
-    finish(figure, axis, f"{title} at every corner, extracted core", f"{title} (dB)")
-    save(figure, path, run, f"{title} against frequency")
+    finish(figure, axis, f"{title} at every corner, {sheet.name} band, extracted layout", f"{title} (dB)")
+    save(figure, path, [sheet.run], f"{title} against frequency, {sheet.name} band")
 
 
-def plot_noise(path, run, noise):
-    config = run.config
+def plot_noise(path, sheet):
+    config = sheet.run.config
     colours = corner_colours(config.corner_names)
-    figure, axis = plt.subplots(figsize=(8.0, 3.2))
+    figure, axis = plt.subplots(figsize=CURVE_SIZE)
     for corner in config.corner_names:
-        axis.plot(noise[corner]["frequency"] / GHZ, noise[corner]["nf_db"], color=colours[corner], label=corner)
-    limit_segment(axis, config, "noise.nf_max_db", *BAND)
-    finish(figure, axis, "NF from .noise at every corner, extracted core", "NF (dB)")
-    save(figure, path, run, "NF against frequency")
+        axis.plot(sheet.noise[corner]["frequency"] / GHZ, sheet.noise[corner]["nf_db"], color=colours[corner],
+                  linewidth=1.0, label=corner)
+    limit_segment(axis, config, "noise.nf_max_db", sheet.band.low, sheet.band.high)
+    shade(axis, sheet)
+    axis.set_xlim(sheet.band.low / GHZ - 1, sheet.band.high / GHZ + 1)
+    finish(figure, axis, f"NF from .noise at every corner, {sheet.name} band, extracted layout", "NF (dB)")
+    save(figure, path, [sheet.run], f"NF against frequency, {sheet.name} band")
 
 
-def plot_compression(path, run, fit):
-    figure, axis = plt.subplots(figsize=(8.0, 3.4))
+def plot_compression(path, sheet):
+    fit = sheet.model["tt"]
+    figure, axis = plt.subplots(figsize=CURVE_SIZE)
     sweep, drive, model = fit["sweep"], fit["drive"], fit["model"]
-    axis.plot(sweep[:, 0], sweep[:, 1], color="C0", label="model, transient sweep")
-    axis.plot(drive[:, 0], drive[:, 1], "o", color="C3", label="transistors, extracted core")
-    axis.axvline(model["ip1db_dbm"], color="C0", linestyle=":", linewidth=1.2,
+    axis.plot(sweep[:, 0], sweep[:, 1], color="C0", linewidth=1.0, label="model, transient sweep")
+    axis.plot(drive[:, 0], drive[:, 1], "o", color="C3", markersize=4, label="transistors, extracted layout")
+    axis.axvline(model["ip1db_dbm"], color="C0", linestyle=":", linewidth=1.0,
                  label=f"model IP1dB, {fmt(model['ip1db_dbm'])} dBm")
-    for row in run.config.rows_of_figure("model.ip1db_dbm"):
-        axis.axvline(row["min"], color="0.2", linestyle="--", linewidth=1.2,
+    for row in sheet.run.config.rows_of_figure("model.ip1db_dbm"):
+        axis.axvline(row["min"], color="0.2", linestyle="--", linewidth=1.0,
                      label=f"limit, IP1dB {limit_text(row)} {row['unit']}")
-    finish(figure, axis, f"Gain at {plain(CENTRE / GHZ)} GHz against input power, tt", "Sdd21 (dB)",
-           "input power (dBm)")
-    save(figure, path, run, "compression of the model with the transistor drive levels",
-         "model, drive levels on the extracted core")
+    finish(figure, axis, f"Gain at {plain(sheet.band.centre / GHZ)} GHz against input power, tt, "
+           f"{sheet.name} band", "Sdd21 (dB)", "input power (dBm)")
+    save(figure, path, [sheet.run], f"compression of the model with the transistor drive levels, {sheet.name} band",
+         "model, drive levels on the extracted layout")
 
 
-def plot_blocks(path, run, blocks, subcircuits):
-    figure, axis = plt.subplots(figsize=(10, 4.2))
-    axis.set_xlim(0, 12.5)
-    axis.set_ylim(-0.25, 4.75)
+def plot_blocks(path, sheets, common):
+    figure, axis = plt.subplots(figsize=(11, 4.6))
+    axis.set_xlim(0, 13.2)
+    axis.set_ylim(-0.8, 4.9)
     axis.axis("off")
     core_colour, coil_colour = "#dbe8f5", "#f5e6cc"
-    q1_units, = unit_pairs(subcircuits, "opdc_stage", ["xq1"])
-    q2_units, q3_units = unit_pairs(subcircuits, "cascode_stage", ["xq2", "xq3"])
-    ports = subcircuits["sicboost"]["ports"]
+    blocks = sheets[0].blocks
+    q1_units, = unit_pairs(common, "opdc_stage", ["xq1"])
+    q2_units, q3_units = unit_pairs(common, "cascode_stage", ["xq2", "xq3"])
+    ports = common["sicboost"]["ports"]
 
     def box(x, y, width, height, title, detail, colour):
         axis.add_patch(FancyBboxPatch((x, y), width, height, boxstyle="round,pad=0.03",
                                       facecolor=colour, edgecolor="0.2", linewidth=1.0))
-        axis.text(x + width / 2, y + height * 0.72, title, ha="center", va="center", fontsize=8, weight="bold")
-        axis.text(x + width / 2, y + height * 0.32, "\n".join(textwrap.wrap(detail, int(width * 10))),
-                  ha="center", va="center", fontsize=7)
+        axis.text(x + width / 2, y + height - 0.2, title, ha="center", va="center", fontsize=8, weight="bold")
+        lines = [part for line in detail.split("\n") for part in textwrap.wrap(line, int(width * 17))]
+        axis.text(x + width / 2, y + (height - 0.35) / 2, "\n".join(lines), ha="center", va="center",
+                  fontsize=6.5, linespacing=1.3)
 
     def arrow(x0, y0, x1, y1, label=None, side="right"):
         axis.annotate("", xy=(x1, y1), xytext=(x0, y0),
@@ -1068,27 +1242,37 @@ def plot_blocks(path, run, blocks, subcircuits):
             axis.text((x0 + x1) / 2 + (0.06 if side == "right" else -0.06), (y0 + y1) / 2, label,
                       fontsize=7, va="center", ha="left" if side == "right" else "right")
 
+    # a coil's windings in each band, from the band's own coil set
+    def coil_detail(name):
+        lines = []
+        for sheet in sheets:
+            windings, _, _ = coil_values(sheet.blocks[name], sheet.run.band_file)
+            keys = [winding.split()[0] for winding in windings]
+            if not lines:
+                lines.append(" / ".join(keys) + " (pH)")
+            values = " / ".join(winding.split()[1] for winding in windings)
+            lines.append(f"{sheet.name.removesuffix(' GHz')}: {values}")
+        return "\n".join(lines)
+
     # signal path
-    row_y, height, width = 2.6, 1.2, 1.55
+    row_y, height, width = 2.5, 1.65, 1.72
     order = ["xbalun", "xopdc", "xt1", "xcas", "xout", "xt2"]
     titles = {"xbalun": "Input balun", "xopdc": "OPDC CB stage", "xt1": "T1", "xcas": "Cascode stage",
               "xout": "Output match", "xt2": "T2"}
     details = {
-        "xbalun": coil_summary(blocks["xbalun"]),
-        "xopdc": f"Q1: 2 x {q1_units} npn13G2",
-        "xt1": coil_summary(blocks["xt1"]),
-        "xcas": f"Q2: 2 x {q2_units}, Q3: 2 x {q3_units} npn13G2",
+        "xopdc": f"Q1: 2 x {q1_units}\nnpn13G2",
+        "xcas": f"Q2: 2 x {q2_units}, Q3: 2 x {q3_units}\nnpn13G2",
         "xout": device_summary(blocks["xout"]),
-        "xt2": coil_summary(blocks["xt2"]),
     }
-    left = {name: 0.75 + index * (width + 0.35) for index, name in enumerate(order)}
+    left = {name: 0.75 + index * (width + 0.28) for index, name in enumerate(order)}
     centre = {name: x + width / 2 for name, x in left.items()}
     for name in order:
-        colour = coil_colour if is_coil(blocks[name]) else core_colour
-        box(left[name], row_y, width, height, titles[name], details[name], colour)
+        coil = is_coil(blocks[name])
+        box(left[name], row_y, width, height, titles[name], coil_detail(name) if coil else details[name],
+            coil_colour if coil else core_colour)
         for offset, net in spread(blocks[name]["supplies"], centre[name], 0.3):
-            axis.text(offset, 4.45, net, ha="center", fontsize=7)
-            arrow(offset, 4.4, offset, row_y + height + 0.05)
+            axis.text(offset, 4.7, net, ha="center", fontsize=7)
+            arrow(offset, 4.65, offset, row_y + height + 0.05)
     for name, next_name in zip(order, order[1:]):
         arrow(left[name] + width + 0.05, row_y + height / 2, left[next_name] - 0.05, row_y + height / 2)
 
@@ -1104,7 +1288,8 @@ def plot_blocks(path, run, blocks, subcircuits):
     # bias mirror, its feeds and its pins
     bias = blocks["xbias"]
     bias_left, bias_right = left["xopdc"], left["xcas"] + width
-    box(bias_left, 0.75, bias_right - bias_left, 0.95, "Bias mirror", device_summary(bias), core_colour)
+    box(bias_left, 0.75, bias_right - bias_left, 0.95, "Bias mirror", "\n".join(textwrap.wrap(device_summary(bias), 60)),
+        core_colour)
     for name in ("xopdc", "xcas"):
         nets = [net for net in bias["nodes"] if net in blocks[name]["nodes"] and net not in ports]
         for index, (offset, net) in enumerate(spread(nets, centre[name], 0.5)):
@@ -1116,24 +1301,33 @@ def plot_blocks(path, run, blocks, subcircuits):
     axis.text(bias_right + 0.45, 1.22, "\n".join(bias["supplies"]), ha="left", va="center", fontsize=7)
     arrow(bias_right + 0.42, 1.22, bias_right + 0.07, 1.22)
 
-    axis.legend(handles=[Patch(facecolor=core_colour, edgecolor="0.2", label="drawn core (circuit/core.sp)"),
-                         Patch(facecolor=coil_colour, edgecolor="0.2", label="coil models, outside the core")],
-                loc="lower right", fontsize=7, frameon=False)
-    axis.text(12.45, 0.75, "gnd reaches every block", ha="right", fontsize=7)
-    save(figure, path, run, "block diagram from circuit/sicboost.sp and circuit/core.sp", "schematic netlists")
+    coil_files = listing(sheet.run.band_file for sheet in sheets)
+    core_file = blocks["xopdc"]["placed"]
+    axis.legend(handles=[
+        Patch(facecolor=core_colour, edgecolor="0.2",
+              label=f"common to every band: drawn core (xcore, {core_file})"),
+        Patch(facecolor=coil_colour, edgecolor="0.2",
+              label=f"changes with the band: coil models outside the core (xcoils, coil_set of {coil_files})"),
+    ], loc="lower right", bbox_to_anchor=(1.0, 0.0), fontsize=6.5, frameon=False)
+    axis.text(13.15, 0.45, "gnd reaches every block", ha="right", fontsize=7)
+    save(figure, path, [sheet.run for sheet in sheets],
+         f"block diagram from {common['sicboost']['file']}, {core_file} and {coil_files}", "schematic netlists")
 
 
 # ============================================================================
 # Datasheet
 # ============================================================================
-class Datasheet:
-    def __init__(self, run, core_run, out):
-        self.run = run
-        self.core = core_run
-        self.out = out
-        self.check_runs_agree()
+class BandSheet:
+    """One band: its run, bench data, model fits, row statuses and blocks."""
 
+    def __init__(self, run):
+        self.run = run
+        self.band = run.band
+        self.key = band_key(run.band_file)
+        self.name = band_name(run.band)
+        self.blocks = None
         config = run.config
+
         self.sparam = {corner: read_sparam(run, corner) for corner in config.corner_names}
         self.noise = {corner: read_noise(run, corner) for corner in config.corner_names}
         self.model = {corner: read_model(run, corner) for corner in config.corner_names}
@@ -1142,58 +1336,146 @@ class Datasheet:
             if [(parameter["name"], parameter["unit"]) for parameter in fit["parameters"]] != first:
                 raise DatasheetError(f"{run.folder}: the model's parameters at {corner} differ from those at tt")
 
-        self.subcircuits = read_circuits(run)
-        self.blocks = describe_blocks(self.subcircuits)
-        for port in self.subcircuits["sicboost"]["ports"]:
-            if port not in TOP_PORTS:
-                raise DatasheetError(f"circuit/sicboost.sp: port {port} has no description here")
-        for port in TOP_PORTS:
-            if port not in self.subcircuits["sicboost"]["ports"]:
-                raise DatasheetError(f"circuit/sicboost.sp: no port {port}")
-
-        fixtures = "benches/fixtures.sp"
-        if run.inputs.get(fixtures) != sha256(os.path.join(ROOT, fixtures)):
-            raise DatasheetError(f"{fixtures} differs from the file that {run.label} simulated "
-                                 f"at commit {run.record['commit']}; make the datasheet from that tree")
-        self.iref_ua, self.iref_follows = reference_current()
-        temperatures = [number(corner["temp"], f"{config.path}: temp") for corner in config.corners]
-        self.iref_asked = asked_reference(temperatures)
-        self.iref_bench = (f"{plain(self.iref_ua)} uA at 27 C that follows temperature" if self.iref_follows
-                           else f"a fixed {plain(self.iref_ua)} uA")
-        self.iref_agrees = self.iref_follows == IREF_PTAT and math.isclose(self.iref_ua, IREF_UA)
-
-        differential = 2 * self.sparam["tt"]["z0"]
+        self.differential = 2 * self.sparam["tt"]["z0"]
         sources = self.model["tt"]["noise_parameters"]["sources"]
         for corner, fit in self.model.items():
             found = fit["noise_parameters"]
-            if not math.isclose(found["reference_ohm"], differential):
+            if not math.isclose(found["reference_ohm"], self.differential):
                 raise DatasheetError(f"{run.folder}: noise parameters at {corner} are referred to "
-                                     f"{plain(found['reference_ohm'])} ohm, the ports to {plain(differential)} ohm")
+                                     f"{plain(found['reference_ohm'])} ohm, the ports to "
+                                     f"{plain(self.differential)} ohm")
             if found["sources"] != sources:
                 raise DatasheetError(f"{run.folder}: noise parameters at {corner} were fitted at other "
                                      "source impedances than at tt")
 
         self.statuses = {row["name"]: status(run, row) for row in config.rows}
+        self.fom = self.figure_of_merit()
+
+    def figure_of_merit(self):
+        config = self.run.config
+        sparam = self.sparam["tt"]
+        low, high, peak_frequency, peak_db = bandwidth_3db(sparam["frequency"], sparam["sdd21_db"])
+        bandwidth_mhz = (high - low) / 1e6
+
+        def typical(figure):
+            rows = [row for row in config.rows_of_figure(figure) if "samples" not in row and not row.get("stretch")]
+            if not rows:
+                raise DatasheetError(f"{config.path}: no row of figure {figure}")
+            return rows[0], self.run.value(rows[0], "tt")
+
+        ip1db_row, ip1db = typical("model.ip1db_dbm")
+        power_row, power = typical("bias.supply_mw")
+        nf = self.noise["tt"]["nf_min_db"]
+        return {
+            "peak_db": peak_db, "peak_ghz": peak_frequency / GHZ,
+            "low_ghz": low / GHZ, "high_ghz": high / GHZ, "bandwidth_mhz": bandwidth_mhz,
+            "ip1db_dbm": ip1db, "ip1db_row": ip1db_row["name"],
+            "power_mw": power, "power_row": power_row["name"],
+            "nf_db": nf,
+            "value": figure_of_merit(peak_db, bandwidth_mhz, ip1db, power, nf),
+        }
+
+    def bench_core(self, bench):
+        """Which core the transistors of a bench were, from the netlists of its rows."""
+        run = self.run
+        rows = [row for row in run.config.rows if row["figure"].startswith(f"{bench}.") and "samples" not in row]
+        if not rows:
+            raise DatasheetError(f"{run.config.path}: no row of the {bench} bench, so its netlist is unknown")
+        netlists = {entry[1] for row in rows for entry in run.values[row["name"]].values()}
+        if len(netlists) != 1:
+            raise DatasheetError(f"{run.folder}: the {bench} rows mix netlists {sorted(netlists)}")
+        netlist = netlists.pop()
+        if netlist in ("configured", "layout") and run.config.library.get("layout"):
+            return "extracted core"
+        if netlist in ("configured", "schematic"):
+            return "schematic core"
+        raise DatasheetError(f"{run.folder}: the {bench} rows ran on netlist {netlist!r}, which is not known here")
+
+
+class Datasheet:
+    def __init__(self, runs, core_run, out):
+        self.core = core_run
+        self.out = out
+        self.check_bands(runs)
+        self.check_runs_agree(runs)
+        self.sheets = [BandSheet(run) for run in runs]
+
+        self.common, banded = read_circuits(runs)
+        for sheet in self.sheets:
+            sheet.blocks = describe_blocks(self.common, banded[sheet.run.band_file])
+        self.check_coil_sets()
+        top = self.common["sicboost"]
+        for port in top["ports"]:
+            if port not in TOP_PORTS:
+                raise DatasheetError(f"{top['file']}: port {port} has no description here")
+        for port in TOP_PORTS:
+            if port not in top["ports"]:
+                raise DatasheetError(f"{top['file']}: no port {port}")
+
+        for run in runs:
+            run.check_input("benches/fixtures.sp")
+        self.iref_ua, self.iref_follows = reference_current()
+        self.iref_asked = asked_reference(self.temperatures())
+        self.iref_bench = (f"{plain(self.iref_ua)} uA at 27 C that follows temperature" if self.iref_follows
+                           else f"a fixed {plain(self.iref_ua)} uA")
+        self.iref_agrees = self.iref_follows == IREF_PTAT and math.isclose(self.iref_ua, IREF_UA)
+
+        self.differential = self.sheets[0].differential
+        for sheet in self.sheets[1:]:
+            if not math.isclose(sheet.differential, self.differential):
+                raise DatasheetError(f"{sheet.run.label} has {plain(sheet.differential)} ohm ports, "
+                                     f"{self.sheets[0].run.label} {plain(self.differential)} ohm")
+
         self.core_statuses = {row["name"]: status(core_run, row) for row in core_run.config.rows}
         self.pending = self.read_pending()
         self.layout = self.check_layout_image()
-        self.fom = self.figure_of_merit()
 
     # cross-checks
-    def check_runs_agree(self):
-        run, core = self.run, self.core
-        for key in ("commit", "uncommitted"):
-            if run.record[key] != core.record[key]:
+    def check_bands(self, runs):
+        for run in runs:
+            if run.band is None:
+                raise DatasheetError(f"{run.config.path} includes no band file in its [spice] include, "
+                                     f"so {run.label} judged no band")
+        for lower, upper in zip(runs, runs[1:]):
+            if lower.band_file == upper.band_file:
+                raise DatasheetError(f"{lower.label} and {upper.label} both judge the band of {lower.band_file}")
+            if upper.band.low <= lower.band.high:
                 raise DatasheetError(
-                    f"{run.folder}.run and {core.folder}.run name different trees "
-                    f"({key} {run.record[key]} and {core.record[key]}); the datasheet takes one make signoff")
-        for path in sorted(set(run.inputs) & set(core.inputs)):
-            if run.inputs[path] != core.inputs[path]:
-                raise DatasheetError(f"{run.label} and {core.label} judged different versions of {path}")
+                    f"{upper.label} judges {band_name(upper.band)}, which does not lie above the "
+                    f"{band_name(lower.band)} of {lower.label}; give the runs from the lowest band up")
+
+    def check_runs_agree(self, runs):
+        first = runs[0]
+        for other in runs[1:] + [self.core]:
+            for key in ("commit", "uncommitted"):
+                if first.record[key] != other.record[key]:
+                    raise DatasheetError(
+                        f"{first.folder}.run and {other.folder}.run name different trees "
+                        f"({key} {first.record[key]} and {other.record[key]}); the datasheet takes one make signoff")
+        everyone = runs + [self.core]
+        for index, run in enumerate(everyone):
+            for other in everyone[index + 1:]:
+                for path in sorted(set(run.inputs) & set(other.inputs)):
+                    if run.inputs[path] != other.inputs[path]:
+                        raise DatasheetError(f"{run.label} and {other.label} judged different versions of {path}")
+        core = self.core
         if core.config.kind != "analog":
             raise DatasheetError(f"{core.config.path} is of kind {core.config.kind}, not a drawn block")
         for check in ("drc", "lvs", "pex"):
             field(core.checks, check, f"{core.folder}/report.json: checks")
+
+    def check_coil_sets(self):
+        """One diagram serves every band, so the coil sets must be wired alike."""
+        first = self.sheets[0]
+        for sheet in self.sheets[1:]:
+            for name, block in sheet.blocks.items():
+                reference = first.blocks[name]
+                if (block["of"], block["nodes"]) != (reference["of"], reference["nodes"]):
+                    raise DatasheetError(
+                        f"{name} ({block['of']}) of {block['placed']} is connected otherwise than in "
+                        f"{reference['placed']}; the bands may differ in coil values alone")
+                if not is_coil(block) and block["params"] != reference["params"]:
+                    raise DatasheetError(f"{name} of the drawn core differs between the bands")
 
     def check_layout_image(self):
         path = os.path.join(self.out, "core_layout.png")
@@ -1225,70 +1507,58 @@ class Datasheet:
             rows.append((words[0], words[1].strip()))
         return rows
 
-    def figure_of_merit(self):
-        config = self.run.config
-        sparam = self.sparam["tt"]
-        low, high, peak_frequency, peak_db = bandwidth_3db(sparam["frequency"], sparam["sdd21_db"])
-        bandwidth_mhz = (high - low) / 1e6
-
-        def typical(figure):
-            rows = [row for row in config.rows_of_figure(figure) if "samples" not in row and not row.get("stretch")]
-            if not rows:
-                raise DatasheetError(f"{config.path}: no row of figure {figure}")
-            return rows[0], self.run.value(rows[0], "tt")
-
-        ip1db_row, ip1db = typical("model.ip1db_dbm")
-        power_row, power = typical("bias.supply_mw")
-        nf = self.noise["tt"]["nf_min_db"]
-        return {
-            "peak_db": peak_db, "peak_ghz": peak_frequency / GHZ,
-            "low_ghz": low / GHZ, "high_ghz": high / GHZ, "bandwidth_mhz": bandwidth_mhz,
-            "ip1db_dbm": ip1db, "ip1db_row": ip1db_row["name"],
-            "power_mw": power, "power_row": power_row["name"],
-            "nf_db": nf,
-            "value": figure_of_merit(peak_db, bandwidth_mhz, ip1db, power, nf),
-        }
+    def temperatures(self):
+        return [number(corner["temp"], f"{sheet.run.config.path}: temp")
+                for sheet in self.sheets for corner in sheet.run.config.corners]
 
     # writing
-    def write(self):
-        run = self.run
-        names = {
-            "blocks": "block_diagram.png", "sdd21": "curve_sdd21.png", "sdd11": "curve_sdd11.png",
-            "sdd22": "curve_sdd22.png", "nf": "curve_nf.png", "compression": "curve_compression.png",
-        }
-        paths = {key: os.path.join(self.out, name) for key, name in names.items()}
-        text = self.document(names)
+    def curve_names(self, sheet):
+        return {curve: f"curve_{curve}_{sheet.key}.png" for curve in CURVES}
 
-        plot_blocks(paths["blocks"], run, self.blocks, self.subcircuits)
-        plot_sparam(paths["sdd21"], run, self.sparam, "sdd21_db", "Sdd21",
-                    [("sparam.sdd21_db", CENTRE, CENTRE), ("sparam.sdd21_min_86_db", *STRETCH_BAND)])
-        plot_sparam(paths["sdd11"], run, self.sparam, "sdd11_db", "Sdd11", [("sparam.sdd11_max_db", *BAND)])
-        plot_sparam(paths["sdd22"], run, self.sparam, "sdd22_db", "Sdd22", [("sparam.sdd22_max_db", *BAND)])
-        plot_noise(paths["nf"], run, self.noise)
-        plot_compression(paths["compression"], run, self.model["tt"])
+    def write(self):
+        written = [os.path.join(self.out, "block_diagram.png")]
+        plot_blocks(written[0], self.sheets, self.common)
+        for sheet in self.sheets:
+            paths = {curve: os.path.join(self.out, name) for curve, name in self.curve_names(sheet).items()}
+            plot_sparam(paths["sdd21"], sheet, "sdd21_db", "Sdd21",
+                        [("sparam.sdd21_db", sheet.band.centre, sheet.band.centre),
+                         ("sparam.sdd21_min_86_db", *STRETCH_BAND)])
+            plot_sparam(paths["sdd11"], sheet, "sdd11_db", "Sdd11",
+                        [("sparam.sdd11_max_db", sheet.band.low, sheet.band.high)])
+            plot_sparam(paths["sdd22"], sheet, "sdd22_db", "Sdd22",
+                        [("sparam.sdd22_max_db", sheet.band.low, sheet.band.high)])
+            plot_noise(paths["nf"], sheet)
+            plot_compression(paths["compression"], sheet)
+            written += list(paths.values())
+        text = self.document()
         with open(os.path.join(self.out, "datasheet.rst"), "w", encoding="utf-8") as handle:
             handle.write(text)
-        return [os.path.join(self.out, "datasheet.rst")] + list(paths.values())
+        return [os.path.join(self.out, "datasheet.rst")] + written
 
-    def document(self, names):
-        run, core = self.run, self.core
+    def document(self):
+        core = self.core
         doc = Document()
+        labels = [sheet.run.label for sheet in self.sheets] + [core.label]
         doc.lines.extend([
-            f".. Generated by {GENERATOR} from {run.label} and {core.label}.",
+            f".. Generated by {GENERATOR} from {listing(labels)}.",
             ".. Do not edit. Run make datasheet.",
             "",
         ])
         title = "sicboost datasheet"
         doc.lines.extend(["=" * len(title), title, "=" * len(title), ""])
-        doc.add(f"Every figure below comes from {run.describe()}, with the drawn core extracted "
-                f"between the coil models, and from {core.describe()} for the drawn core alone. "
-                f"The runs gave the verdicts SIGNOFF {run.report['verdict']} and "
-                f"SIGNOFF {core.report['verdict']}.")
+        rows = [[f"{sheet.name}", sheet.run.config.path, sheet.run.band_file,
+                 f"{sheet.run.describe()}, extracted core between the band's coil models",
+                 f"SIGNOFF {sheet.run.report['verdict']}"] for sheet in self.sheets]
+        rows.append(["drawn core alone", core.config.path, "none", core.describe(),
+                     f"SIGNOFF {core.report['verdict']}"])
+        doc.table("Every figure below names the signoff run that made it. The runs, one for each band and one "
+                  "for the drawn core alone, were made from one tree and are listed below.",
+                  ["Band", "Configuration", "Band file", "Run", "Verdict"], rows, [14, 20, 18, 34, 14])
         self.description(doc)
-        self.block_section(doc, names)
+        self.block_section(doc)
         self.port_section(doc)
         self.electrical_section(doc)
-        self.curve_section(doc, names)
+        self.curve_section(doc)
         self.model_section(doc)
         self.layout_section(doc)
         self.merit_section(doc)
@@ -1297,62 +1567,85 @@ class Datasheet:
 
     def supply_range(self, net):
         key = dict(SUPPLY_OF_CORNER)[net]
-        levels = []
-        for corner in self.run.config.corners:
-            value = corner.get(key, corner.get("params", {}).get(key))
-            if value is None:
-                raise DatasheetError(f"{self.run.config.path}: corner {corner['name']} gives no {key}")
-            levels.append(number(value, f"{self.run.config.path}: {corner['name']}.{key}"))
-        typical = levels[self.run.config.corner_names.index("tt")]
-        return typical, min(levels), max(levels)
+        levels, typical = [], set()
+        for sheet in self.sheets:
+            config = sheet.run.config
+            for corner in config.corners:
+                value = corner.get(key, corner.get("params", {}).get(key))
+                if value is None:
+                    raise DatasheetError(f"{config.path}: corner {corner['name']} gives no {key}")
+                levels.append(number(value, f"{config.path}: {corner['name']}.{key}"))
+                if corner["name"] == "tt":
+                    typical.add(levels[-1])
+        if len(typical) != 1:
+            raise DatasheetError(f"the configurations of the bands set {key} at tt to "
+                                 f"{listing(plain(value) for value in sorted(typical))} V")
+        return typical.pop(), min(levels), max(levels)
 
     def description(self, doc):
-        config = self.run.config
-        low, high = BAND[0] / GHZ, BAND[1] / GHZ
         cb, cb_low, cb_high = self.supply_range("vcc_cb")
         cas, cas_low, cas_high = self.supply_range("vcc_cas")
-        temperatures = [number(corner["temp"], f"{config.path}: temp") for corner in config.corners]
-        differential = 2 * self.sparam["tt"]["z0"]
-        q = self.blocks["xbalun"]["params"]["q"]
+        temperatures = self.temperatures()
+        names = listing(sheet.name for sheet in self.sheets)
+        files = listing(f"{sheet.run.band_file} for {sheet.name}" for sheet in self.sheets)
+        qualities = sorted({sheet.blocks[name]["params"]["q"] for sheet in self.sheets
+                            for name in sheet.blocks if is_coil(sheet.blocks[name])})
         doc.heading("1. Description", "=")
         doc.add(
-            f"sicboost is a differential low-noise amplifier for {plain(low)} to {plain(high)} GHz, for the "
-            "receive path of an E-band point-to-point backhaul radio on IHP SG13G2. Its input stage is an "
-            "npn13G2 common-base pair driven by a three-winding balun. The balun drives each emitter and, "
-            "in antiphase, the base of the same device, which raises the effective transconductance "
-            "(out-of-phase dual coupling, OPDC, after \"A 74.8-88.8 GHz Wideband CMOS LNA Achieving "
-            "+4.73 dBm OP1dB and 6.39 dB Minimum NF\", Section II.C). An interstage transformer T1 feeds "
-            f"an npn13G2 cascode pair, and an output transformer T2 drives the {plain(differential)} ohm "
-            "differential output.",
+            f"sicboost is a differential low-noise amplifier for {names}, for the receive path of an E-band "
+            "point-to-point backhaul radio on IHP SG13G2. Its input stage is an npn13G2 common-base pair "
+            "driven by a three-winding balun. The balun drives each emitter and, in antiphase, the base of the "
+            "same device, which raises the effective transconductance (out-of-phase dual coupling, OPDC, after "
+            "\"A 74.8-88.8 GHz Wideband CMOS LNA Achieving +4.73 dBm OP1dB and 6.39 dB Minimum NF\", "
+            "Section II.C). An interstage transformer T1 feeds an npn13G2 cascode pair, and an output "
+            f"transformer T2 drives the {plain(self.differential)} ohm differential output.",
+            f"One drawn core serves every band. The band is set by the coil set around the core, the balun, T1 "
+            f"and T2, which the band files hold ({files}). The core is the same in every band.",
             f"The common-base stage runs from vcc_cb at {plain(cb)} V and the cascode stage from vcc_cas "
             f"at {plain(cas)} V. The corners take vcc_cb from {plain(cb_low)} to {plain(cb_high)} V, vcc_cas "
             f"from {plain(cas_low)} to {plain(cas_high)} V and the temperature from {plain(min(temperatures))} "
             f"to {plain(max(temperatures))} C. A current mirror fed from the reference current at iref "
             "biases both stages, and the en pin turns the bias off. The IP holds no logic, and the "
             f"enable is a pin. At iref the IP asks for {self.iref_asked}." + self.reference_caveat(),
-            f"The balun, T1 and T2 are lumped coupled-inductor models with a Q of {q}, placed outside the "
-            "drawn core because extraction carries capacitance but no inductance. The core holds every "
-            "transistor, the bias resistors and the coupling and decoupling MIM capacitors.",
+            f"The balun, T1 and T2 are lumped coupled-inductor models with a Q of {listing(qualities)} at the "
+            "centre of their band, placed outside the drawn core because extraction carries capacitance but no "
+            "inductance. The core holds every transistor, the bias resistors and the coupling and decoupling "
+            "MIM capacitors.",
         )
 
-    def block_section(self, doc, names):
+    def block_section(self, doc):
+        first = self.sheets[0]
+        core_file = first.blocks["xopdc"]["placed"]
+        band_files = listing(sheet.run.band_file for sheet in self.sheets)
         doc.heading("2. Block diagram", "=")
-        doc.figure(names["blocks"],
-                   "Block diagram, from the schematic netlists circuit/sicboost.sp and circuit/core.sp "
-                   f"({self.run.describe()}, schematic netlists).")
+        netlists = listing([self.common["sicboost"]["file"], core_file] + [sheet.run.band_file for sheet in self.sheets])
+        doc.figure("block_diagram.png",
+                   f"Block diagram, from the schematic netlists {netlists}. The balun, T1 and T2 come from the coil set of the band, and the drawn "
+                   f"core is common to every band ({'; '.join(sheet.run.describe() for sheet in self.sheets)}, "
+                   "schematic netlists).")
         rows = []
         for name in ("xbalun", "xopdc", "xt1", "xcas", "xout", "xt2", "xbias"):
-            block = self.blocks[name]
-            contents = coil_summary(block) if is_coil(block) else device_summary(block)
-            rows.append([block["title"], f"{name} ({block['of']})", block["file"], contents,
-                         ", ".join(block["feeds"]) or "none"])
-        doc.table("The blocks of the top level and of the drawn core are listed below, as the netlists hold them.",
-                  ["Block", "Instance", "File", "Contents", "Supply"], rows, [22, 16, 20, 30, 12])
+            block = first.blocks[name]
+            instance = f"{block['container']}.{name} ({block['of']})"
+            if is_coil(block):
+                placed = [f"coil_set of {sheet.run.band_file}" for sheet in self.sheets] + [f"{block['of']} of {block['file']}"]
+                contents = []
+                for sheet in self.sheets:
+                    windings, couplings, quality = coil_values(sheet.blocks[name], sheet.run.band_file)
+                    contents.append(f"{sheet.name}: " + ", ".join(windings + couplings) + f", {quality}")
+            else:
+                placed = [f"{block['of']} of {block['file']}, common to every band"]
+                contents = device_summary(block)
+            rows.append([block["title"], instance, placed, contents, ", ".join(block["feeds"]) or "none"])
+        doc.table(f"The blocks of the top level are listed below, as the netlists hold them. The coil set "
+                  f"(xcoils, subcircuit coil_set) comes from the band file of each band ({band_files}), with the "
+                  "coil values of each band, and the drawn core (xcore) is common to every band.",
+                  ["Block", "Instance", "Defined in", "Contents", "Supply"], rows, [16, 14, 20, 38, 12])
 
     def port_section(self, doc):
         cb, cb_low, cb_high = self.supply_range("vcc_cb")
         cas, cas_low, cas_high = self.supply_range("vcc_cas")
-        differential = plain(2 * self.sparam["tt"]["z0"])
+        differential = plain(self.differential)
         extra = {
             "in_p": f", {differential} ohm differential, balun primary with its centre tap at ground",
             "in_n": f", {differential} ohm differential",
@@ -1361,20 +1654,21 @@ class Datasheet:
             "vcc_cb": f", {plain(cb)} V ({plain(cb_low)} to {plain(cb_high)} V)",
             "vcc_cas": f", {plain(cas)} V ({plain(cas_low)} to {plain(cas_high)} V)",
             "gnd": "",
-            "iref": f", {self.iref_asked}. The testbenches of this run feed {self.iref_bench} from a source "
+            "iref": f", {self.iref_asked}. The testbenches of these runs feed {self.iref_bench} from a source "
                     "on vcc_cb.",
-            "en": f" (vcc_cb level), low turns it off",
+            "en": " (vcc_cb level), low turns it off",
         }
-        rows = [[port, TOP_PORTS[port][0], TOP_PORTS[port][1] + extra[port]]
-                for port in self.subcircuits["sicboost"]["ports"]]
+        top = self.common["sicboost"]
+        rows = [[port, TOP_PORTS[port][0], TOP_PORTS[port][1] + extra[port]] for port in top["ports"]]
         doc.heading("3. Ports", "=")
-        doc.table("The ports of the top level (subcircuit sicboost in circuit/sicboost.sp) are listed below.",
-                  ["Port", "Direction", "Description"], rows, [14, 14, 72])
+        doc.table(f"The ports of the top level (subcircuit sicboost in {top['file']}) are the same in every band "
+                  "and are listed below.", ["Port", "Direction", "Description"], rows, [14, 14, 72])
 
     def reference_caveat(self):
         if self.iref_agrees:
             return ""
-        return (f" The testbenches of {self.run.describe()} fed {self.iref_bench} instead, so its figures "
+        runs = listing(sheet.run.describe() for sheet in self.sheets)
+        return (f" The testbenches of {runs} fed {self.iref_bench} instead, so their figures "
                 "were simulated without the reference that the IP asks for.")
 
     def corner_rows(self, config):
@@ -1406,32 +1700,58 @@ class Datasheet:
                 judged, run.source(row), statuses[row["name"]]]
 
     def electrical_section(self, doc):
-        run, core, config = self.run, self.core, self.run.config
+        core = self.core
         doc.heading("4. Electrical characteristics", "=")
-        doc.add(f"The rows below are the specification's and the project's own, as judged in {run.describe()}. "
-                "Min and max are taken over the corners at which a row is judged, and typ is the tt corner. "
-                "Source names the netlist that was simulated, the extracted core between the coil models "
-                "or the behavioural model fitted to it.")
+        doc.add("Each band is judged in its own run, on its own rows, and its figures are listed in its own "
+                "subsection. Min and max are taken over the corners at which a row is judged, and typ is the tt "
+                "corner. Source names what was simulated, the extracted layout of the core between the band's "
+                "coil models, or the behavioural model fitted to it.")
         doc.heading("4.1 Corners", "-")
-        doc.table(f"Every row is simulated at the corners of {config.path} listed below.",
-                  ["Corner", "Process", "Devices", "Supplies", "Temperature (C)"],
-                  self.corner_rows(config), [14, 10, 26, 34, 16])
+        tables = [(sheet.run.config.path, self.corner_rows(sheet.run.config)) for sheet in self.sheets]
+        header = ["Corner", "Process", "Devices", "Supplies", "Temperature (C)"]
+        if all(rows == tables[0][1] for _, rows in tables):
+            doc.table(f"Every row of every band is simulated at the corners listed below, which "
+                      f"{listing(path for path, _ in tables)} share.", header, tables[0][1], [14, 10, 26, 34, 16])
+        else:
+            for sheet, (path, rows) in zip(self.sheets, tables):
+                doc.table(f"The rows of {sheet.name} are simulated at the corners of {path} listed below.",
+                          header, rows, [14, 10, 26, 34, 16])
 
-        header = ["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Judged at", "Source", "Status"]
-        widths = [12, 24, 9, 7, 7, 7, 6, 10, 8, 10]
+        for number_, sheet in enumerate(self.sheets, 2):
+            self.band_rows(doc, f"4.{number_}", sheet)
+
+        header, widths = ROW_HEADER
+        doc.heading(f"4.{len(self.sheets) + 2} Drawn core", "-")
+        doc.table(f"The rows of the drawn core alone come from {core.describe()}, at the corners "
+                  f"{', '.join(core.config.corner_names)}, and are listed below.",
+                  header, [self.row_line(core, row, self.core_statuses) for row in core.config.rows], widths)
+
+    def band_rows(self, doc, number_, sheet):
+        run, config = sheet.run, sheet.run.config
+        doc.heading(f"{number_} {sheet.name} band", "-")
+        doc.add(f"The rows of {sheet.name} were judged in {run.describe()}, on the extracted layout of the "
+                f"core between the coil set of {run.band_file}, at the band centre of "
+                f"{plain(sheet.band.centre / GHZ)} GHz or across the band as each row says.")
+        own_intro = "The rows that the project added to the specification's are listed below."
+        if not any(row["origin"] == "specification" for row in config.rows):
+            doc.add(f"{config.path} does not include the locked limits, so every row of this band is one of "
+                    "the project's own.")
+            own_intro = f"The rows of {config.path} are listed below."
+        header, widths = ROW_HEADER
+        parts = []
         groups = [
-            ("4.2 Specification", "The binding rows of the specification are listed below.",
+            ("Specification", "The binding rows of the specification are listed below.",
              lambda row: row["origin"] == "specification" and not row.get("stretch")),
-            ("4.3 Stretch rows", "The specification's stretch rows, which gate nothing, are listed below.",
+            ("Stretch rows", "The specification's stretch rows, which gate nothing, are listed below.",
              lambda row: row["origin"] == "specification" and row.get("stretch")),
-            ("4.4 Rows of the project's own", "The rows that the project added to the specification's are "
-             "listed below.", lambda row: row["origin"] == "own"),
+            ("Rows of the project's own", own_intro, lambda row: row["origin"] == "own"),
         ]
         for heading, intro, chosen in groups:
-            rows = [self.row_line(run, row, self.statuses) for row in config.rows
+            rows = [self.row_line(run, row, sheet.statuses) for row in config.rows
                     if chosen(row) and "samples" not in row]
             if rows:
-                doc.heading(heading, "-")
+                parts.append(heading)
+                doc.heading(f"{number_}.{len(parts)} {heading}", "~")
                 doc.table(intro, header, rows, widths)
 
         mismatch = [row for row in config.rows if "samples" in row]
@@ -1444,118 +1764,112 @@ class Datasheet:
             lines.append(["least"] + [fmt(min(run.row_values(row))) for row in mismatch])
             lines.append(["greatest"] + [fmt(max(run.row_values(row))) for row in mismatch])
             lines.append(["limit"] + [f"{limit_text(row)} {row['unit']}".rstrip() for row in mismatch])
-            lines.append(["status"] + [self.statuses[row["name"]] for row in mismatch])
-            doc.heading("4.5 Mismatch", "-")
+            lines.append(["status"] + [sheet.statuses[row["name"]] for row in mismatch])
+            parts.append("Mismatch")
+            doc.heading(f"{number_}.{len(parts)} Mismatch", "~")
             doc.table(f"Each mismatch row is judged on {len(places)} fixed-seed samples at tt, listed below "
                       f"({', '.join(escape(row['name']) + ': ' + escape(row['about']) for row in mismatch)}).",
                       ["Sample"] + [escape(row["name"]) for row in mismatch], lines,
                       [16] + [84 // len(mismatch)] * len(mismatch))
 
-        self.isolation_section(doc)
-        self.noise_parameter_section(doc)
+        parts.append("Reverse isolation")
+        self.isolation_section(doc, f"{number_}.{len(parts)}", sheet)
+        parts.append("Noise parameters")
+        self.noise_parameter_section(doc, f"{number_}.{len(parts)}", sheet)
 
-        doc.heading("4.8 Drawn core", "-")
-        doc.table(f"The rows of the drawn core alone come from {core.describe()}, at the corners "
-                  f"{', '.join(core.config.corner_names)}, and are listed below.",
-                  header, [self.row_line(core, row, self.core_statuses) for row in core.config.rows], widths)
-
-    def bench_core(self, bench):
-        """Which core the transistors of a bench were, from the netlists of its rows."""
-        run = self.run
-        rows = [row for row in run.config.rows if row["figure"].startswith(f"{bench}.") and "samples" not in row]
-        if not rows:
-            raise DatasheetError(f"{run.config.path}: no row of the {bench} bench, so its netlist is unknown")
-        netlists = {entry[1] for row in rows for entry in run.values[row["name"]].values()}
-        if len(netlists) != 1:
-            raise DatasheetError(f"{run.folder}: the {bench} rows mix netlists {sorted(netlists)}")
-        netlist = netlists.pop()
-        if netlist in ("configured", "layout") and run.config.library.get("layout"):
-            return "extracted core"
-        if netlist in ("configured", "schematic"):
-            return "schematic core"
-        raise DatasheetError(f"{run.folder}: the {bench} rows ran on netlist {netlist!r}, which is not known here")
-
-    def isolation_section(self, doc):
-        run, config = self.run, self.run.config
-        low, high = plain(BAND[0] / GHZ), plain(BAND[1] / GHZ)
-        doc.heading("4.6 Reverse isolation", "-")
-        rows = [[corner, fmt(self.sparam[corner]["sdd12_max_db"])] for corner in config.corner_names]
-        doc.table(f"The reverse isolation is the largest Sdd12 of {low} to {high} GHz, the figure sdd12_max_db "
+    def isolation_section(self, doc, number_, sheet):
+        run, config = sheet.run, sheet.run.config
+        band = sheet.name.removesuffix(" GHz")
+        doc.heading(f"{number_} Reverse isolation", "~")
+        rows = [[corner, fmt(sheet.sparam[corner]["sdd12_max_db"])] for corner in config.corner_names]
+        doc.table(f"The reverse isolation is the largest Sdd12 of {sheet.name}, the figure sdd12_max_db "
                   f"that the sparam bench printed in {run.describe()}, from the transistors of the "
-                  f"{self.bench_core('sparam')} between the coil models. It is listed below at every corner.",
-                  ["Corner", f"Sdd12, worst of {low} to {high} GHz (dB)"], rows, [30, 70])
+                  f"{sheet.bench_core('sparam')} between the coil models. It is listed below at every corner.",
+                  ["Corner", f"Sdd12, worst of {band} GHz (dB)"], rows, [30, 70])
         judged = config.rows_of_figure("sparam.sdd12_max_db")
         if not judged:
             doc.add("No row of the specification or of the project judges it.")
         for row in judged:
             doc.add(f"Row {escape(row['name'])} ({escape(row['about'])}) asks {limit_text(row)} {row['unit']} "
-                    f"and is {self.statuses[row['name']]}.")
+                    f"and is {sheet.statuses[row['name']]}.")
 
-    def noise_parameter_section(self, doc):
-        run, config = self.run, self.run.config
-        typical = self.model["tt"]["noise_parameters"]
+    def noise_parameter_section(self, doc, number_, sheet):
+        run, config = sheet.run, sheet.run.config
+        typical = sheet.model["tt"]["noise_parameters"]
         sources = typical["sources"]
         resistive = [short(r) for r, x in sources if x == 0]
         reactive = [impedance(r, x) for r, x in sources if x != 0]
-        doc.heading("4.7 Noise parameters", "-")
-        doc.add(f"The amplifier's noise parameters at {plain(CENTRE / GHZ)} GHz were found by least squares on "
-                "``F = Fmin + Rn/Gs |Ys - Yopt|^2``, where Ys = Gs + jBs is the differential source admittance, "
-                f"from .noise of the transistors of the {self.bench_core('model')} between the coil models at "
-                f"{len(sources)} sources, {len(resistive)} resistive ({listing(resistive)} ohm) and {len(reactive)} "
-                f"reactive ({listing(reactive)}). They come from the model bench of {run.describe()}. Zopt is a "
-                f"differential impedance, and the optimum reflection is Zopt referred to "
-                f"{plain(typical['reference_ohm'])} ohm differential. NF from {plain(typical['reference_ohm'])} ohm "
-                "is the transistors' own .noise figure from that source, which the noise parameters give back "
-                f"within {plain(NOISE_PARAMETER_TOLERANCE_DB)} dB, as they do for every source of the fit.")
+        doc.heading(f"{number_} Noise parameters", "~")
+        doc.add(f"The amplifier's noise parameters at {plain(sheet.band.centre / GHZ)} GHz were found by least "
+                "squares on ``F = Fmin + Rn/Gs |Ys - Yopt|^2``, where Ys = Gs + jBs is the differential source "
+                f"admittance, from .noise of the transistors of the {sheet.bench_core('model')} between the coil "
+                f"models of {run.band_file} at {len(sources)} sources, {len(resistive)} resistive "
+                f"({listing(resistive)} ohm) and {len(reactive)} reactive ({listing(reactive)}). They come from "
+                f"the model bench of {run.describe()}. Zopt is a differential impedance, and the optimum "
+                f"reflection is Zopt referred to {plain(typical['reference_ohm'])} ohm differential. NF from "
+                f"{plain(typical['reference_ohm'])} ohm is the transistors' own .noise figure from that source, "
+                f"which the noise parameters give back within {plain(NOISE_PARAMETER_TOLERANCE_DB)} dB, as they "
+                "do for every source of the fit.")
         rows = []
         for corner in config.corner_names:
-            found = self.model[corner]["noise_parameters"]
+            found = sheet.model[corner]["noise_parameters"]
             zopt = found["zopt"]
-            rows.append([corner, fmt(self.model[corner]["transistor"]["nf_db"]), fmt(found["nfmin_db"]),
+            rows.append([corner, fmt(sheet.model[corner]["transistor"]["nf_db"]), fmt(found["nfmin_db"]),
                          fmt(found["rn_ohm"]), impedance(zopt.real, zopt.imag).removesuffix(" ohm"),
                          fmt(found["gamma_magnitude"]), fmt(found["gamma_degrees"]), fmt(found["residual_db"])])
         reference = plain(typical["reference_ohm"])
-        doc.table("The noise parameters at every corner are listed below.",
+        doc.table(f"The noise parameters of {sheet.name} at every corner are listed below.",
                   ["Corner", f"NF from {reference} ohm (dB)", "NFmin (dB)", "Rn (ohm)", "Zopt (ohm)",
                    "Optimum reflection, magnitude", "Optimum reflection, angle (degrees)", "Fit residual (dB)"],
                   rows, [14, 12, 10, 10, 16, 12, 14, 12])
 
-    def curve_section(self, doc, names):
-        run = self.run
+    def curve_section(self, doc):
         doc.heading("5. Typical curves", "=")
-        doc.add(f"The curves are drawn from the bench data of {run.describe()}. The S-parameters are "
-                f"mixed-mode with {plain(2 * self.sparam['tt']['z0'])} ohm differential ports, and the "
-                f"band of {plain(BAND[0] / GHZ)} to {plain(BAND[1] / GHZ)} GHz is shaded.")
-        for key, what in (("sdd21", "Sdd21"), ("sdd11", "Sdd11"), ("sdd22", "Sdd22")):
-            doc.figure(names[key], f"{what} against frequency at every corner, from the extracted layout "
-                       f"({run.describe()}, extracted core).")
-        doc.figure(names["nf"], f"NF from .noise against frequency at every corner, from the extracted "
-                   f"layout ({run.describe()}, extracted core).")
-        doc.figure(names["compression"],
-                   f"Gain against input power at tt, from the model's transient sweep, with the two "
-                   f"transistor drive levels of the extracted layout that the model was fitted to "
-                   f"({run.describe()}, model fitted to the extracted core).")
+        doc.add(f"The curves of each band are drawn from the bench data of its run. The S-parameters are "
+                f"mixed-mode with {plain(self.differential)} ohm differential ports, and the band is shaded.")
+        for number_, sheet in enumerate(self.sheets, 1):
+            run, names = sheet.run, self.curve_names(sheet)
+            made = f"{run.describe()}, extracted core between the coil set of {run.band_file}"
+            doc.heading(f"5.{number_} {sheet.name} band", "-")
+            for key, what in (("sdd21", "Sdd21"), ("sdd11", "Sdd11"), ("sdd22", "Sdd22")):
+                doc.figure(names[key], f"{what} against frequency at every corner, {sheet.name} band, from the "
+                           f"extracted layout ({made}).")
+            doc.figure(names["nf"], f"NF from .noise against frequency at every corner, {sheet.name} band, from "
+                       f"the extracted layout ({made}).")
+            doc.figure(names["compression"],
+                       f"Gain at {plain(sheet.band.centre / GHZ)} GHz against input power at tt, from the model's "
+                       "transient sweep, with the two transistor drive levels of the extracted layout that the "
+                       f"model was fitted to ({run.describe()}, model fitted to the extracted core between the "
+                       f"coil set of {run.band_file}).")
 
     def model_section(self, doc):
-        run, config = self.run, self.run.config
-        corners = config.corner_names
         doc.heading("6. Model", "=")
-        drive = self.model["tt"]["drive"]
-        doc.add(f"The behavioural model is a differential two-port whose parameters are fitted at each corner "
-                f"to transistor runs of the extracted core, made by the model bench of {run.describe()}. "
-                "Compression is fitted from two transistor drive levels "
-                f"({plain(drive[0, 0])} and {plain(drive[1, 0])} dBm at tt) and then swept on the model, "
-                "because ngspice has no harmonic balance. IP1dB is therefore a figure of the model. Every NF "
-                "comes from .noise. The noise is held by a series voltage, a shunt current and their complex "
-                "correlation admittance, a conductance beside the susceptance of a capacitance and an "
-                "inductance in parallel, fitted across 71 to 76 GHz to the transistors' NF from "
+        doc.add("The behavioural model is a differential two-port whose parameters are fitted, for each band at "
+                "each corner, to transistor runs of the extracted core between the band's coil models. "
+                "Compression is fitted from two transistor drive levels and then swept on the model, because "
+                "ngspice has no harmonic balance. IP1dB is therefore a figure of the model. Every NF comes from "
+                ".noise. The noise is held by a series voltage, a shunt current and their complex correlation "
+                "admittance, a conductance beside the susceptance of a capacitance and an inductance in parallel, "
+                "fitted across the band to the transistors' NF from "
                 f"{source_list(model_bench.FIT_SOURCES)} differential. The model's NF is checked against "
-                f"the transistors' from {source_list(model_bench.CHECK_SOURCES)}, which the fit does not "
-                "see.")
+                f"the transistors' from {source_list(model_bench.CHECK_SOURCES)}, which the fit does not see.")
+        for number_, sheet in enumerate(self.sheets, 1):
+            self.band_model(doc, f"6.{number_}", sheet)
+
+    def band_model(self, doc, number_, sheet):
+        run, config = sheet.run, sheet.run.config
+        corners = config.corner_names
+        model = sheet.model
+        drive = model["tt"]["drive"]
+        doc.heading(f"{number_} {sheet.name} band", "-")
+        doc.add(f"The model of {sheet.name} was fitted by the model bench of {run.describe()}, on the coil set "
+                f"of {run.band_file}, with its figures taken at {plain(sheet.band.centre / GHZ)} GHz and its "
+                f"noise fitted across {sheet.name}. The drive levels are {plain(drive[0, 0])} and "
+                f"{plain(drive[1, 0])} dBm at tt.")
         rows = [[escape(parameter["name"]), escape(parameter["about"]), parameter["unit"] or "-"]
-                + [fmt(self.model[corner]["parameters"][index]["value"]) for corner in corners]
-                for index, parameter in enumerate(self.model["tt"]["parameters"])]
-        doc.table("The fitted parameters at each corner are listed below.",
+                + [fmt(model[corner]["parameters"][index]["value"]) for corner in corners]
+                for index, parameter in enumerate(model["tt"]["parameters"])]
+        doc.table(f"The fitted parameters of {sheet.name} at each corner are listed below.",
                   ["Parameter", "About", "Unit"] + corners, rows, [14, 30, 8] + [48 // len(corners)] * len(corners))
 
         lines = []
@@ -1569,27 +1883,28 @@ class Datasheet:
                                         ("NF from 100 + j60 ohm", "transistor", "nf_xp60_db", "dB"),
                                         ("NF from 100 + j60 ohm", "model", "nf_xp60_db", "dB")):
             source = "transistors, extracted" if part == "transistor" else "model"
-            lines.append([label, source, unit] + [fmt(self.model[corner][part][key]) for corner in corners])
+            lines.append([label, source, unit] + [fmt(model[corner][part][key]) for corner in corners])
         for index in range(2):
-            level = plain(self.model["tt"]["drive"][index, 0])
+            level = plain(drive[index, 0])
             lines.append([f"Sdd21 at {level} dBm", "transistors, extracted", "dB"]
-                         + [fmt(self.model[corner]["drive"][index, 1]) for corner in corners])
+                         + [fmt(model[corner]["drive"][index, 1]) for corner in corners])
         lines.append(["Gain error, magnitude", "model against transistors", "dB"]
-                     + [fmt(abs(self.model[corner]["model"]["gain_error_db"])) for corner in corners])
+                     + [fmt(abs(model[corner]["model"]["gain_error_db"])) for corner in corners])
         for label, key in (("NF error from 70 ohm, magnitude", "nf_error_70_db"),
                            ("NF error from 100 - j60 ohm, magnitude", "nf_error_xm60_db"),
                            ("NF error from 100 + j60 ohm, magnitude", "nf_error_xp60_db"),
                            ("NF error from a reactive source, larger of the two", "nf_error_reactive_db")):
             lines.append([label, "model against transistors", "dB"]
-                         + [fmt(abs(self.model[corner]["model"][key])) for corner in corners])
-        lines.append(["IP1dB", "model", "dBm"] + [fmt(self.model[corner]["model"]["ip1db_dbm"]) for corner in corners])
-        doc.table(f"The model's figures at {CENTRE / GHZ:g} GHz are set against the transistors' below.",
-                  ["Figure", "Source", "Unit"] + corners, lines, [20, 24, 8] + [48 // len(corners)] * len(corners))
+                         + [fmt(abs(model[corner]["model"][key])) for corner in corners])
+        lines.append(["IP1dB", "model", "dBm"] + [fmt(model[corner]["model"]["ip1db_dbm"]) for corner in corners])
+        doc.table(f"The model's figures at {plain(sheet.band.centre / GHZ)} GHz are set against the transistors' "
+                  "below.", ["Figure", "Source", "Unit"] + corners, lines,
+                  [20, 24, 8] + [48 // len(corners)] * len(corners))
         for figure in ("model.ip1db_dbm", "model.gain_error_db", "model.nf_error_70_db",
                        "model.nf_error_reactive_db"):
             for row in config.rows_of_figure(figure):
                 doc.add(f"Row {escape(row['name'])} ({escape(row['about'])}) asks {limit_text(row)} {row['unit']} "
-                        f"and is {self.statuses[row['name']]}.")
+                        f"and is {sheet.statuses[row['name']]}.")
 
     def layout_section(self, doc):
         core = self.core
@@ -1598,8 +1913,8 @@ class Datasheet:
             raise DatasheetError(f"{core.config.path}: no area row")
         area = core.row_values(area_rows[0])[0]
         doc.heading("7. Layout", "=")
-        doc.figure("core_layout.png", f"Drawn core without the coils, from the layout {self.layout} "
-                   f"({core.describe()}, layout).")
+        doc.figure("core_layout.png", f"Drawn core without the coils, common to every band, from the layout "
+                   f"{self.layout} ({core.describe()}, layout).")
         lines = [["area", f"{fmt(area)} {area_rows[0]['unit']}", self.core_statuses[area_rows[0]["name"]]]]
         for check in ("drc", "lvs", "pex"):
             result = core.checks[check]
@@ -1610,32 +1925,36 @@ class Datasheet:
                   ["Check", "Result", "Status"], lines, [16, 68, 16])
 
     def merit_section(self, doc):
-        fom = self.fom
-        run = self.run
         doc.heading("8. Figure of merit", "=")
         doc.add("The figure of merit is equation (5) of \"A 74.8-88.8 GHz Wideband CMOS LNA Achieving +4.73 dBm "
                 "OP1dB and 6.39 dB Minimum NF\" (Table 1), FOM = Gain[lin] BW-3dB[MHz] IP1dB[lin] / "
                 "(Pdc[mW] (F[lin] - 1)), with the gain taken as a voltage ratio as in that table and IP1dB "
-                "in mW. It is evaluated at tt.")
-        gain_ratio = 10 ** (fom["peak_db"] / 20)
+                "in mW. It is evaluated at tt for each band.")
+        merits = [sheet.fom for sheet in self.sheets]
         lines = [
-            ["Gain, peak Sdd21", f"{fmt(fom['peak_db'])} dB at {plain(fom['peak_ghz'])} GHz, {fmt(gain_ratio)} "
-             "as a voltage ratio", "tt sparam.dat, extracted layout"],
-            ["BW-3dB", f"{fmt(fom['bandwidth_mhz'])} MHz ({fmt(fom['low_ghz'])} to {fmt(fom['high_ghz'])} GHz)",
-             "tt sparam.dat, 3 dB below the peak, interpolated between points"],
-            ["IP1dB", f"{fmt(fom['ip1db_dbm'])} dBm, {fmt(10 ** (fom['ip1db_dbm'] / 10))} mW",
-             f"model at tt, row {escape(fom['ip1db_row'])}"],
-            ["Pdc", f"{fmt(fom['power_mw'])} mW", f"bias.supply_mw at tt, row {escape(fom['power_row'])}"],
-            ["F", f"{fmt(fom['nf_db'])} dB, {fmt(10 ** (fom['nf_db'] / 10))} as a ratio",
-             f"least NF of {plain(BAND[0] / GHZ)} to {plain(BAND[1] / GHZ)} GHz, tt noise.dat, extracted layout"],
-            ["FOM", fmt(fom["value"]), "equation (5)"],
+            ["Gain, peak Sdd21"] + [f"{fmt(fom['peak_db'])} dB at {plain(fom['peak_ghz'])} GHz, "
+                                    f"{fmt(10 ** (fom['peak_db'] / 20))} as a voltage ratio" for fom in merits]
+            + ["tt sparam.dat, extracted layout"],
+            ["BW-3dB"] + [f"{fmt(fom['bandwidth_mhz'])} MHz ({fmt(fom['low_ghz'])} to {fmt(fom['high_ghz'])} GHz)"
+                          for fom in merits] + ["tt sparam.dat, 3 dB below the peak, interpolated between points"],
+            ["IP1dB"] + [f"{fmt(fom['ip1db_dbm'])} dBm, {fmt(10 ** (fom['ip1db_dbm'] / 10))} mW" for fom in merits]
+            + [f"model at tt, row {listing(sorted({escape(fom['ip1db_row']) for fom in merits}))}"],
+            ["Pdc"] + [f"{fmt(fom['power_mw'])} mW" for fom in merits]
+            + [f"bias.supply_mw at tt, row {listing(sorted({escape(fom['power_row']) for fom in merits}))}"],
+            ["F"] + [f"{fmt(fom['nf_db'])} dB, {fmt(10 ** (fom['nf_db'] / 10))} as a ratio" for fom in merits]
+            + ["least NF in the band, tt noise.dat, extracted layout"],
+            ["FOM"] + [fmt(fom["value"]) for fom in merits] + ["equation (5)"],
         ]
-        doc.table(f"The inputs, all from {run.describe()}, are listed below.",
-                  ["Input", "Value", "Source"], lines, [18, 42, 40])
+        runs = listing(f"{sheet.run.describe()} for {sheet.name}" for sheet in self.sheets)
+        share = 60 // len(self.sheets)
+        doc.table(f"The inputs of each band, from {runs}, are listed below.",
+                  ["Input"] + [sheet.name for sheet in self.sheets] + ["Source"], lines,
+                  [16] + [share] * len(self.sheets) + [84 - share * len(self.sheets)])
 
     def status_section(self, doc):
         doc.heading("9. Verification status", "=")
-        for number_, run in enumerate((self.run, self.core), 1):
+        runs = [sheet.run for sheet in self.sheets] + [self.core]
+        for number_, run in enumerate(runs, 1):
             doc.heading(f"9.{number_} {run.config.path}", "-")
             doc.add(f"{run.describe()} gave the verdict SIGNOFF {run.report['verdict']}.")
             not_run = run.report.get("not_run", [])
@@ -1658,7 +1977,7 @@ class Datasheet:
                 lines.append([check, result.get("status", "no status"), detail or ["nothing to report"]])
             doc.table(f"Each check of {run.config.path} gave the result below.",
                       ["Check", "Status", "Result"], lines, [12, 10, 78])
-        doc.heading("9.3 Pending", "-")
+        doc.heading(f"9.{len(runs) + 1} Pending", "-")
         doc.table("Each row of signoff/pending, printed as it stands, is listed below.",
                   ["Key", "Reason"], [[escape(key), escape(reason)] for key, reason in self.pending], [24, 76])
 
@@ -1667,9 +1986,11 @@ class Datasheet:
 # Command line
 # ============================================================================
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Datasheet from one signoff run")
+    parser = argparse.ArgumentParser(description="Datasheet from the signoff runs of both bands and the core")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "sicboost"),
-                        help="run folder of the whole amplifier")
+                        help="run folder of the whole amplifier in the lower band")
+    parser.add_argument("--high-run", default=os.path.join(ROOT, "build", "signoff", "sicboost_high"),
+                        help="run folder of the whole amplifier in the higher band")
     parser.add_argument("--core-run", default=os.path.join(ROOT, "build", "signoff", "core"),
                         help="run folder of the drawn core")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for datasheet.rst and the PNGs")
@@ -1677,7 +1998,8 @@ def main(argv=None):
     try:
         if not os.path.isdir(args.out):
             raise DatasheetError(f"{args.out}: no such folder")
-        sheet = Datasheet(Run(args.run), Run(args.core_run), args.out)
+        runs = [Run(args.run, "--run"), Run(args.high_run, "--high-run")]
+        sheet = Datasheet(runs, Run(args.core_run, "--core-run"), args.out)
         written = sheet.write()
     except DatasheetError as error:
         print(f"make_datasheet: {error}", file=sys.stderr)
