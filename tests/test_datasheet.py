@@ -149,10 +149,11 @@ def test_whole_generation(case):
 def table_rows(text, heading):
     """Rows of the first list-table under a heading, each a list of cells."""
     section = text[text.index(f"\n{heading}\n"):]
-    body = section[section.index(".. list-table::"):]
-    body = body[:body.index("\n\n", body.index("   * - "))]
+    body = section[section.index(".. list-table::"):].splitlines()[1:]
+    # the table ends at the first line that is not indented
+    end = next((index for index, line in enumerate(body) if line and not line.startswith("   ")), len(body))
     rows = []
-    for line in body.splitlines():
+    for line in body[:end]:
         if line.startswith("   * - "):
             rows.append([line[7:]])
         elif line.startswith("     - "):
@@ -345,4 +346,215 @@ def test_broken_input_fails(case, capsys, damage, message):
     error = capsys.readouterr().err
     assert message in error
     assert "no datasheet written" in error
+    assert not (out / "datasheet.rst").exists()
+
+
+# ----------------------------------------------------------------------------
+# The 81 to 86 GHz band
+# ----------------------------------------------------------------------------
+def coil_value(path, instance, key):
+    """A value of one coil as the band file sets it, e.g. 142 from lp=142p."""
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = [line.split(";")[0] for line in handle.read().splitlines()]
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"{instance} "))
+    statement = [lines[start]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        statement.append(line[1:])
+    value = [word for word in " ".join(statement).split() if word.startswith(f"{key}=")][0].split("=")[1]
+    return f"{float(value.rstrip('p')):.3g}"
+
+
+def test_high_band_known_case(case):
+    runs, out = case
+    assert generate(runs, out) == 0
+    text = (out / "datasheet.rst").read_text()
+    flat = " ".join(text.split())
+    assert "sicboost is a differential low-noise amplifier for 71 to 76 GHz and 81 to 86 GHz" in flat
+    assert ("The rows of 81 to 86 GHz were judged in signoff run signoff/sicboost_high.toml at commit 0d28f10, "
+            "2026-12-22 17:50 UTC, on the extracted layout of the core between the coil set of "
+            "circuit/band_high.sp") in flat
+
+    runs_table = {row[0]: row[1:] for row in table_rows(text, "sicboost datasheet")}
+    assert runs_table["81 to 86 GHz"][:2] == ["signoff/sicboost_high.toml", "circuit/band_high.sp"]
+    assert runs_table["71 to 76 GHz"][:2] == ["signoff/sicboost.toml", "circuit/band_low.sp"]
+
+    # values.csv of the case: gain 11.2406 at slow_hot, 15.628 at tt, 18.9886 at fast_cold
+    rows = {row[0]: row[1:] for row in table_rows(text, "4.3.1 Rows of the project's own")}
+    assert rows["gain"] == ["Sdd21 at 83.5 GHz", "at least 11", "11.2", "15.6", "19.0", "dB", "every corner",
+                            "extracted layout", "met"]
+    assert rows["ip1db"][7:] == ["model", "met"]
+    assert rows["supply_power"][6] == "tt"
+
+    isolation = {row[0]: row[1] for row in table_rows(text, "4.3.3 Reverse isolation")}
+    assert isolation == {"Corner": "Sdd12, worst of 81 to 86 GHz (dB)", "tt": "-39.5", "slow_hot": "-40.1",
+                         "slow_cold": "-38.1", "fast_cold": "-39.5"}
+
+    # model_fit.json at tt: NFmin 4.329 dB, Rn 76.64 ohm, Zopt 122.5 - j15.15 ohm
+    noise = {row[0]: row[1:] for row in table_rows(text, "4.3.4 Noise parameters")}
+    assert noise["tt"][:6] == ["4.39", "4.33", "76.6", "122 - j15.2", "0.122", "-30.1"]
+    assert noise["fast_cold"][:4] == ["3.12", "2.97", "53.5", "134 - j37"]
+    assert "The amplifier's noise parameters at 83.5 GHz" in flat
+
+    parameters = {row[0]: row[3:] for row in table_rows(text, "6.2 81 to 86 GHz band")}
+    assert parameters["Parameter"] == ["tt", "slow_hot", "slow_cold", "fast_cold"]
+    assert parameters["g_in"][0] == "0.0157" and parameters["g_in"][3] == "0.0145"
+    model = "\nfigures\n" + text[text.index("The model's figures at 83.5 GHz"):]
+    lines = {(row[0], row[1]): row[3:] for row in table_rows(model, "figures")}
+    assert lines[("IP1dB", "model")] == ["-13.1", "-11.6", "-13.2", "-16.2"]
+    assert "Row ip1db (Input 1 dB compression at 83.5 GHz, from the model fitted at 83.5 GHz)" in flat
+
+    merit = {row[0]: row[1:] for row in table_rows(text, "8. Figure of merit")}
+    assert merit["Input"][:2] == ["71 to 76 GHz", "81 to 86 GHz"]
+    assert merit["Pdc"][1] == "29.7 mW"
+
+
+def test_block_table_lists_both_coil_sets(case):
+    runs, out = case
+    assert generate(runs, out) == 0
+    text = (out / "datasheet.rst").read_text()
+    blocks = {row[0]: row[1:] for row in table_rows(text, "2. Block diagram")}
+    assert blocks["input balun"][0] == "xcoils.xbalun (balun)"
+    assert blocks["output transformer T2"][0] == "xcoils.xt2 (xfmr2)"
+    assert blocks["OPDC common-base stage Q1"][:2] == ["xcore.xopdc (opdc_stage)",
+                                                      "opdc_stage of circuit/opdc_stage.sp, common to every band"]
+    # the coil values come from the band files as they stand, so the test
+    # reads them there rather than holding the untuned values of the high band
+    for block, instance, key in (("input balun", "xbalun", "lp"), ("interstage transformer T1", "xt1", "ls"),
+                                 ("output transformer T2", "xt2", "lp")):
+        defined, contents = blocks[block][1], blocks[block][2]
+        assert "coil_set of circuit/band_low.sp" in defined and "coil_set of circuit/band_high.sp" in defined
+        for band, path in (("71 to 76 GHz", "circuit/band_low.sp"), ("81 to 86 GHz", "circuit/band_high.sp")):
+            assert f"{band}: " in contents
+            part = contents[contents.index(f"{band}: "):]
+            assert f"{key} {coil_value(path, instance, key)} pH" in part.split(" GHz: ")[1]
+    with open(out / "block_diagram.png", "rb") as handle:
+        assert b"circuit/band_low.sp and circuit/band_high.sp" in handle.read(600)
+
+
+# ----------------------------------------------------------------------------
+# Broken inputs of the high band
+# ----------------------------------------------------------------------------
+def remove_high_run(runs):
+    shutil.rmtree(runs / "sicboost_high")
+    os.remove(runs / "sicboost_high.run")
+
+
+def remove_high_record(runs):
+    os.remove(runs / "sicboost_high.run")
+
+
+def edit_high_fit(corner, change):
+    def damage(runs):
+        path = runs / "sicboost_high" / "spec" / "model" / corner / "model_fit.json"
+        fit = json.loads(path.read_text())
+        change(fit)
+        path.write_text(json.dumps(fit))
+    return damage
+
+
+def fit_of_low_band_file(fit):
+    fit["band_file"] = "circuit/band_low.sp"
+
+
+def fit_of_low_edges(fit):
+    fit["band_ghz"] = [71.0, 76.0]
+
+
+def fit_at_low_centre(fit):
+    fit["ftone_ghz"] = 73.5
+
+
+def noise_parameters_at_low_centre(fit):
+    fit["noise_parameters"]["frequency_ghz"] = 73.5
+
+
+def drop_band_file(fit):
+    del fit["band_file"]
+
+
+def post_log_of_low_band(runs):
+    path = runs / "sicboost_high" / "spec" / "sparam" / "slow_cold" / "post.log"
+    path.write_text(path.read_text().replace("band_centre_ghz = 83.5", "band_centre_ghz = 73.5"))
+
+
+def post_log_without_centre(runs):
+    path = runs / "sicboost_high" / "spec" / "sparam" / "tt" / "post.log"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("band_centre_ghz")))
+
+
+def rewrite_high_report(change):
+    """Edit the high run's report and record its new digest, as a rerun would."""
+    def damage(runs):
+        path = runs / "sicboost_high" / "report.json"
+        report = json.loads(path.read_text())
+        change(report)
+        path.write_text(json.dumps(report, indent=1))
+        record = runs / "sicboost_high.run"
+        lines = [line for line in record.read_text().splitlines(keepends=True) if not line.startswith("report")]
+        record.write_text("".join(lines) + f"report      = {digest(path)}\n")
+    return damage
+
+
+def band_file_edited_after_run(report):
+    report["inputs"]["circuit/band_high.sp"] = "1" * 64
+
+
+def band_file_not_simulated(report):
+    del report["inputs"]["circuit/band_high.sp"]
+
+
+def high_run_of_another_commit(runs):
+    path = runs / "sicboost_high.run"
+    path.write_text(path.read_text().replace("commit      = 0d28f10", "commit      = fd19924"))
+
+
+def remove_high_noise(runs):
+    os.remove(runs / "sicboost_high" / "spec" / "noise" / "fast_cold" / "noise.dat")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (remove_high_run, "sicboost_high: no such run folder (--high-run)"),
+    (remove_high_record, "sicboost_high.run: no such file (run record from make signoff)"),
+    (edit_high_fit("slow_hot", fit_of_low_band_file),
+     "slow_hot/model_fit.json: fitted in the band of circuit/band_low.sp, but signoff/sicboost_high.toml "
+     "includes circuit/band_high.sp, so the run and its band file disagree"),
+    (edit_high_fit("tt", fit_of_low_edges),
+     "tt/model_fit.json: band 71 to 76 GHz, but circuit/band_high.sp gives 81 to 86 GHz"),
+    (edit_high_fit("fast_cold", fit_at_low_centre),
+     "fast_cold/model_fit.json: figures at 73.5 GHz, but the rows of signoff/sicboost_high.toml are judged "
+     "at the centre of circuit/band_high.sp, 83.5 GHz"),
+    (edit_high_fit("slow_cold", noise_parameters_at_low_centre),
+     "noise_parameters: fitted at 73.5 GHz, not at the band centre 83.5 GHz"),
+    (edit_high_fit("tt", drop_band_file), "tt/model_fit.json: no band_file"),
+    (post_log_of_low_band, "slow_cold/post.log: band_centre_ghz is 73.5 GHz, but signoff/sicboost_high.toml "
+                           "takes the band of circuit/band_high.sp, centred on 83.5 GHz"),
+    (post_log_without_centre, "tt/post.log: the sparam bench printed no band_centre_ghz"),
+    (rewrite_high_report(band_file_edited_after_run),
+     "circuit/band_high.sp differs from the file that"),
+    (rewrite_high_report(band_file_not_simulated), "circuit/band_high.sp is not among the inputs of"),
+    (high_run_of_another_commit, "name different trees"),
+    (remove_high_noise, "sicboost_high/spec/noise/fast_cold/noise.dat: no such file"),
+])
+def test_broken_high_band_fails(case, capsys, damage, message):
+    runs, out = case
+    damage(runs)
+    assert generate(runs, out) == 1
+    error = capsys.readouterr().err
+    assert message in error
+    assert "no datasheet written" in error
+    assert not (out / "datasheet.rst").exists()
+
+
+@pytest.mark.parametrize("low, high, message", [
+    ("sicboost_high", "sicboost", "judges 71 to 76 GHz, which does not lie above the 81 to 86 GHz"),
+    ("sicboost", "sicboost", "both judge the band of circuit/band_low.sp"),
+])
+def test_runs_in_the_wrong_places_fail(case, capsys, low, high, message):
+    runs, out = case
+    assert make_datasheet.main(["--run", str(runs / low), "--high-run", str(runs / high),
+                                "--core-run", str(runs / "core"), "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
     assert not (out / "datasheet.rst").exists()
