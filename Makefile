@@ -133,14 +133,15 @@ check: setup layout
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Datasheet from the last signoff run, with no simulation
+# Datasheet from the last signoff runs of both bands, with no simulation
 # ----------------------------------------------------------------------------
 SICBOOST_RUN ?= build/signoff/sicboost
+HIGH_RUN     ?= build/signoff/sicboost_high
 CORE_RUN     ?= build/signoff/core
 
 datasheet: setup
 	$(KLAYOUT_PYTHON) doc/layout_image.py build/layout/core.gds doc/core_layout.png
-	$(VPY) doc/make_datasheet.py --run $(SICBOOST_RUN) --core-run $(CORE_RUN)
+	$(VPY) doc/make_datasheet.py --run $(SICBOOST_RUN) --high-run $(HIGH_RUN) --core-run $(CORE_RUN)
 
 clean:
 	rm -rf build
