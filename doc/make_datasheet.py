@@ -868,7 +868,7 @@ def describe_blocks(common, banded):
                                                container=container["name"], placed=definition["file"])
     for name in BLOCKS:
         if name not in instances:
-            raise DatasheetError(f"neither {listing(CONTAINERS)} of the top level holds an instance {name}")
+            raise DatasheetError(f"the top level holds no instance {name} in {' or '.join(CONTAINERS)}")
 
     blocks = {}
     for name, instance in instances.items():
