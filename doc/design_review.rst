@@ -17,9 +17,12 @@ commit f8a82ed. G1 and G2 come from an independent review of the design
 rebalanced against D1 to D7 (commit 76ad4be), made from the specification,
 the netlists and the targets alone, in which every finding was shown by a
 run. E1 to E4 come from runs of the released design at commit a45a4ab, and
-H1 onwards from an independent review of the retuned input (section 5.8),
+H1 onwards from an independent review of the retuned input (section 5.7),
 made from the specification, the netlists and the targets alone, in which
-every finding was shown by a run. The table below gives each failing case,
+every finding was shown by a run. U1 to U6 come from an independent review
+of the plan for the 81 to 86 GHz band, made before its coils were searched
+from the specification, the netlists and the targets alone, in which every
+finding was shown by a run (section 6.2). The table below gives each failing case,
 its severity, the fix and the test or run that covers it. Findings whose figures are still missed stand
 in ``signoff/pending``.
 
@@ -365,6 +368,64 @@ in ``signoff/pending``.
      - None here. The upper band needs its own coil set with a step-down
        T1.
      - not run in this work.
+   * - U1
+     - The first upper-band coil set (the lower band's scaled by 0.775)
+       gave Sdd21 at 83.5 GHz of 11.24 dB at slow_hot, 12.90 dB at
+       slow_cold and 11.44 dB at the hbt-slow crossing, and a transient
+       gain of 11.18 dB at slow_hot, against the 13 dB and 12 dB targets.
+     - serious
+     - The balun, T1 and T2 searched together (section 6.1). Sdd21 is
+       12.22 dB at slow_hot and at least 12.26 dB at every crossing.
+     - rows gain and function of signoff/sicboost_high.toml; crossings of
+       section 6.4; pending gain-window-high.
+   * - U2
+     - No coil set reaches the 13 to 20 dB window in the upper band. The
+       corner spread of the first set was 7.75 dB, and at slow_hot its
+       gain never exceeded 11.70 dB from 71 to 90 GHz.
+     - margin
+     - None. Three attempts (gain_window_high-1 to -3) end at 12.22 and
+       20.47 dB. More gain needs a change to the core, which both bands
+       share.
+     - pending gain-window-high.
+   * - U3
+     - The plan's trial figures for the upper band did not reproduce on
+       the retuned core (Sdd11 -9.86 dB at tt against under -14 dB), and
+       Sdd11 under mismatch reached -8.28 dB at tt with no row on it.
+     - margin
+     - The searched balun puts Sdd11 at -15.2 to -17.5 dB at the corners
+       and at most -14.3 dB at the crossings, and at most -13.0 dB under
+       mismatch at tt (section 6.3).
+     - row input_match at every corner; mismatch run of section 6.3,
+       outside CI.
+   * - U4
+     - The peak of the base-to-emitter voltage ratio of the balun sat at
+       86.5 GHz at slow_hot, at the band edge, against the plan's
+       resonance near 100 GHz.
+     - hazard
+     - The base drive was measured across the band instead. It stays
+       within 14 to 17 degrees of antiphase at a ratio of at least 4.3
+       in the upper band, where the lower band runs up to 45 degrees at
+       fast_cold with its boost still within 5% of antiphase. No row holds
+       it.
+     - noise bench figures base_phase_error_max_deg and base_ratio_min in
+       both bands (section 6.2).
+   * - U5
+     - The model's upper drive level of -15 dBm compressed slow_hot by
+       0.30 to 0.36 dB in the upper band, against the fit's least 0.3 dB,
+       so a small change would stop every model row.
+     - hazard
+     - The drive level is a parameter of the band file, -13 dBm in the
+       upper band (0.67 dB at slow_hot), and the model's IP1dB lies within
+       0.16 dB of the drive sweep there.
+     - rows ip1db and model_agreement of signoff/sicboost_high.toml;
+       drive sweep of section 6.4.
+   * - U6
+     - ``make crossings`` and ``make sweep`` ran the lower band only.
+     - minor
+     - Both take BAND=high, and design/crossings.toml includes the band's
+       configuration through the variable configuration.
+     - ``make crossings BAND=high`` and ``make sweep BAND=high`` (section
+       6.4).
 
 2. Recorded runs
 ================
@@ -1482,3 +1543,267 @@ on a patched copy are listed below.
    * - correlation_capacitance_sign
      - model_noise_reactive
      - 5.94 dB at tt, 6.71 dB at fast_cold
+
+6. The 81 to 86 GHz band
+========================
+
+The upper E-band sub-band is served by the same drawn core between a second
+coil set. The band lives in a band file, ``circuit/band_low.sp`` or
+``circuit/band_high.sp``, which sets the band edges and centre and holds the
+subcircuit coil_set (balun, T1 and T2). Each configuration includes its band
+file, so every deck, the sparam post-processing and the model bench take
+the band from it, and the decks and figure names are those of the lower
+band. ``signoff/sicboost_high.toml`` holds the specification's binding
+limits over 81 to 86 GHz, judged at 83.5 GHz, as rows of the project's own
+at the specification's four corners on the extracted core. The locked rows
+judge the lower band alone.
+
+6.1 Coil set
+------------
+
+The windings were searched on scratch copies of the sparam and noise run
+folders of the extracted core at the four corners, one coil set a folder,
+after the review of section 6.2. The set as built is compared below with
+the first, scaled set (``signoff sim signoff/sicboost_high.toml sparam
+noise`` at the four corners, commits fd19924 and 91e4456).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Scaled set, pH
+     - As built, pH
+     - Reason
+   * - Balun primary, base, emitter
+     - 110, 93, 25.6
+     - 135, 85, 16
+     - A shorter emitter winding gives 1 dB of gain at slow_hot for
+       0.26 dB of NF, and the longer primary brings Sdd11 from -10 to
+       -17 dB.
+   * - T1 primary, secondary (k = 0.47)
+     - 124.8, 73.2
+     - 140, 73
+     - Stepped down about 1.4:1 in turns. The longer primary gives 0.3 dB
+       at slow_hot, and 155 pH costs 0.4 dB of gain and 0.35 dB of NF.
+   * - T2 primary, secondary (k = 0.85)
+     - 122.5, 72.9
+     - 120, 80
+     - Sdd22 at fast_cold -10.85 dB, where 105 pH on the primary gives
+       -9 dB.
+
+The figures of both sets at the four corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sdd21 at 83.5 GHz, dB
+     - Droop, dB
+     - NF max, dB
+     - Sdd11 max, dB
+     - Sdd22 max, dB
+   * - tt
+     - 15.63 / 16.82
+     - 0.57 / 1.02
+     - 4.51 / 4.77
+     - -9.86 / -16.10
+     - -16.13 / -12.83
+   * - slow_hot
+     - 11.24 / 12.22
+     - 0.85 / 1.25
+     - 6.39 / 6.65
+     - -9.94 / -17.54
+     - -16.53 / -13.32
+   * - slow_cold
+     - 12.90 / 13.80
+     - 0.84 / 1.34
+     - 4.85 / 5.16
+     - -9.87 / -17.49
+     - -19.53 / -14.63
+   * - fast_cold
+     - 18.99 / 20.47
+     - 0.39 / 0.81
+     - 3.29 / 3.57
+     - -10.41 / -15.19
+     - -12.10 / -10.85
+
+Each cell gives the scaled set first. The gain peaks at 75.5 to 76.25 GHz,
+below the band, as in the lower band, and K is at least 2.87 in the
+differential mode and 50.0 in the common mode from 1 to 200 GHz. At
+83.5 GHz the npn13G2 gives about 2 dB less gain a stage than at 73.5 GHz,
+so slow_hot stays under the plan's 13 dB floor and fast_cold over its
+20 dB ceiling (pending gain-window-high, attempts gain_window_high-1 to
+-3). The binding row gain holds with 1.22 dB to spare.
+
+The long benches at the four corners gave the figures below (``signoff
+sim signoff/sicboost_high.toml`` at commit 91e4456, the model at 91e4456 and 1e1d8d3
+with the drive level of section 6.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transient gain, dB
+     - Gain drop at -20 dBm, dB
+     - Model IP1dB, dBm
+     - Model gain error, dB
+   * - tt
+     - 16.76
+     - 0.18
+     - -14.08
+     - 0.016
+   * - slow_hot
+     - 12.15
+     - 0.09
+     - -11.76
+     - 0.016
+   * - slow_cold
+     - 13.74
+     - 0.18
+     - -13.42
+     - 0.018
+   * - fast_cold
+     - 20.41
+     - 0.47
+     - -18.03
+     - 0.009
+
+The model's NF from the four check sources lies within 0.021 dB of the
+transistors' at every corner. Its noise fit leaves 0.30 dB at slow_hot
+against the fit's bound of 0.35 dB, more than the 0.11 to 0.25 dB of the
+lower band, because the noise parameters move faster across 81 to 86 GHz.
+
+6.2 Review of the plan
+----------------------
+
+The findings U1 to U6 come from an independent review of the plan for the
+band, made before its coils were searched, from the specification, the
+netlists and the targets alone, with the scaled coil set of commit
+fd19924. Every finding was shown by a run, and they are in the table of
+section 1. The review found the benches reading the upper band (the sparam
+post-processing prints band_centre_ghz = 83.5, the noise bench sweeps 81 to
+86 GHz, and the transient gain lies within 0.05 dB of Sdd21), stability
+with K at least 4.81 and 52.7, the common-mode ratio at most 0.032 and a
+power-up Vce of at most 1.494 V. It did not run the model bench, the bias
+bench or the drive sweep.
+
+U4 asked for a figure on the base drive. The noise bench now runs an AC
+analysis across the band beside .noise and prints the largest departure of
+the base-to-emitter voltage ratio from antiphase and the least magnitude of
+that ratio. In the upper band they are 13.7 and 16.6 degrees with a ratio
+of at least 4.29 at slow_hot and fast_cold. In the lower band they are 20.2
+and 45.4 degrees with a ratio of at least 3.62. At 45 degrees and a ratio
+of 3.6 the OPDC drive |1 - vb/ve| is 4.4 against 4.6 in antiphase, so the
+lower band loses under 5% of its boost and no row is set on the figure.
+
+For U5 the upper drive level of the model's fit became a parameter of the
+band file, -15 dBm in the lower band (unchanged) and -13 dBm in the upper
+band, where it compresses slow_hot by 0.67 dB. The model's IP1dB moved from
+-12.06 to -11.76 dBm at slow_hot and from -17.92 to -18.03 dBm at
+fast_cold, against the drive sweep's -11.6 and -17.9 dBm.
+
+6.3 Mismatch
+------------
+
+Ten fixed-seed samples at tt (``signoff sim signoff/sicboost_high.toml
+sparam noise --corner tt --samples 10`` at commit 1e1d8d3) gave Sdd21 of
+16.35 to 17.36 dB, NF of 4.65 to 4.90 dB, Sdd11 of at most -13.02 dB,
+Sdd22 of at most -12.48 dB and droop of at most 1.34 dB.
+
+6.4 Crossings and drive sweep
+-----------------------------
+
+The short benches ran once at the four crossings (``make crossings
+BAND=high`` at commit bad127d), outside CI. Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Sdd21, dB
+     - NF, dB
+     - Sdd11, dB
+     - Sdd22, dB
+     - Drop at -20 dBm, dB
+     - Power, mW
+     - Vmax, V
+     - CM ratio
+   * - slow_cold_high
+     - 14.31
+     - 5.08
+     - -16.81
+     - -14.96
+     - 0.16
+     - 25.88
+     - 1.35
+     - 0.044
+   * - fast_hot_low
+     - 19.15
+     - 4.64
+     - -15.62
+     - -10.37
+     - 0.21
+     - 34.82
+     - 1.49
+     - 0.023
+   * - hbt slow, passives fast, hot
+     - 12.26
+     - 6.72
+     - -18.21
+     - -10.60
+     - 0.16
+     - 31.02
+     - 1.41
+     - 0.025
+   * - hbt fast, passives slow, cold
+     - 20.22
+     - 3.52
+     - -14.26
+     - -13.95
+     - 0.40
+     - 27.37
+     - 1.37
+     - 0.037
+
+Every binding limit holds at the crossings, and Sdd21 is at least 12.26 dB
+against the 12 dB target. The drive sweep (``make sweep BAND=high`` at
+commit 91e4456) gave the transistors' 1 dB point at 83.5 GHz listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - 1 dB point, dBm
+   * - tt
+     - -14.2
+   * - slow_hot
+     - -11.6
+   * - slow_cold
+     - -13.6
+   * - fast_cold
+     - -17.9
+   * - slow_cold_high
+     - -13.5
+   * - fast_hot_low
+     - -15.2
+   * - hbt slow, passives fast, hot
+     - -13.2
+   * - hbt fast, passives slow, cold
+     - -16.5
+
+Every point is at least 1.1 dB inside the -19 dBm target.
+
+6.5 Planted fault
+-----------------
+
+The band built with the lower band's T1 (``tests/faults/high_band_with_low_t1.patch``,
+its three lines copied whole) was run on patched copies of commits 91e4456
+and bad127d. It moves every figure the wrong way but fails no row. Sdd21 at
+slow_hot falls from 12.22 to 11.99 dB, Sdd22 at fast_cold rises from -10.85
+to -8.54 dB, NF at slow_hot rises from 6.65 to 6.84 dB and the transient
+gain at slow_hot is 11.91 dB. The model bench stops at slow_hot and
+slow_cold, where the noise fit misses the transistors by 0.40 and 0.35 dB,
+and ``signoff run --only faults`` counts the unmeasured model rows as no
+catch. The fault is kept out of the configuration and stands in
+``signoff/pending`` as high-band-t1-fault, because the design was not made
+weaker to catch it (failure 32).

@@ -385,3 +385,40 @@ for ``w= l=`` while the extracted netlist writes ``l= w=``. Points at 6.5
 and 8.5 um therefore read exactly like 7.6 um. The edit is now checked to
 change the deck before a point is run, and the capacitor turned out to be a
 strong lever (noise match attempt 3).
+
+32. The lower band's T1 in the upper band fails no row
+======================================================
+
+The planted fault for the upper band builds it with the interstage T1 of
+the lower band. Once the balun and T2 had been searched, every row still
+held with that T1 (Sdd21 11.99 dB at slow_hot, Sdd22 -8.54 dB at
+fast_cold), and the model bench stopped at slow_hot and slow_cold on its
+noise fit, which signoff counts as no catch (``signoff run
+signoff/sicboost_high.toml --only faults`` on a patched copy of commit
+bad127d).
+
+Fix: none in the design, which was not made weaker to catch it. The patch
+stays in tests/faults, out of the configuration, and
+``signoff/pending`` lists it as high-band-t1-fault.
+
+33. Scaled coils left the upper band short of gain
+==================================================
+
+The first upper-band coil set, the lower band's scaled by 0.775, gave
+11.24 dB at slow_hot, 0.24 dB over the row, and a transient gain of
+11.18 dB (design review U1). A search of T1 alone moved slow_hot by under
+0.3 dB, because the gain at 83.5 GHz is set by the transistors and the
+input drive, not by the interstage.
+
+Fix: a shorter emitter winding and a longer primary on the balun, with T1
+and T2 searched beside it (design review, section 6.1), for 12.22 dB at
+slow_hot. The plan's 13 dB floor stays pending as gain-window-high.
+
+34. Bench and fault patches written against the old top level
+=============================================================
+
+Moving the coils into the band files left the two lower-band fault
+patches written against ``circuit/sicboost.sp``, where their lines no
+longer were. They were rewritten against ``circuit/band_low.sp`` in the
+same change, but a branch made before it applied the old patches and
+failed the faults check of the lower band ("hunk FAILED").
