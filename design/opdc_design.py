@@ -11,6 +11,10 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import MeasurementError  # noqa: E402
+from measure.spice import number as spice_number  # noqa: E402
+
 BUILD = os.path.join(ROOT, "build", "design")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
@@ -180,12 +184,14 @@ def check_top_level(path):
     if not line:
         raise RuntimeError(f"no balun instance in {path}")
     placed = dict(re.findall(r"(\w+)=(\S+)", line.group(0)))
-    scale = {"p": 1e-12, "f": 1e-15}
     for key, value in BALUN.items():
         text_value = placed.get(key)
         if text_value is None:
             raise RuntimeError(f"{path}: the balun has no {key}")
-        number = float(text_value[:-1]) * scale[text_value[-1]] if text_value[-1] in scale else float(text_value)
+        try:
+            number = spice_number(text_value)
+        except MeasurementError as error:
+            raise RuntimeError(f"{path}: balun {key}: {error}") from None
         if not np.isclose(number, value, rtol=1e-3, atol=0):
             raise RuntimeError(f"{path}: balun {key}={text_value}, the design gives {value:.4g}")
 

@@ -25,7 +25,7 @@ from matplotlib.patches import FancyBboxPatch, Patch  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure import MeasurementError, band, mixed_mode, sparam_bench, touchstone  # noqa: E402
+from measure import MeasurementError, band, mixed_mode, sparam_bench, spice, touchstone  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 
 GENERATOR = "doc/make_datasheet.py"
@@ -186,7 +186,7 @@ class Configuration:
         found = []
         for relative in includes:
             text = read_text(os.path.join(ROOT, relative), f"[spice] include of {self.path}")
-            if re.search(r"^\.param\s+f_centre\b", text, re.M | re.I):
+            if band.is_band_text(text):
                 try:
                     found.append((relative, band.read_band(os.path.join(ROOT, relative))))
                 except MeasurementError as error:
@@ -922,20 +922,11 @@ def spread(names, centre, pitch):
     return list(zip(offsets, names))
 
 
-SPICE_SCALE = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
-               ("k", 1e3), ("g", 1e9), ("t", 1e12))
-
-
 def spice_number(text, where):
-    """A SPICE value with its scale letter, e.g. 142p or 73.5g."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", str(text).strip().lower())
-    if match:
-        for suffix, scale in SPICE_SCALE:
-            if match.group(2).startswith(suffix):
-                return float(match.group(1)) * scale
-        if not match.group(2):
-            return float(match.group(1))
-    raise DatasheetError(f"{where}: {text!r} is not a plain SPICE value")
+    try:
+        return spice.number(text)
+    except MeasurementError as error:
+        raise DatasheetError(f"{where}: {error}") from None
 
 
 # inductances and couplings of a coil, in the order of the netlists

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, spice
 
 # .param lines of a band file (circuit/band_low.sp, circuit/band_high.sp)
 BAND_PARAMETERS = ("f_low", "f_high", "f_centre")
@@ -21,22 +21,31 @@ class Band(NamedTuple):
     path: str
 
 
-def read_band(path):
-    """Band edges and centre from the .param lines of a band file."""
+def read_text(path, what):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise MeasurementError(f"band file {path}: {error.strerror}") from None
+        raise MeasurementError(f"{what} {path}: {error.strerror}") from None
+
+
+def is_band_text(text):
+    """A band file is one that sets the band centre."""
+    return re.search(r"^\.param\s+f_centre\b", text, re.M | re.I) is not None
+
+
+def read_band(path):
+    """Band edges and centre from the .param lines of a band file."""
+    text = read_text(path, "band file")
     values = {}
     for name in BAND_PARAMETERS:
         found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
         if len(found) != 1:
             raise MeasurementError(f"band file {path}: {len(found)} lines set {name}, expected one")
         try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"band file {path}: {name} = {found[0]} is not a plain number in Hz") from None
+            values[name] = spice.number(found[0])
+        except MeasurementError as error:
+            raise MeasurementError(f"band file {path}: {name}: {error}") from None
     if not 0 < values["f_low"] < values["f_centre"] < values["f_high"]:
         raise MeasurementError(f"band file {path}: expected 0 < f_low < f_centre < f_high")
     return Band(values["f_low"], values["f_high"], values["f_centre"], os.path.abspath(path))
@@ -44,20 +53,15 @@ def read_band(path):
 
 def band_of_deck(path):
     """The band of the one band file that a deck or header includes."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"deck {path}: {error.strerror}") from None
+    text = read_text(path, "deck")
     folder = os.path.dirname(os.path.abspath(path))
     bands = []
     for name in re.findall(r"^\.include\s+\"?([^\"\s]+)\"?", text, re.M | re.I):
         included = name if os.path.isabs(name) else os.path.join(folder, name)
         if not os.path.isfile(included):
             continue
-        with open(included) as handle:
-            if re.search(r"^\.param\s+f_centre\b", handle.read(), re.M | re.I):
-                bands.append(read_band(included))
+        if is_band_text(read_text(included, "include")):
+            bands.append(read_band(included))
     if len(bands) != 1:
         raise MeasurementError(f"deck {path} includes {len(bands)} band files, expected one")
     return bands[0]

@@ -234,9 +234,9 @@ def misstate_noise_error(runs):
     path.write_text(json.dumps(fit))
 
 
-def edit_fit(corner, change):
+def edit_fit(corner, change, run="sicboost"):
     def damage(runs):
-        path = runs / "sicboost" / "spec" / "model" / corner / "model_fit.json"
+        path = runs / run / "spec" / "model" / corner / "model_fit.json"
         fit = json.loads(path.read_text())
         change(fit)
         path.write_text(json.dumps(fit))
@@ -319,6 +319,17 @@ def garble_sparam(runs):
     path.write_text(path.read_text().replace("e+10", "e+1O", 1))
 
 
+def assert_refused(case, capsys, damage, message):
+    """The damaged runs stop the generator with message, and nothing is written."""
+    runs, out = case
+    damage(runs)
+    assert generate(runs, out) == 1
+    error = capsys.readouterr().err
+    assert message in error
+    assert "no datasheet written" in error
+    assert not (out / "datasheet.rst").exists()
+
+
 @pytest.mark.parametrize("damage, message", [
     (drop_value, "row gain has no value at slow_cold"),
     (truncate_model, "fast_cold/model_fit.json: not readable JSON"),
@@ -340,13 +351,7 @@ def garble_sparam(runs):
     (misreport_reactive_row, "for row model_noise_reactive, so the data and the table are not of one run"),
 ])
 def test_broken_input_fails(case, capsys, damage, message):
-    runs, out = case
-    damage(runs)
-    assert generate(runs, out) == 1
-    error = capsys.readouterr().err
-    assert message in error
-    assert "no datasheet written" in error
-    assert not (out / "datasheet.rst").exists()
+    assert_refused(case, capsys, damage, message)
 
 
 # ----------------------------------------------------------------------------
@@ -446,12 +451,7 @@ def remove_high_record(runs):
 
 
 def edit_high_fit(corner, change):
-    def damage(runs):
-        path = runs / "sicboost_high" / "spec" / "model" / corner / "model_fit.json"
-        fit = json.loads(path.read_text())
-        change(fit)
-        path.write_text(json.dumps(fit))
-    return damage
+    return edit_fit(corner, change, "sicboost_high")
 
 
 def fit_of_low_band_file(fit):
@@ -539,13 +539,7 @@ def remove_high_noise(runs):
     (remove_high_noise, "sicboost_high/spec/noise/fast_cold/noise.dat: no such file"),
 ])
 def test_broken_high_band_fails(case, capsys, damage, message):
-    runs, out = case
-    damage(runs)
-    assert generate(runs, out) == 1
-    error = capsys.readouterr().err
-    assert message in error
-    assert "no datasheet written" in error
-    assert not (out / "datasheet.rst").exists()
+    assert_refused(case, capsys, damage, message)
 
 
 @pytest.mark.parametrize("low, high, message", [

@@ -11,7 +11,7 @@ import pytest
 import skrf
 
 from conftest import ROOT
-from measure import MeasurementError, band, mixed_mode, sparam_bench, stability, touchstone
+from measure import MeasurementError, band, mixed_mode, sparam_bench, spice, stability, touchstone
 
 CASES = os.path.join(ROOT, "tests", "cases")
 LOW = band.read_band(os.path.join(ROOT, "circuit", "band_low.sp"))
@@ -324,3 +324,24 @@ def test_bench_post_fails_without_band(tmp_path, rlc_network):
     assert run.returncode != 0
     assert "run.sp" in run.stderr
     assert "sdd21_db" not in run.stdout
+
+
+@pytest.mark.parametrize("text, value", [
+    ("142p", 142e-12), ("73.5g", 73.5e9), ("71e9", 71e9), ("1meg", 1e6), ("1m", 1e-3),
+    ("10fF", 10e-15), ("-0.5", -0.5), ("2.5e-3u", 2.5e-9),
+])
+def test_spice_numbers(text, value):
+    assert spice.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "p", "1.2.3", "{f_centre}", "7x", "1 p"])
+def test_spice_number_refuses_garble(text):
+    with pytest.raises(MeasurementError, match="not a plain SPICE value"):
+        spice.number(text)
+
+
+def test_band_file_takes_scale_letters(tmp_path):
+    scaled = tmp_path / "band_scaled.sp"
+    scaled.write_text(open(LOW.path).read().replace("= 71e9", "= 71g").replace("= 73.5e9", "= 73500meg"))
+    found = band.read_band(str(scaled))
+    assert (found.low, found.centre, found.high) == pytest.approx((71e9, 73.5e9, 76e9))
