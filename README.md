@@ -23,7 +23,7 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/sicboost.toml --release` (71 to 76 GHz, judged at 73.5 GHz) and `signoff run signoff/sicboost_high.toml --release` (81 to 86 GHz, judged at 83.5 GHz) inside `.ci/run` (through `make check`) on a clean clone of main at commit 3d30c24, with the drawn core extracted (capacitance only) between the coil set of each band. Both configurations gave SIGNOFF PASS. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner and at the band centre by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run on this design. In the lower band the specification's locked rows judge the figures, and in the upper band rows of the project's own hold the same limits.
+The figures below come from `signoff run signoff/sicboost.toml --release` (71 to 76 GHz, judged at 73.5 GHz) and `signoff run signoff/sicboost_high.toml --release` (81 to 86 GHz, judged at 83.5 GHz) inside `.ci/run` (through `make check`) on a clean clone of main at commit 4e0cb65, with the drawn core extracted (capacitance only) between the coil set of each band. Both configurations gave SIGNOFF PASS. The IP1dB, gain-agreement and noise-agreement rows come from the behavioural model, fitted at each corner and at the band centre by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run on this design. In the lower band the specification's locked rows judge the figures, and in the upper band rows of the project's own hold the same limits.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C), with a column for each band.
 
@@ -90,9 +90,9 @@ The model's IP1dB at each corner of the same run is set against the transistors'
 | hbt slow, passives fast, hot, low supplies | not run / -14.1 dBm | not run / -13.2 dBm |
 | hbt fast, passives slow, cold, high supplies | not run / -15.7 dBm | not run / -16.5 dBm |
 
-The lower band's sweep ran on the extracted core of commit 4de9f54 and the upper band's on that of commit 91e4456, each with the circuit of 3d30c24 (doc/design_review.rst, sections 5.5 and 6.4). The model bench runs at the four corners only. Every binding limit also holds at the four crossings in both bands (doc/design_review.rst, sections 5.6 and 6.4), where Sdd21 is at least 13.48 dB in the lower band and 12.26 dB in the upper.
+The lower band's sweep ran on the extracted core of commit 4de9f54 and the upper band's on that of commit 91e4456, each with the circuit of 4e0cb65 (doc/design_review.rst, sections 5.5 and 6.4). The model bench runs at the four corners only. Every binding limit also holds at the four crossings in both bands (doc/design_review.rst, sections 5.6 and 6.4), where Sdd21 is at least 13.48 dB in the lower band and 12.26 dB in the upper.
 
-The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 94 devices and 18 ports matched, covers 28,931 um2, and draws 29.5 mW from its supplies alone at tt (27.0 to 30.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the runs that `make signoff` leaves in `build/signoff`, and simulates nothing. The committed datasheet was written from the runs of the CI run named above. The whole of `.ci/run` took 482 s of wall time on 8 cores with both bands.
+The drawn core (`signoff run signoff/core.toml` in the same CI run) passes DRC with no violation and LVS with 94 devices and 18 ports matched, covers 28,931 um2, and draws 29.5 mW from its supplies alone at tt (27.0 to 30.7 mW over tt, slow_hot and fast_cold). Its layout is shown in `doc/core_layout.png`. `make datasheet` writes `doc/datasheet.rst` and its curves from the runs that `make signoff` leaves in `build/signoff`, and simulates nothing. The committed datasheet was written from the runs of the CI run named above. The whole of `.ci/run` took 556 s of wall time on 8 cores with both bands.
 
 ## 3. Ports
 
