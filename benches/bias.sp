@@ -67,8 +67,6 @@ set npn = ( $npn  v(xdut.xcore.vb_ce)              v(xdut.xcore.vb_ce)          
 set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(iref)                          v(xdut.xcore.xbias_sw_sink_cas)  )
 set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(iref)                          v(xdut.xcore.xbias_sw_sink_cas)  )
 set npn = ( $npn  v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_emit_cas)     )
-set npn = ( $npn  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_clamp_cas)    )
-set npn = ( $npn  v(xdut.xcore.xbias_clamp_cas)    v(xdut.xcore.xbias_clamp_cas)    zero                             )
 
 set mos = ( )
 
@@ -88,6 +86,7 @@ set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cas)  zero                         
 set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.vb_cas)             v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     zero                             )
 
 * ----------------------------------------------------------------------------
 * Operating points in every supply state

@@ -54,8 +54,6 @@ set hbt = ( $hbt  qr_cb      v(xdut.xcore.vb_cb)           v(xdut.xcore.xbias_em
 set hbt = ( $hbt  qr_ce      v(xdut.xcore.vb_ce)           v(xdut.xcore.xbias_emit_ce)      )
 set hbt = ( $hbt  qsink_cas  v(xdut.xcore.xbias_gate_cas)  v(xdut.xcore.xbias_sw_sink_cas)  )
 set hbt = ( $hbt  qr_cas     v(xdut.xcore.xbias_stack_cas) v(xdut.xcore.xbias_emit_cas)     )
-set hbt = ( $hbt  qclamp1    v(xdut.xcore.xbias_gate_cas)  v(xdut.xcore.xbias_clamp_cas)    )
-set hbt = ( $hbt  qclamp2    v(xdut.xcore.xbias_clamp_cas) zero                             )
 
 set bias_nodes = ( v(xdut.xcore.vb_cb) v(xdut.xcore.vb_ce) v(xdut.xcore.vb_cas) )
 

@@ -146,13 +146,17 @@ xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=467u   
 xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=45u l=30u               ; 2.1 pF, with xcup_cas2 holds Q3 under 1.5 V as vcc_cas ramps with Q2 on
 xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=35u l=30u               ; 1.6 pF, the rest of the column beside xcgate_cas
 
-* With iref at 0 or en low, nothing draws on gate_cas, and it would float
-* to within 0.15 V of vcc_cas across the iref sinks. The two diodes hold
-* it at 1.2 to 1.4 V on at most 1.5 uA, and carry at most 3 nA at its
-* en-high level of 0.73 to 1.05 V. The capacitor keeps the gate from
-* following a fast vcc_cas ramp before the diodes can discharge it.
-xqclamp1    gate_cas      gate_cas    clamp_cas   gnd      npn13G2 Nx=1                       ; two Vbe, 1.5 uA at most with en low
-xqclamp2    clamp_cas     clamp_cas   gnd         gnd      npn13G2 Nx=1                       ; second diode
+* With iref at 0 or en low, only the clamp draws on gate_cas. Its long
+* thick-oxide NMOS takes 0.3 to 1.3 uA, so the PMOS diode carries no more
+* and xmph_cas lifts vb_cas at most 0.17 V above the divider. gate_cas
+* then sits 0.37 V or more under vcc_cas and at 1.52 V at most, under the
+* 1.6 V that the iref sinks may see with their bases at 0. A clamp to a
+* fixed level, such as two Vbe, leaves the mirror on at 85 C, and it then
+* pulls vb_cas up to vcc_cas. At the en-high level of 0.75 to 1.09 V the
+* clamp takes at most 0.5 uA of the sinks' 200 uA. The capacitor keeps
+* the gate from following a fast vcc_cas ramp.
+xmclamp     gate_cas      gate_cas    gnd         gnd      sg13_hv_nmos w=0.3u l=10u ng=1     ; longest the kit draws, 1.3 uA at most with en low
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcgate_cas  gate_cas      gnd                              cap_cmim w=8u  l=8u                ; 0.1 pF, more slows the en edge of vb_cas
 
 * ----------------------------------------------------------------------------

@@ -25,6 +25,7 @@ M_SWITCH     = (10e-6, 0.13e-6, 2)     # xmref, xmdummy
 M_SINK       = (20e-6, 0.13e-6, 4)     # xmsink_cb, xmsink_cas, drawn in two halves
 M_SWITCH_CAS = (20e-6, 0.13e-6, 4)     # xmsw_cas
 M_OFF        = (2e-6, 0.13e-6, 1)      # xmoff_cb, xmoff_ce
+M_CLAMP      = (0.3e-6, 10e-6, 1)      # xmclamp
 R_MATCHED    = (4e-6, 15.35e-6)        # xrref, xrsink_cb1, xrsink_cb2
 R_DUMMY      = (1e-6, 1.67e-6)         # xrdummy
 R_SINK_CAS   = (1e-6, 1.70e-6)         # xrsink_cas1, xrsink_cas2
@@ -130,9 +131,9 @@ HV_PITCH  = 2.3
 DIV_PITCH = 0.85                   # rppd segments, implant and salicide blocks overlap
 DIV_GAP   = 1.5                    # between the two divider resistors
 
-# gate_cas clamp diodes east of the stack resistor: npn13G2 centres, and
-# the Metal4 lines from the vb_cas column (y), clear of the iref array
-X_CLAMP     = (47.0, 53.3)
+# gate_cas clamp NMOS east of the stack resistor (west end, row), and the
+# Metal4 lines from the vb_cas column (y), clear of the iref array
+X_CLAMP     = 45.0
 Y_CLAMP     = 50.7
 X_LIFT_TAP  = 43.0                 # vb_cas riser beside the stack resistor
 X_GATE_TAP  = 45.0                 # gate_cas riser
@@ -510,26 +511,29 @@ def draw_bias_mirror(layout):
     stack(cell, x_gnd, last.center().y, "Metal1", "Metal5")
     hline(cell, "Metal5", x_gnd, X_CAPS, last.center().y, 1.0)
 
-    # gate_cas clamp: two diodes in series from the hv row's gate_cas track
-    # to the gnd end of the divider
+    # gate_cas clamp: a thick-oxide NMOS diode from the hv row's gate_cas
+    # track to a substrate tap above it, which joins the gnd end of the
+    # divider
     y = Y_CLAMP
-    for x in X_CLAMP:
-        place(cell, npn, x, y)
-    x1, x2 = X_CLAMP
-    box(cell, "Metal1", x1 + 0.9, y - 1.26, x1 + 1.9, y - 1.02)
-    box(cell, "Metal1", x1 + 0.9, y + 1.01, x1 + 1.9, y + 1.25)
+    (drain, source), gate = mos(cell, "nmosHV", M_CLAMP, X_CLAMP, y)
+    box(cell, "Metal1", drain.left, gate.bottom, gate.left + 0.2, drain.top)
     y_gate = Y_HV[1] + HV_TRACKS["gate_cas"][0]
-    box(cell, "Metal1", x1 + 1.5, y_gate - 0.2, x1 + 1.9, y + 1.25)
-    jog(cell, x1 + 1.7, y_gate, "Metal1", "Metal2")
-    hline(cell, "Metal2", x_hv, x1 + 1.9, y_gate, HV_TRACKS["gate_cas"][1])
-    box(cell, "Metal1", x2 - 1.9, y - 1.26, x2 - 0.9, y - 1.02)
-    box(cell, "Metal1", x2 - 1.9, y + 1.01, x2 - 0.9, y + 1.25)
-    box(cell, "Metal1", x2 - 1.9, y - 1.26, x2 - 1.5, y + 1.25)
-    jog(cell, x2 - 1.7, y, "Metal1", "Metal2")
-    hline(cell, "Metal2", x1, x2 - 1.5, y, 0.4)
+    x_drop = snap(gate.center().x)
+    hline(cell, "Metal2", x_hv, x_drop + 0.2, y_gate, HV_TRACKS["gate_cas"][1])
+    gate_down(cell, gate, y_gate)
+    oxide = plate(pcell(layout, "nmosHV", w=M_CLAMP[0], l=M_CLAMP[1], ng=M_CLAMP[2]), "ThickGateOx")
+    box(cell, "ThickGateOx", X_CLAMP + oxide.left, y - 0.9, X_CLAMP + oxide.right, y + oxide.top)
+
+    tap = pcell(layout, "ptap1", w=round((source.right - X_CLAMP) * 1e-6, 12), l=0.78e-6)
+    y_tap = snap(y + oxide.top + 0.6)
+    place(cell, tap, X_CLAMP, y_tap)
+    tap_metal = plate(tap, "Metal1").moved(db.DVector(X_CLAMP, y_tap))
+    box(cell, "Metal1", source.left, source.bottom, source.right, tap_metal.top)
+    x_gnd_drop = snap(source.center().x - 1.0)
+    jog(cell, x_gnd_drop, tap_metal.center().y, "Metal1", "Metal2")
     y_gnd = snap(last.center().y)
-    vline(cell, "Metal2", x2, y, y_gnd + 0.2, 0.4)
-    hline(cell, "Metal2", x2 - 0.2, x_gnd, y_gnd, 0.4)
+    vline(cell, "Metal2", x_gnd_drop, tap_metal.center().y, y_gnd + 0.2, 0.4)
+    hline(cell, "Metal2", min(x_gnd_drop, x_gnd) - 0.2, max(x_gnd_drop, x_gnd) + 0.2, y_gnd, 0.4)
 
     # Decoupling capacitors
     capacitor = pcell(layout, "cmim", w=C_SUPPLY[0], l=C_SUPPLY[1])
