@@ -135,12 +135,13 @@ xqr_cas     stack_cas     stack_cas   emit_cas    gnd      npn13G2 Nx=1         
 xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l=0.13u ng=4    ; 30 ohm at 600 uA
 + as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
-* The divider always draws about 6 uA. It holds vb_cas near its en-high
-* level while en is low, so Q3 never carries the whole of vcc_cas and the
-* stack moves vb_cas little when en rises. The capacitors to vcc_cas lift
-* vb_cas with a supply ramp, before the divider can. At 0.72 of vcc_cas
-* vb_cas was still 6 mV short of its level 28 ns after a late vcc_cb at
-* the cold crossings.
+* The divider always draws about 6 uA. With en low it holds vb_cas at 0.8
+* of vcc_cas, and at most 0.17 V above that with the mirror's share of the
+* clamp current below, near its en-high level. Q3 then never carries the
+* whole of vcc_cas, and the stack moves vb_cas little when en rises. A
+* lower ratio leaves vb_cas short of its level after a late vcc_cb at the
+* cold crossings. The capacitors to vcc_cas lift vb_cas with a supply
+* ramp, before the divider can.
 xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=117u                 ; 61 kohm, vb_cas at 0.8 of vcc_cas
 xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=467u                 ; 243 kohm
 xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=45u l=30u               ; 2.1 pF, with xcup_cas2 holds Q3 under 1.5 V as vcc_cas ramps with Q2 on

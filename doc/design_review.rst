@@ -549,6 +549,12 @@ in ``signoff/pending``.
      - Comment corrected. The vb_ce reference is trimmed at slow_hot, so
        the triode current is in the trim.
      - bias bench at the corners.
+   * - N1
+     - With en low at 85 C and vcc_cas 1.89 V, the two-Vbe clamp let the
+       cascode mirror lift vb_cas, and the off Q2 units saw 1.69 V.
+     - serious
+     - A long NMOS diode clamps gate_cas (failure 45).
+     - row device_voltage_hot_high.
 
 2. Recorded runs
 ================

@@ -715,3 +715,29 @@ Fix: the divider holds vb_cas at 0.8 of vcc_cas in place of 0.72, nearer
 its en-high level, so the climb is shorter. Every case of the startup bench
 settles within 4.1 mV at the four corners and the four crossings, with a
 largest Vce of 1.57 V at fast_hot_low.
+
+45. Cascode mirror on with en low at 85 C and high vcc_cas
+==========================================================
+
+With en low, two diode-connected units held gate_cas at two Vbe, 1.33 V at
+85 C. At vcc_cas 1.89 V that left the hv PMOS mirror 0.56 V of Vsg, so
+xmph_cas lifted vb_cas to 1.88 V against the divider's 1.51 V and Q3 held
+the off Q2 collectors at 1.68 V. The bias bench gave 1.679, 1.664 and
+1.689 V at tt, slow_hot and fast_cold taken to 85 C with 1.89 V and 1.26 V
+(signoff sim at commit 6a563a9, extracted core). At -20 C the two Vbe are
+higher and the mirror stays off. The only sign-off corner at 1.89 V is
+cold, and the crossings pair 85 C with low supplies, so no run had put the
+two together.
+
+Fix: one long thick-oxide NMOS diode (0.3 um by 10 um) clamps gate_cas. It
+draws 0.3 to 1.3 uA with en low, so the PMOS diode carries no more and
+gate_cas sits a subthreshold Vsg under vcc_cas. A fixed clamp cannot hold
+gate_cas both near vcc_cas at 85 C and under the 1.6 V that the iref sinks
+may see at -20 C (``doc/attempts/device_voltage_hot_high-1`` to ``-3``).
+The row device_voltage_hot_high now judges tt, slow_hot and fast_cold at
+85 C with both supplies 5% high: 1.427 to 1.514 V (signoff sim at commit
+4363293, extracted core). When en then rises, the largest transient Vce is
+1.531, 1.504 and 1.559 V at tt, slow_hot and fast_cold, against 1.752,
+1.737 and 1.762 V before. The startup bench's cb_first case stopped on its
+first step there at tt before the change and at fast_cold after it, so the
+startup row is not judged at these points.
