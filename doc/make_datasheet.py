@@ -768,7 +768,10 @@ class Datasheet:
         if entries:
             least, typical, greatest = row_figures(entries)
             cells = [fmt(least), "not at tt" if typical is None else fmt(typical), fmt(greatest)]
-            places = list(dict.fromkeys(place for place, _ in entries))
+            # places in the order of the corners, whatever the order of values.csv
+            order = {name: index for index, name in enumerate(run.corner_names)}
+            places = sorted(dict.fromkeys(place for place, _ in entries),
+                            key=lambda place: (order.get(place.split()[0], len(order)), place))
             judged = "every corner" if sorted(places) == sorted(run.corner_names) else ", ".join(places)
         return [escape(row["name"]), escape(row["about"]), limit_text(row), *cells, row["unit"] or "-", judged,
                 run.source([row]), statuses[row["name"]]]

@@ -38,6 +38,11 @@ from make_datasheet import (DatasheetError, bandwidth_3db, figure_of_merit, marg
 # were drawn so that the 50 have a mean of exactly 29.6 mW and a sample sigma
 # of 1.7 mW.
 #
+# The row device_voltage_hot_high was added to the lower band's case by hand
+# as well: its report item and three values.csv lines, one for each of its
+# places, with the figures of a signoff sim run of the bias bench on the
+# extracted core at commit 4363293.
+#
 # The high-band case (sicboost_high) is copied from signoff run
 # signoff/sicboost_high.toml at commit fd19924, before the coils of the band
 # were tuned: report.json, values.csv and every corner's model_fit.json as
@@ -354,7 +359,7 @@ def test_fixed_reference_in_one_line(case, monkeypatch):
 def test_verification_lists_the_reports_items(case):
     text = datasheet(case)
     flat = " ".join(text.split())
-    assert "24 of 27 items passed" in flat
+    assert "25 of 28 items passed" in flat
     assert "input_match_yield: fail, -7.06 dB (at most -8.5) at slow_hot, 3sigma of 50 samples (pending)" in flat
     pending = rows_by_name(text, "9.4 Pending")
     assert pending["gain-window"][0].startswith("Sdd21 at 73.5 GHz")
