@@ -555,6 +555,12 @@ in ``signoff/pending``.
      - serious
      - A long NMOS diode clamps gate_cas (failure 45).
      - row device_voltage_hot_high.
+   * - N2
+     - With en high and iref at 0, Q3 saw 1.66 V DC at fast_cold.
+     - hazard
+     - None in the circuit. The datasheet and README require en low until
+       iref is present.
+     - ports tables of the datasheet and README.
 
 2. Recorded runs
 ================

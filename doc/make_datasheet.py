@@ -751,8 +751,9 @@ class Datasheet:
 
         differential = f", {plain(self.sheets[0].differential)} ohm differential"
         extra = {"in_p": f"{differential}, balun primary with its centre tap at ground", "in_n": differential,
-                 "out_p": f"{differential}, T2 secondary with its centre tap at ground", "out_n": differential,
-                 "gnd": "", "en": " (vcc_cb level), low turns it off",
+                 "out_p": f"{differential}, T2 secondary with its centre tap at ground", "out_n": differential, "gnd": "",
+                 "en": " (vcc_cb level), low turns it off. Hold en low until iref is present. With en high and no "
+                       "reference current, the cascode devices see more than 1.6 V DC.",
                  "iref": f", {asked_reference(self.temperatures)}. The testbenches of these runs feed "
                          f"{self.iref_bench} from a source on vcc_cb.",
                  **{net: ", {} ({})".format(*self.supply(net)) for net in SUPPLIES}}

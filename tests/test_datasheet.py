@@ -332,6 +332,7 @@ def test_noise_parameters_and_isolation(case):
         in ports["iref"]
     assert ports["vcc_cb"].endswith(", 1.2 V (1.14 to 1.26 V)")
     assert ports["vcc_cas"].endswith(", 1.8 V (1.71 to 1.89 V)")
+    assert "Hold en low until iref is present." in ports["en"]
     assert "At iref the IP asks for 100 uA at 27 C, proportional" in flat
 
 

@@ -80,7 +80,7 @@ The ports of the top level (`circuit/sicboost.sp`) are listed below.
 | vcc_cas | supply | 1.8 V, plus or minus 5% | cascode stage |
 | gnd | supply | 0 V | ground and substrate |
 | iref | input | 100 uA into the pin at 27 C, proportional to absolute temperature | bench reference current |
-| en | input | 1.2 V logic | high enables the bias |
+| en | input | 1.2 V logic | high enables the bias, and it must stay low until iref is present |
 
 ## 4. Use
 
