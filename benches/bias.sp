@@ -86,7 +86,8 @@ set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cas)  zero                         
 set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.vb_cas)             v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_clamp_cas)    )
+set mos = ( $mos  v(xdut.xcore.xbias_clamp_cas)    zero                             )
 
 * ----------------------------------------------------------------------------
 * Operating points in every supply state

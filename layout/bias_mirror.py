@@ -25,7 +25,7 @@ M_SWITCH     = (10e-6, 0.13e-6, 2)     # xmref, xmdummy
 M_SINK       = (20e-6, 0.13e-6, 4)     # xmsink_cb, xmsink_cas, drawn in two halves
 M_SWITCH_CAS = (20e-6, 0.13e-6, 4)     # xmsw_cas
 M_OFF        = (2e-6, 0.13e-6, 1)      # xmoff_cb, xmoff_ce
-M_CLAMP      = (0.3e-6, 10e-6, 1)      # xmclamp
+M_CLAMP      = (0.3e-6, 10e-6, 1)      # xmclamp1, xmclamp2
 R_MATCHED    = (4e-6, 15.35e-6)        # xrref, xrsink_cb1, xrsink_cb2
 R_DUMMY      = (1e-6, 1.67e-6)         # xrdummy
 R_SINK_CAS   = (1e-6, 1.70e-6)         # xrsink_cas1, xrsink_cas2
@@ -135,6 +135,7 @@ DIV_GAP   = 1.5                    # between the two divider resistors
 # Metal4 lines from the vb_cas column (y), clear of the iref array
 X_CLAMP     = 45.0
 Y_CLAMP     = 50.7
+CLAMP_GAP   = 0.8                  # between the Activ of the two NMOS
 X_LIFT_TAP  = 43.0                 # vb_cas riser beside the stack resistor
 X_GATE_TAP  = 45.0                 # gate_cas riser
 Y_LIFT_LINE = 38.4
@@ -511,18 +512,28 @@ def draw_bias_mirror(layout):
     stack(cell, x_gnd, last.center().y, "Metal1", "Metal5")
     hline(cell, "Metal5", x_gnd, X_CAPS, last.center().y, 1.0)
 
-    # gate_cas clamp: a thick-oxide NMOS diode from the hv row's gate_cas
-    # track to a substrate tap above it, which joins the gnd end of the
-    # divider
+    # gate_cas clamp: two thick-oxide NMOS in series from the hv row's
+    # gate_cas track to a substrate tap above them, which joins the gnd end
+    # of the divider. Their gates run west on Metal1 to the vb_cas end of
+    # the stack resistor.
     y = Y_CLAMP
-    (drain, source), gate = mos(cell, "nmosHV", M_CLAMP, X_CLAMP, y)
-    box(cell, "Metal1", drain.left, gate.bottom, gate.left + 0.2, drain.top)
+    device = pcell(layout, "nmosHV", w=M_CLAMP[0], l=M_CLAMP[1], ng=M_CLAMP[2])
+    x_lower = snap(X_CLAMP + plate(device, "Activ").right + CLAMP_GAP)
+    (drain, middle), gate = mos(cell, "nmosHV", M_CLAMP, X_CLAMP, y)
+    (joined, source), gate_lower = mos(cell, "nmosHV", M_CLAMP, x_lower, y)
+    box(cell, "Metal1", middle.left, middle.bottom, joined.right, middle.top)
+    stack_top = strips(stack_resistor)[1].moved(db.DVector(x_cas, y_cas))
+    box(cell, "Metal1", stack_top.right - 0.2, gate.bottom, gate_lower.right, gate.top)
+    box(cell, "Metal1", stack_top.right - 0.2, min(gate.bottom, stack_top.bottom), stack_top.right,
+        max(gate.top, stack_top.top))
     y_gate = Y_HV[1] + HV_TRACKS["gate_cas"][0]
-    x_drop = snap(gate.center().x)
-    hline(cell, "Metal2", x_hv, x_drop + 0.2, y_gate, HV_TRACKS["gate_cas"][1])
-    gate_down(cell, gate, y_gate)
-    oxide = plate(pcell(layout, "nmosHV", w=M_CLAMP[0], l=M_CLAMP[1], ng=M_CLAMP[2]), "ThickGateOx")
-    box(cell, "ThickGateOx", X_CLAMP + oxide.left, y - 0.9, X_CLAMP + oxide.right, y + oxide.top)
+    x_drain = snap(drain.center().x)
+    hline(cell, "Metal2", x_hv, x_drain + 0.15, y_gate, HV_TRACKS["gate_cas"][1])
+    land(cell, x_drain, snap(drain.center().y))
+    box(cell, "Metal1", drain.left, drain.bottom, drain.right, drain.top + 0.3)
+    vline(cell, "Metal2", x_drain, y_gate, snap(drain.center().y) + 0.145, 0.3)
+    oxide = plate(device, "ThickGateOx")
+    box(cell, "ThickGateOx", X_CLAMP + oxide.left, y - 0.9, x_lower + oxide.right, y + oxide.top)
 
     tap = pcell(layout, "ptap1", w=round((source.right - X_CLAMP) * 1e-6, 12), l=0.78e-6)
     y_tap = snap(y + oxide.top + 0.6)
