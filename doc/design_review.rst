@@ -553,7 +553,7 @@ in ``signoff/pending``.
      - With en low at 85 C and vcc_cas 1.89 V, the two-Vbe clamp let the
        cascode mirror lift vb_cas, and the off Q2 units saw 1.69 V.
      - serious
-     - A long NMOS diode clamps gate_cas (failure 45).
+     - Two long NMOS gated by vb_cas sink gate_cas (failure 45).
      - row device_voltage_hot_high.
    * - N2
      - With en high and iref at 0, Q3 saw 1.66 V DC at fast_cold.

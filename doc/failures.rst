@@ -729,15 +729,17 @@ higher and the mirror stays off. The only sign-off corner at 1.89 V is
 cold, and the crossings pair 85 C with low supplies, so no run had put the
 two together.
 
-Fix: one long thick-oxide NMOS diode (0.3 um by 10 um) clamps gate_cas. It
-draws 0.3 to 1.3 uA with en low, so the PMOS diode carries no more and
-gate_cas sits a subthreshold Vsg under vcc_cas. A fixed clamp cannot hold
-gate_cas both near vcc_cas at 85 C and under the 1.6 V that the iref sinks
-may see at -20 C (``doc/attempts/device_voltage_hot_high-1`` to ``-3``).
-The row device_voltage_hot_high now judges tt, slow_hot and fast_cold at
-85 C with both supplies 5% high: 1.427 to 1.514 V (signoff sim at commit
-4363293, extracted core). When en then rises, the largest transient Vce is
-1.531, 1.504 and 1.559 V at tt, slow_hot and fast_cold, against 1.752,
-1.737 and 1.762 V before. The startup bench's cb_first case stopped on its
-first step there at tt before the change and at fast_cold after it, so the
-startup row is not judged at these points.
+Fix: two long thick-oxide NMOS in series (0.3 um by 10 um each), gated by
+vb_cas, sink gate_cas. They draw 0.4 to 1.0 uA with en low, so the PMOS
+diode carries no more and gate_cas sits a subthreshold Vsg under vcc_cas. A
+fixed clamp cannot hold gate_cas both near vcc_cas at 85 C and under the
+1.6 V that the iref sinks may see at -20 C. A diode-connected NMOS met the
+row, but the startup bench's cb_first case then stopped on its first step
+at the upper band's slow_cold, so the clamp is gated by vb_cas, which is at
+0 with vcc_cas (``doc/attempts/device_voltage_hot_high-1`` to ``-4``). The
+row device_voltage_hot_high now judges tt, slow_hot and fast_cold at 85 C
+with both supplies 5% high: 1.435 to 1.538 V (signoff sim at commit
+11188be, extracted core). When en then rises, the largest transient Vce is
+1.519, 1.478 and 1.570 V at tt, slow_hot and fast_cold, against 1.752,
+1.737 and 1.762 V before. Every startup case ran at the four corners and
+the four crossings of both bands and at these three points.

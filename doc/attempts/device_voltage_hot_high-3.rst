@@ -13,5 +13,4 @@ Figure: device_voltage_hot_high 1.437 to 1.531 V, met. The startup bench's
 cb_first case then stopped on its first step (timestep too small in a
 vb_cas sink unit, saturated with vcc_cas at 0) at the crossings fast_hot_low
 and hbt slow with passives fast and hot, so startup_voltage had no figure
-there. Not taken. One NMOS of 10 um, with no node between two devices, ran
-every case at the corners and crossings.
+there. Not taken.
