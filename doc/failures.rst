@@ -743,3 +743,20 @@ with both supplies 5% high: 1.435 to 1.538 V (signoff sim at commit
 1.519, 1.478 and 1.570 V at tt, slow_hot and fast_cold, against 1.752,
 1.737 and 1.762 V before. Every startup case ran at the four corners and
 the four crossings of both bands and at these three points.
+
+46. Supply power spread missed on a new draw
+============================================
+
+The clamp change renumbered the devices of the extracted core, so the fixed
+seeds drew new values for every device. In the clean-clone CI run of commit
+790983f, supply_power_spread gave 2.66% over its 50 samples, against 2.5%.
+The same bench gave 2.14% and 2.09% with seeds 2 and 3, and 2.33% over 200
+samples at seed 1 (signoff sim, extracted core). On the schematic, 100
+samples with the mismatch of one device group on at a time gave 1.39% from
+the Q2 and Q3 units, 1.06% from the iref reference and sinks, 0.96% from
+the vb_ce reference units, 0.82% from xmp_ref and xmp_ce and 0.42% from the
+bias resistors, 2.18% with every group on.
+
+Fix: the row is judged over 200 samples, whose sigma spreads by about 5%
+where that of 50 spreads by about 10%, so its verdict follows the design and
+not the draw. The limit stays at 2.5%, with about 7% of margin.
