@@ -23,50 +23,51 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `.ci/run` (through `make check`, which runs `signoff run --release` on every configuration) on a clean clone of main at commit c129dcd, with the drawn core extracted (capacitance only) between the coil set of each band. `signoff/sicboost.toml` (71 to 76 GHz, judged at 73.5 GHz), `signoff/sicboost_high.toml` (81 to 86 GHz, judged at 83.5 GHz) and `signoff/core.toml` all gave SIGNOFF PASS, and the whole of `.ci/run` took 834 s of wall time on 8 cores. The IP1dB and the model rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run for these figures.
+The figures below come from `.ci/run` (through `make check`, which runs `signoff run --release` on every configuration) on a clean clone of main at commit 7f5f5e5, with the drawn core extracted (capacitance only) between the coil set of each band. `signoff/sicboost.toml` (71 to 76 GHz, judged at 73.5 GHz), `signoff/sicboost_high.toml` (81 to 86 GHz, judged at 83.5 GHz) and `signoff/core.toml` all gave SIGNOFF PASS, and the whole of `.ci/run` took 1031 s of wall time on 8 cores. The IP1dB and the model rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run for these figures.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
 | Figure | 71 to 76 GHz | 81 to 86 GHz | Specification | Bench |
 |---|---|---|---|---|
-| Sdd21 at the band centre | 17.42 dB | 16.84 dB | at least 11 dB | sparam |
+| Sdd21 at the band centre | 17.42 dB | 16.85 dB | at least 11 dB | sparam |
 | Sdd21 droop across the band | 0.60 dB | 1.01 dB | at most 3 dB | sparam |
-| Sdd11, worst of the band | -10.89 dB | -16.10 dB | at most -8 dB | sparam |
-| Sdd22, worst of the band (own row) | -14.87 dB | -12.84 dB | at most -8 dB | sparam |
+| Sdd11, worst of the band | -10.88 dB | -16.10 dB | at most -8 dB | sparam |
+| Sdd22, worst of the band (own row) | -14.88 dB | -12.85 dB | at most -8 dB | sparam |
 | NF, worst of the band | 4.15 dB | 4.76 dB | at most 7.5 dB (6 dB stretch, lower band) | noise |
-| Rollett K, differential / common mode, least of 1 to 200 GHz | 6.26 / 61.9 | 4.41 / 82.0 | above 1 | sparam |
-| Supply power, both supplies and iref | 31.02 mW | 31.05 mW | at most 45 mW | bias |
-| Transient gain at the band centre | 17.38 dB | 16.78 dB | at least 11 dB | function |
-| IP1dB at the band centre, from the model | -14.24 dBm | -14.05 dBm | at least -20 dBm | model |
+| Rollett K, differential / common mode, least of 1 to 200 GHz | 6.25 / 61.9 | 4.41 / 82.0 | above 1 | sparam |
+| Supply power, both supplies and iref | 31.03 mW | 31.06 mW | at most 45 mW | bias |
+| Transient gain at the band centre | 17.38 dB | 16.79 dB | at least 11 dB | function |
+| IP1dB at the band centre, from the model | -14.22 dBm | -14.02 dBm | at least -20 dBm | model |
 | Model Sdd21 against the transistors' | 0.008 dB | 0.016 dB | at most 1 dB | model |
 
 The worst value of each row over the four corners is listed below.
 
 | Row | 71 to 76 GHz | 81 to 86 GHz | Limit |
 |---|---|---|---|
-| Sdd21 at the band centre | 13.45 dB, slow_hot | 12.31 dB, slow_hot | at least 11 dB |
+| Sdd21 at the band centre | 13.45 dB, slow_hot | 12.32 dB, slow_hot | at least 11 dB |
 | Sdd21 droop | 0.91 dB, slow_cold | 1.35 dB, slow_cold | at most 3 dB |
 | NF, worst of the band | 5.69 dB, slow_hot | 6.63 dB, slow_hot | at most 7.5 dB |
-| Sdd11, worst of the band | -10.89 dB, tt | -15.35 dB, fast_cold | at most -8 dB |
-| Sdd22, worst of the band (own row) | -11.24 dB, fast_cold | -10.73 dB, fast_cold | at most -8 dB |
-| Rollett K, differential and common mode | 4.44 and 40.0, fast_cold | 2.91 and 50.5, fast_cold | above 1 |
-| IP1dB at the band centre, from the model | -18.04 dBm, fast_cold | -18.55 dBm, fast_cold | at least -20 dBm |
+| Sdd11, worst of the band | -10.88 dB, tt | -15.35 dB, fast_cold | at most -8 dB |
+| Sdd22, worst of the band (own row) | -11.24 dB, fast_cold | -10.74 dB, fast_cold | at most -8 dB |
+| Rollett K, differential and common mode | 4.43 and 40.0, fast_cold | 2.91 and 50.5, fast_cold | above 1 |
+| IP1dB at the band centre, from the model | -18.00 dBm, fast_cold | -18.51 dBm, fast_cold | at least -20 dBm |
 | Model Sdd21 and NF at the band centre (own rows, lower band) | 13.43 dB and 5.63 dB, slow_hot | not judged | at least 11 dB, at most 7.5 dB |
-| Gain drop at -20 dBm (own row) | 0.47 dB, fast_cold | 0.56 dB, fast_cold | at most 1 dB |
-| Largest DC Vce, Vcb or Vds, five supply states (own row) | 1.41 V, fast_cold | 1.41 V, fast_cold | at most 1.6 V |
-| Largest transient Vce from power-up (own row) | 1.49 V, fast_cold | 1.49 V, fast_cold | at most 1.6 V |
-| Common-mode settling after a centre-tap step (own row) | 0.031, slow_cold | 0.034, slow_cold | at most 0.05 |
+| Gain drop at -20 dBm (own row) | 0.46 dB, fast_cold | 0.55 dB, fast_cold | at most 1 dB |
+| Largest DC Vce, Vcb or Vds, five supply states (own row) | 1.39 V, fast_cold | 1.40 V, fast_cold | at most 1.6 V |
+| The same at 85 C with vcc_cas 1.89 V and vcc_cb 1.26 V, at tt, slow_hot and fast_cold (own row) | 1.54 V, fast_cold | not judged | at most 1.6 V |
+| Largest transient Vce from power-up (own row) | 1.49 V, fast_cold | 1.50 V, fast_cold | at most 1.6 V |
+| Common-mode settling after a centre-tap step (own row) | 0.032, slow_cold | 0.034, slow_cold | at most 0.05 |
 | Sdd21, least of 71 to 86 GHz (stretch) | 9.02 dB, slow_hot | not judged | at least 8 dB |
 
-The bias references are built from matched units, so the input match and the supply power are judged over 50 fixed-seed mismatch samples by rows of the project's own. Their statistics in the same run are listed below.
+The bias references are built from matched units, so the input match is judged over 50 and the supply power over 200 fixed-seed mismatch samples by rows of the project's own. Their statistics in the same run are listed below.
 
-| Row, 50 samples | 71 to 76 GHz | 81 to 86 GHz | Limit |
+| Row | 71 to 76 GHz | 81 to 86 GHz | Limit |
 |---|---|---|---|
-| Sdd11, mean plus three sigma, tt | -8.77 dB (mean -10.95, sigma 0.73) | -12.53 dB | at most -8.5 dB |
-| Sdd11, mean plus three sigma, slow_hot | -9.06 dB (mean -10.95, sigma 0.63) | -12.90 dB | at most -8.5 dB |
-| Supply power, sigma over mean, tt | 2.41% (31.25 mW mean) | not judged | at most 2.5% |
+| Sdd11, mean plus three sigma of 50 samples, tt | -8.85 dB (mean -10.93, sigma 0.69) | -12.59 dB | at most -8.5 dB |
+| Sdd11, mean plus three sigma of 50 samples, slow_hot | -9.11 dB (mean -10.95, sigma 0.61) | -13.05 dB | at most -8.5 dB |
+| Supply power, sigma over mean of 200 samples, tt | 2.33% (31.09 mW mean) | not judged | at most 2.5% |
 
-The ten-sample mismatch rows gave Sdd21 of 17.12 to 17.51 dB, NF of 4.06 to 4.28 dB and supply power of 29.81 to 32.23 mW in the lower band. The drawn core passes DRC with no violation and LVS with every device and the 18 ports matched, covers 36,110 um2 and draws 30.9 mW from its supplies alone at tt. The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
+The ten-sample mismatch rows gave Sdd21 of 17.08 to 17.49 dB, NF of 4.03 to 4.34 dB and supply power of 28.86 to 32.09 mW in the lower band. The drawn core passes DRC with no violation and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.9 mW from its supplies alone at tt. The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
 
 ## 3. Ports
 
