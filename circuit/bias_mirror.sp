@@ -157,7 +157,9 @@ xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=35u l=30u 
 * takes at most 0.7 uA of the sinks' 200 uA, and with vcc_cas at 0 it is
 * off. The loop from vb_cas through the clamp and the mirror back to
 * vb_cas has a DC gain near 0.3 (2 uA/V of clamp current, three times
-* over, into the divider's 49 kohm), so it does not latch. The capacitor
+* over, into the divider's 49 kohm), so it does not latch. Their gates see
+* vb_cas, up to 1.64 V with en low at 1.89 V, on the kit's 3.3 V thick
+* oxide; the bias bench judges Vce, Vcb and Vds, not Vgs. The capacitor
 * keeps the gate from following a fast vcc_cas ramp.
 xmclamp1    gate_cas      vb_cas      clamp_cas   gnd      sg13_hv_nmos w=0.3u l=10u ng=1     ; longest the kit draws
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
