@@ -34,6 +34,7 @@ let zero = 0
 set vce_state = ( )
 set vcb_state = ( )
 set vds_state = ( )
+set vg_state = ( )
 
 * ----------------------------------------------------------------------------
 * Core device list
@@ -44,8 +45,10 @@ set vds_state = ( )
 * the two vb_cas sink units carry no name there, so their voltage is taken
 * at the switch below their 510 ohm emitter resistors, 50 mV above the
 * true Vce.
-* Bipolars are listed as collector, base and emitter, MOS as drain and
-* source.
+* Bipolars are listed as collector, base and emitter, MOS as drain, gate
+* and source. Every NMOS body is at ground and every PMOS body at its
+* source, so Vgs and Vgd hold the oxide voltage of each device except the
+* upper clamp NMOS, whose gate-body voltage is the Vgs of the lower one.
 set npn = ( )
 
 * Q1, OPDC stage
@@ -71,23 +74,23 @@ set npn = ( $npn  v(xdut.xcore.xbias_stack_cas)    v(xdut.xcore.xbias_stack_cas)
 set mos = ( )
 
 * bias mirror
-set mos = ( $mos  v(xdut.xcore.xbias_en_b)         v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.xbias_en_b)         zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_sw_ref)       zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_sw_dummy)     zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cb)   zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_drain_cb)     v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.vb_cb)              v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.vb_ce)              v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.xbias_gate_cb)      v(vcc_cb)                        )
-set mos = ( $mos  v(xdut.xcore.vb_cb)              zero                             )
-set mos = ( $mos  v(xdut.xcore.vb_ce)              zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cas)  zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
-set mos = ( $mos  v(xdut.xcore.vb_cas)             v(vcc_cas)                       )
-set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_clamp_cas)    )
-set mos = ( $mos  v(xdut.xcore.xbias_clamp_cas)    zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_en_b)         v(en)                            v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias_en_b)         v(en)                            zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_ref)       v(en)                            zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_dummy)     v(xdut.xcore.xbias_en_b)         zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cb)   v(en)                            zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_drain_cb)     v(xdut.xcore.xbias_gate_cb)      v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.vb_cb)              v(xdut.xcore.xbias_gate_cb)      v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.vb_ce)              v(xdut.xcore.xbias_gate_cb)      v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cb)      v(en)                            v(vcc_cb)                        )
+set mos = ( $mos  v(xdut.xcore.vb_cb)              v(xdut.xcore.xbias_en_b)         zero                             )
+set mos = ( $mos  v(xdut.xcore.vb_ce)              v(xdut.xcore.xbias_en_b)         zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cas)  v(en)                            zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
+set mos = ( $mos  v(xdut.xcore.vb_cas)             v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
+set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     v(en)                            zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.vb_cas)             v(xdut.xcore.xbias_clamp_cas)    )
+set mos = ( $mos  v(xdut.xcore.xbias_clamp_cas)    v(xdut.xcore.vb_cas)             zero                             )
 
 * ----------------------------------------------------------------------------
 * Operating points in every supply state
@@ -148,25 +151,38 @@ foreach index 1 2 3 4 5
   end
 
   let vds_max = -10
+  let vg_max = -10
   let k = 0
   while k < $#mos
     let kd = k + 1
-    let ks = k + 2
+    let kg = k + 2
+    let ks = k + 3
     set d = $mos[$&kd]
+    set g = $mos[$&kg]
     set s = $mos[$&ks]
     let vds = abs($d - $s)
+    let vgs = abs($g - $s)
+    let vgd = abs($g - $d)
     if vds > vds_max
       let vds_max = vds
     end
-    let k = k + 2
+    if vgs > vg_max
+      let vg_max = vgs
+    end
+    if vgd > vg_max
+      let vg_max = vgd
+    end
+    let k = k + 3
   end
 
   echo "vce_max_{$state}_v = $&vce_max"
   echo "vcb_max_{$state}_v = $&vcb_max"
   echo "vds_max_{$state}_v = $&vds_max"
+  echo "vg_max_{$state}_v = $&vg_max"
   set vce_state = ( $vce_state $&vce_max )
   set vcb_state = ( $vcb_state $&vcb_max )
   set vds_state = ( $vds_state $&vds_max )
+  set vg_state = ( $vg_state $&vg_max )
 
   if $index = 1
     let p_on = -v(vcc_cb)*i(vcb_src) - v(vcc_cas)*i(vcas_src)
@@ -185,7 +201,7 @@ alter vcb_src  dc = $vcb_level
 alter vcas_src dc = $vcas_level
 alter ven_src  dc = $en_level
 
-compose device_v values $vce_state $vcb_state $vds_state
+compose device_v values $vce_state $vcb_state $vds_state $vg_state
 let device_vmax = vecmax(device_v)
 
 echo "vb_cb_v = $vb_cb_on"
