@@ -89,8 +89,8 @@ set mos = ( $mos  v(xdut.xcore.xbias_sw_sink_cas)  v(en)                        
 set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.vb_cas)             v(xdut.xcore.xbias_gate_cas)     v(vcc_cas)                       )
 set mos = ( $mos  v(xdut.xcore.xbias_emit_cas)     v(en)                            zero                             )
-set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.vb_cas)             v(xdut.xcore.xbias_clamp_cas)    )
-set mos = ( $mos  v(xdut.xcore.xbias_clamp_cas)    v(xdut.xcore.vb_cas)             zero                             )
+set mos = ( $mos  v(xdut.xcore.xbias_gate_cas)     v(xdut.xcore.xbias_gate_clamp)   v(xdut.xcore.xbias_clamp_cas)    )
+set mos = ( $mos  v(xdut.xcore.xbias_clamp_cas)    v(xdut.xcore.xbias_gate_clamp)   zero                             )
 
 * ----------------------------------------------------------------------------
 * Operating points in every supply state

@@ -136,34 +136,34 @@ xmsw_cas    emit_cas      en          gnd         gnd      sg13_lv_nmos w=20u  l
 + as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
 * The divider always draws about 6 uA. With en low it holds vb_cas at 0.8
-* of vcc_cas, and at most 0.13 V above that with the mirror's share of the
+* of vcc_cas, and at most 0.17 V above that with the mirror's share of the
 * clamp current below, near its en-high level. Q3 then never carries the
 * whole of vcc_cas, and the stack moves vb_cas little when en rises. A
 * lower ratio leaves vb_cas short of its level after a late vcc_cb at the
 * cold crossings. The capacitors to vcc_cas lift vb_cas with a supply
 * ramp, before the divider can.
 xrdiv_top   vcc_cas       vb_cas      gnd                  rppd w=0.5u l=117u                 ; 61 kohm, vb_cas at 0.8 of vcc_cas
-xrdiv_bot   vb_cas        gnd         gnd                  rppd w=0.5u l=467u                 ; 243 kohm
+xrdiv_mid   vb_cas        gate_clamp  gnd                  rppd w=0.5u l=127u                 ; 66 kohm, with xrdiv_bot the 243 kohm under vb_cas
+xrdiv_bot   gate_clamp    gnd         gnd                  rppd w=0.5u l=340u                 ; 177 kohm, clamp gates at 0.73 of vb_cas
 xcup_cas1   vcc_cas       vb_cas                           cap_cmim w=45u l=30u               ; 2.1 pF, with xcup_cas2 holds Q3 under 1.5 V as vcc_cas ramps with Q2 on
 xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=35u l=30u               ; 1.6 pF, the rest of the column beside xcgate_cas
 
-* With iref at 0 or en low, only the clamp draws on gate_cas. Its long
-* thick-oxide NMOS pair, gated by vb_cas, sinks 0.4 to 1.0 uA, so the PMOS
-* diode carries no more and xmph_cas lifts vb_cas at most 0.13 V above the
-* divider. gate_cas then sits 0.35 V or more under vcc_cas and at 1.54 V
-* at most, under the 1.6 V that the iref sinks may see with their bases at
-* 0. A clamp to a fixed level, such as two Vbe, leaves the mirror on at
-* 85 C, and it then pulls vb_cas up to vcc_cas. With en high the clamp
-* takes at most 0.7 uA of the sinks' 200 uA, and with vcc_cas at 0 it is
-* off. The loop from vb_cas through the clamp and the mirror back to
-* vb_cas has a DC gain near 0.3 (2 uA/V of clamp current, three times
-* over, into the divider's 49 kohm), so it does not latch. Their gates see
-* vb_cas, up to 1.64 V with en low at 1.89 V, on the kit's 3.3 V thick
-* oxide; the bias bench judges Vce, Vcb and Vds, not Vgs. The capacitor
-* keeps the gate from following a fast vcc_cas ramp.
-xmclamp1    gate_cas      vb_cas      clamp_cas   gnd      sg13_hv_nmos w=0.3u l=10u ng=1     ; longest the kit draws
+* With iref at 0 or en low, only the clamp draws on gate_cas. Its
+* thick-oxide NMOS pair, gated from the divider at 0.73 of vb_cas, sinks
+* 0.4 to 1.3 uA, so the PMOS diode carries no more and xmph_cas lifts
+* vb_cas at most 0.17 V above the divider. gate_cas then sits 0.35 V or
+* more under vcc_cas and at 1.54 V at most, under the 1.6 V that the iref
+* sinks may see with their bases at 0. A clamp to a fixed level, such as
+* two Vbe, leaves the mirror on at 85 C, and it then pulls vb_cas up to
+* vcc_cas. With en high the clamp takes at most 0.7 uA of the sinks'
+* 200 uA, and with vcc_cas at 0 it is off. The loop from vb_cas through
+* the clamp and the mirror back to vb_cas has a DC gain of 0.35 at most
+* (at fast_cold), so it does not latch. The clamp gates sit at 1.22 V at
+* most, where vb_cas itself reaches 1.67 V with en low at vcc_cas 1.89 V.
+* The capacitor keeps the gate from following a fast vcc_cas ramp.
+xmclamp1    gate_cas      gate_clamp  clamp_cas   gnd      sg13_hv_nmos w=0.3u l=3.75u ng=1    ; narrowest hv width; the length sets the current, and a short channel's small charge lets vb_cas settle after en
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmclamp2    clamp_cas     vb_cas      gnd         gnd      sg13_hv_nmos w=0.3u l=10u ng=1     ; in series, 20 um in all
+xmclamp2    clamp_cas     gate_clamp  gnd         gnd      sg13_hv_nmos w=0.3u l=3.75u ng=1    ; in series, 7.5 um in all
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcgate_cas  gate_cas      gnd                              cap_cmim w=8u  l=8u                ; 0.1 pF, more slows the en edge of vb_cas
 

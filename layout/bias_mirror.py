@@ -25,7 +25,7 @@ M_SWITCH     = (10e-6, 0.13e-6, 2)     # xmref, xmdummy
 M_SINK       = (20e-6, 0.13e-6, 4)     # xmsink_cb, xmsink_cas, drawn in two halves
 M_SWITCH_CAS = (20e-6, 0.13e-6, 4)     # xmsw_cas
 M_OFF        = (2e-6, 0.13e-6, 1)      # xmoff_cb, xmoff_ce
-M_CLAMP      = (0.3e-6, 10e-6, 1)      # xmclamp1, xmclamp2
+M_CLAMP      = (0.3e-6, 3.75e-6, 1)      # xmclamp1, xmclamp2
 R_MATCHED    = (4e-6, 15.35e-6)        # xrref, xrsink_cb1, xrsink_cb2
 R_DUMMY      = (1e-6, 1.67e-6)         # xrdummy
 R_SINK_CAS   = (1e-6, 1.70e-6)         # xrsink_cas1, xrsink_cas2
@@ -34,7 +34,8 @@ R_EMITTER_CB = (8e-6, 1.64e-6)         # xre_cb
 R_EMITTER_CE = (8e-6, 1.29e-6)         # xre_ce
 R_CAS        = (2e-6, 9.0e-6)          # xr_cas
 R_DIV_TOP    = (0.5e-6, 117e-6)        # xrdiv_top
-R_DIV_BOT    = (0.5e-6, 467e-6)        # xrdiv_bot
+R_DIV_MID    = (0.5e-6, 127e-6)        # xrdiv_mid
+R_DIV_BOT    = (0.5e-6, 340e-6)        # xrdiv_bot
 C_SUPPLY     = ("30u", "30u")          # xcdec_cb1/2, xcdec_cas1/2
 C_LIFT       = (("45u", "30u"), ("35u", "30u"))   # xcup_cas1 over xcup_cas2
 C_GATE       = ("8u", "8u")            # xcgate_cas
@@ -129,7 +130,7 @@ LV_TRACKS = {"source": (0.55, 0.7), "vb_cb": (1.8, 0.6), "vb_ce": (3.05, 0.9), "
 HV_TRACKS = {"source": (0.55, 0.7), "gate_cas": (1.8, 0.6), "vb_cas": (3.05, 0.7)}
 HV_PITCH  = 2.3
 DIV_PITCH = 0.85                   # rppd segments, implant and salicide blocks overlap
-DIV_GAP   = 1.5                    # between the two divider resistors
+DIV_GAP   = 1.5                    # between divider resistors of different segments
 
 # gate_cas clamp NMOS east of the stack resistor (west end, row), and the
 # Metal4 lines from the vb_cas column (y), clear of the iref array
@@ -478,13 +479,15 @@ def draw_bias_mirror(layout):
         cuts(cell, "Via3", x - riser / 2, y - width / 2, x + riser / 2, y + width / 2)
         pin(cell, "Metal4", net, X_EDGE, y - width / 2, X_EDGE + 1, y + width / 2)
 
-    # Divider as series segments, vcc_cas to vb_cas to gnd. A segment of
-    # another length stands apart, because steps in the implant edges of
-    # abutting segments break the spacing rules.
-    chain, heads, x = [], [], X_ROWS
-    for index, (width, length) in enumerate((R_DIV_TOP, R_DIV_BOT)):
+    # Divider as series segments, vcc_cas to vb_cas to the clamp gates to
+    # gnd. A segment of another length stands apart, because steps in the
+    # implant edges of abutting segments break the spacing rules. The
+    # segment counts are even below vb_cas, so both taps and the gnd end
+    # fall on the lower heads.
+    chain, heads, junctions, x = [], [], [], X_ROWS
+    for index, (width, length) in enumerate((R_DIV_TOP, R_DIV_MID, R_DIV_BOT)):
         if index:
-            junction = len(chain) - 1
+            junctions.append(len(chain) - 1)
         for part in divide(length):
             if chain and part != chain[-1]:
                 x += DIV_GAP - DIV_PITCH
@@ -497,7 +500,9 @@ def draw_bias_mirror(layout):
         end = 1 - k % 2
         a, b = heads[k][end], heads[k + 1][end]
         box(cell, "Metal1", a.left, min(a.bottom, b.bottom), b.right, max(a.top, b.top))
-        if k == junction:
+        if k == junctions[1]:
+            x_clamp_tap, y_clamp_tap = snap((a.right + b.left) / 2), snap(a.center().y)
+        if k == junctions[0]:
             x = snap((a.right + b.left) / 2)
             y = snap(a.center().y)
             jog(cell, x, y, "Metal1", "Metal3")
@@ -514,18 +519,21 @@ def draw_bias_mirror(layout):
 
     # gate_cas clamp: two thick-oxide NMOS in series from the hv row's
     # gate_cas track to a substrate tap above them, which joins the gnd end
-    # of the divider. Their gates run west on Metal1 to the vb_cas end of
-    # the stack resistor.
+    # of the divider. Their gate bar turns up on Metal2 west of the upper
+    # drain and runs west under the divider to its clamp tap.
     y = Y_CLAMP
     device = pcell(layout, "nmosHV", w=M_CLAMP[0], l=M_CLAMP[1], ng=M_CLAMP[2])
     x_lower = snap(X_CLAMP + plate(device, "Activ").right + CLAMP_GAP)
     (drain, middle), gate = mos(cell, "nmosHV", M_CLAMP, X_CLAMP, y)
     (joined, source), gate_lower = mos(cell, "nmosHV", M_CLAMP, x_lower, y)
     box(cell, "Metal1", middle.left, middle.bottom, joined.right, middle.top)
-    stack_top = strips(stack_resistor)[1].moved(db.DVector(x_cas, y_cas))
-    box(cell, "Metal1", stack_top.right - 0.2, gate.bottom, gate_lower.right, gate.top)
-    box(cell, "Metal1", stack_top.right - 0.2, min(gate.bottom, stack_top.bottom), stack_top.right,
-        max(gate.top, stack_top.top))
+    x_gate_drop = snap(X_CLAMP - 1.2)
+    y_gate_bar = snap(gate.center().y)
+    box(cell, "Metal1", x_gate_drop - 0.2, gate.bottom, gate_lower.right, gate.top)
+    jog(cell, x_gate_drop, y_gate_bar, "Metal1", "Metal2")
+    vline(cell, "Metal2", x_gate_drop, y_gate_bar, y_clamp_tap, 0.4)
+    jog(cell, x_clamp_tap, y_clamp_tap, "Metal1", "Metal2")
+    hline(cell, "Metal2", x_clamp_tap - 0.2, x_gate_drop + 0.2, y_clamp_tap, 0.4)
     y_gate = Y_HV[1] + HV_TRACKS["gate_cas"][0]
     x_drain = snap(drain.center().x)
     hline(cell, "Metal2", x_hv, x_drain + 0.15, y_gate, HV_TRACKS["gate_cas"][1])
@@ -540,6 +548,7 @@ def draw_bias_mirror(layout):
     place(cell, tap, X_CLAMP, y_tap)
     tap_metal = plate(tap, "Metal1").moved(db.DVector(X_CLAMP, y_tap))
     box(cell, "Metal1", source.left, source.bottom, source.right, tap_metal.top)
+    box(cell, "Metal1", tap_metal.right - 0.3, tap_metal.bottom, source.right, tap_metal.top)
     x_gnd_drop = snap(source.center().x - 1.0)
     jog(cell, x_gnd_drop, tap_metal.center().y, "Metal1", "Metal2")
     y_gnd = snap(last.center().y)
