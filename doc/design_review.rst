@@ -553,7 +553,8 @@ in ``signoff/pending``.
      - With en low at 85 C and vcc_cas 1.89 V, the two-Vbe clamp let the
        cascode mirror lift vb_cas, and the off Q2 units saw 1.69 V.
      - serious
-     - Two long NMOS gated by vb_cas sink gate_cas (failure 45).
+     - Two NMOS gated from the vb_cas divider sink gate_cas (failures 45
+       and 47).
      - row device_voltage_hot_high.
    * - N2
      - With en high and iref at 0, Q3 saw 1.66 V DC at fast_cold.
@@ -561,6 +562,13 @@ in ``signoff/pending``.
      - None in the circuit. The datasheet and README require en low until
        iref is present.
      - ports tables of the datasheet and README.
+   * - N3
+     - The N1 clamp's gates sat on vb_cas: 1.64 V Vgs with en low at
+       fast_cold.
+     - hazard
+     - Gates on a divider tap at 0.73 of vb_cas, at most 1.22 V (failure
+       47).
+     - rows device_voltage and device_voltage_hot_high, gate voltages.
 
 2. Recorded runs
 ================

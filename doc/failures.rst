@@ -760,3 +760,34 @@ bias resistors, 2.18% with every group on.
 Fix: the row is judged over 200 samples, whose sigma spreads by about 5%
 where that of 50 spreads by about 10%, so its verdict follows the design and
 not the draw. The limit stays at 2.5%, with about 7% of margin.
+
+47. The en-low clamp put 1.64 V on its own gate
+===============================================
+
+The clamp of failure 45 had both gates on vb_cas, and the source of the
+lower NMOS at gnd. With en low the divider and the clamp's share of the
+mirror hold vb_cas at up to 1.64 V at vcc_cas 1.89 V, so xmclamp2 saw
+1.643 V gate to source at fast_cold and 1.617 V at fast_cold taken to
+85 C. The bias bench judged Vce, Vcb and Vds only, so rows device_voltage
+and device_voltage_hot_high never saw a gate; the clamp comment named the
+1.64 V but no row held it.
+
+Fix: the bias bench now takes the gate-source and gate-drain voltage of
+every MOS device (commit 9611b64, both rows then missed). The divider's
+lower leg is split, 66 kohm over 177 kohm, and the clamp gates take the
+tap at 0.73 of vb_cas, at most 1.22 V. The pair is 0.3 um by 3.75 um each,
+for 0.4 to 1.3 uA at that gate level. A 10 um pair left vb_cas more than
+5 mV off after the startup bench's 28 ns at the cold crossings, and pairs
+of 4 to 4.5 um each failed one operating point with vcc_cas at 0
+(``doc/attempts/device_voltage_gate-1`` to ``-3``). With the 3.75 um pair,
+signoff sim on the extracted core (commit c3e4fa3) gave device_voltage at
+most 1.39 V, device_voltage_hot_high 1.483, 1.434 and 1.532 V at tt,
+slow_hot and fast_cold, the largest Q2 Vce with en low at 85 C and 1.89 V
+1.442 V (fast_cold), en-high vb_cas within 0.2 mV of the former core, and
+every startup case at the corners and crossings of both bands, with a
+largest Vce of 1.550 V and a settling of at most 4.4 mV.
+
+Which operating points with vcc_cas at 0 solve changes with small changes
+of the netlist, here with the clamp length alone; a later change to the
+bias mirror needs the startup and bias benches run at the corners and
+crossings of both bands before it is taken.
