@@ -23,7 +23,7 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `.ci/run` (through `make check`, which runs `signoff run --release` on every configuration) on a clean clone of main at commit 7f5f5e5, with the drawn core extracted (capacitance only) between the coil set of each band. `signoff/sicboost.toml` (71 to 76 GHz, judged at 73.5 GHz), `signoff/sicboost_high.toml` (81 to 86 GHz, judged at 83.5 GHz) and `signoff/core.toml` all gave SIGNOFF PASS, and the whole of `.ci/run` took 1031 s of wall time on 8 cores. The IP1dB and the model rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run for these figures.
+The figures below come from `.ci/run` (through `make check`, which runs `signoff run --release` on every configuration) on a clean clone of main at commit dcb80cc, with the drawn core extracted (capacitance only) between the coil set of each band. `signoff/sicboost.toml` (71 to 76 GHz, judged at 73.5 GHz), `signoff/sicboost_high.toml` (81 to 86 GHz, judged at 83.5 GHz) and `signoff/core.toml` all gave SIGNOFF PASS, and the whole of `.ci/run` took 1673 s of wall time on 8 cores. The IP1dB and the model rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run for these figures.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
@@ -50,12 +50,12 @@ The worst value of each row over the four corners is listed below.
 | Sdd11, worst of the band | -10.88 dB, tt | -15.35 dB, fast_cold | at most -8 dB |
 | Sdd22, worst of the band (own row) | -11.24 dB, fast_cold | -10.74 dB, fast_cold | at most -8 dB |
 | Rollett K, differential and common mode | 4.43 and 40.0, fast_cold | 2.91 and 50.5, fast_cold | above 1 |
-| IP1dB at the band centre, from the model | -18.00 dBm, fast_cold | -18.51 dBm, fast_cold | at least -20 dBm |
+| IP1dB at the band centre, from the model | -17.99 dBm, fast_cold | -18.51 dBm, fast_cold | at least -20 dBm |
 | Model Sdd21 and NF at the band centre (own rows, lower band) | 13.43 dB and 5.63 dB, slow_hot | not judged | at least 11 dB, at most 7.5 dB |
 | Gain drop at -20 dBm (own row) | 0.46 dB, fast_cold | 0.55 dB, fast_cold | at most 1 dB |
-| Largest DC Vce, Vcb or Vds, five supply states (own row) | 1.39 V, fast_cold | 1.40 V, fast_cold | at most 1.6 V |
-| The same at 85 C with vcc_cas 1.89 V and vcc_cb 1.26 V, at tt, slow_hot and fast_cold (own row) | 1.54 V, fast_cold | not judged | at most 1.6 V |
-| Largest transient Vce from power-up (own row) | 1.49 V, fast_cold | 1.50 V, fast_cold | at most 1.6 V |
+| Largest DC Vce, Vcb, Vds, Vgs or Vgd, five supply states (own row) | 1.39 V, fast_cold | 1.40 V, fast_cold | at most 1.6 V |
+| The same at 85 C with vcc_cas 1.89 V and vcc_cb 1.26 V, at tt, slow_hot and fast_cold (own row) | 1.53 V, fast_cold | not judged | at most 1.6 V |
+| Largest transient Vce from power-up (own row) | 1.49 V, fast_cold | 1.49 V, fast_cold | at most 1.6 V |
 | Common-mode settling after a centre-tap step (own row) | 0.032, slow_cold | 0.034, slow_cold | at most 0.05 |
 | Sdd21, least of 71 to 86 GHz (stretch) | 9.02 dB, slow_hot | not judged | at least 8 dB |
 
@@ -63,11 +63,11 @@ The bias references are built from matched units, so the input match is judged o
 
 | Row | 71 to 76 GHz | 81 to 86 GHz | Limit |
 |---|---|---|---|
-| Sdd11, mean plus three sigma of 50 samples, tt | -8.85 dB (mean -10.93, sigma 0.69) | -12.59 dB | at most -8.5 dB |
-| Sdd11, mean plus three sigma of 50 samples, slow_hot | -9.11 dB (mean -10.95, sigma 0.61) | -13.05 dB | at most -8.5 dB |
-| Supply power, sigma over mean of 200 samples, tt | 2.33% (31.09 mW mean) | not judged | at most 2.5% |
+| Sdd11, mean plus three sigma of 50 samples, tt | -9.36 dB (mean -11.01, sigma 0.55) | -13.55 dB | at most -8.5 dB |
+| Sdd11, mean plus three sigma of 50 samples, slow_hot | -9.59 dB (mean -11.02, sigma 0.48) | -14.16 dB | at most -8.5 dB |
+| Supply power, sigma over mean of 200 samples, tt | 1.94% (31.1 mW mean) | not judged | at most 2.5% |
 
-The ten-sample mismatch rows gave Sdd21 of 17.08 to 17.49 dB, NF of 4.03 to 4.34 dB and supply power of 28.86 to 32.09 mW in the lower band. The drawn core passes DRC with no violation and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.9 mW from its supplies alone at tt. The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
+The ten-sample mismatch rows gave Sdd21 of 17.32 to 17.60 dB, NF of 4.05 to 4.25 dB and supply power of 30.40 to 31.98 mW in the lower band. The drawn core passes DRC with no violation and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.9 mW from its supplies alone at tt. The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
 
 ## 3. Ports
 
