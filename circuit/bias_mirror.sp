@@ -157,8 +157,9 @@ xcup_cas2   vcc_cas       vb_cas                           cap_cmim w=35u l=30u 
 * two Vbe, leaves the mirror on at 85 C, and it then pulls vb_cas up to
 * vcc_cas. With en high the clamp takes at most 0.7 uA of the sinks'
 * 200 uA, and with vcc_cas at 0 it is off. The loop from vb_cas through
-* the clamp and the mirror back to vb_cas has a DC gain of 0.35 at most
-* (at fast_cold), so it does not latch. The clamp gates sit at 1.22 V at
+* the clamp and the mirror back to vb_cas has a DC gain of about 0.35 at
+* most (fast_cold, from the slope of vb_cas against vcc_cas, 1.23 against
+* the divider's 0.8), so it does not latch. The clamp gates sit at 1.22 V at
 * most, where vb_cas itself reaches 1.67 V with en low at vcc_cas 1.89 V.
 * The capacitor keeps the gate from following a fast vcc_cas ramp.
 xmclamp1    gate_cas      gate_clamp  clamp_cas   gnd      sg13_hv_nmos w=0.3u l=3.75u ng=1    ; narrowest hv width; the length sets the current, and a short channel's small charge lets vb_cas settle after en

@@ -25,7 +25,7 @@ M_SWITCH     = (10e-6, 0.13e-6, 2)     # xmref, xmdummy
 M_SINK       = (20e-6, 0.13e-6, 4)     # xmsink_cb, xmsink_cas, drawn in two halves
 M_SWITCH_CAS = (20e-6, 0.13e-6, 4)     # xmsw_cas
 M_OFF        = (2e-6, 0.13e-6, 1)      # xmoff_cb, xmoff_ce
-M_CLAMP      = (0.3e-6, 3.75e-6, 1)      # xmclamp1, xmclamp2
+M_CLAMP      = (0.3e-6, 3.75e-6, 1)    # xmclamp1, xmclamp2
 R_MATCHED    = (4e-6, 15.35e-6)        # xrref, xrsink_cb1, xrsink_cb2
 R_DUMMY      = (1e-6, 1.67e-6)         # xrdummy
 R_SINK_CAS   = (1e-6, 1.70e-6)         # xrsink_cas1, xrsink_cas2
@@ -481,9 +481,10 @@ def draw_bias_mirror(layout):
 
     # Divider as series segments, vcc_cas to vb_cas to the clamp gates to
     # gnd. A segment of another length stands apart, because steps in the
-    # implant edges of abutting segments break the spacing rules. The
-    # segment counts are even below vb_cas, so both taps and the gnd end
-    # fall on the lower heads.
+    # implant edges of abutting segments break the spacing rules. Every
+    # resistor has an even segment count, so both taps and the gnd end fall
+    # on the lower heads, where the vb_cas riser, the clamp's gate line and
+    # the gnd stack are drawn.
     chain, heads, junctions, x = [], [], [], X_ROWS
     for index, (width, length) in enumerate((R_DIV_TOP, R_DIV_MID, R_DIV_BOT)):
         if index:
@@ -496,6 +497,9 @@ def draw_bias_mirror(layout):
             heads.append([strip.moved(db.DVector(x, Y_DIVIDER)) for strip in strips(segment)])
             chain.append(part)
             x += DIV_PITCH
+    if len(chain) % 2 or any(k % 2 == 0 for k in junctions):
+        raise ValueError("a divider tap or the gnd end falls on the upper heads; "
+                         "give each divider resistor an even segment count")
     for k in range(len(chain) - 1):
         end = 1 - k % 2
         a, b = heads[k][end], heads[k + 1][end]
@@ -548,6 +552,8 @@ def draw_bias_mirror(layout):
     place(cell, tap, X_CLAMP, y_tap)
     tap_metal = plate(tap, "Metal1").moved(db.DVector(X_CLAMP, y_tap))
     box(cell, "Metal1", source.left, source.bottom, source.right, tap_metal.top)
+    # The tap's Metal1 is inset from its Activ, so it is joined to the
+    # source strip across the inset.
     box(cell, "Metal1", tap_metal.right - 0.3, tap_metal.bottom, source.right, tap_metal.top)
     x_gnd_drop = snap(source.center().x - 1.0)
     jog(cell, x_gnd_drop, tap_metal.center().y, "Metal1", "Metal2")
