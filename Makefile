@@ -18,7 +18,7 @@ CONFIG  := signoff/$(NAME).toml
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := slow_cold_high fast_hot_low hbt_slow_passives_fast_hot hbt_fast_passives_slow_cold
 
-.PHONY: setup typ corners layout xor core pex model sweep crossings check test signoff datasheet design clean
+.PHONY: setup typ corners layout xor core wide-space pex model sweep crossings check test signoff datasheet design clean
 
 # ----------------------------------------------------------------------------
 # Python environment with the pinned packages
@@ -67,6 +67,11 @@ xor: layout
 
 core: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
+
+# Wide-line spacing rules M2.e to M5.e and TM2.bR, which the kit's deck that
+# signoff runs does not report
+wide-space: layout
+	$(KLAYOUT_PYTHON) layout/wide_space.py build/layout/core.gds --top core
 
 pex: core typ
 
@@ -141,6 +146,7 @@ signoff: setup
 check: setup layout
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory wide-space || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

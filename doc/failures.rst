@@ -791,3 +791,21 @@ Which operating points with vcc_cas at 0 solve changes with small changes
 of the netlist, here with the clamp length alone; a later change to the
 bias mirror needs the startup and bias benches run at the corners and
 crossings of both bands before it is taken.
+
+48. Metal2 links and TopMetal2 straps closer than the wide-line rules
+=====================================================================
+
+Each cascode link from a Q2 collector to its Q3 emitter is a 1.6 um
+Metal2 line, and it started 0.23 um beside the 1.85 um emitter Metal2 of
+its npn13G2 over a run of 1.6 um, against the 0.24 um of rule M2.e. The
+bias mirror's supply straps on TopMetal2 (gnd, vcc_cb, vcc_cas) are each
+wider than 5 um and run 280 um side by side, 3.4 um and 2.7 um apart,
+against the 5.0 um of rule TM2.bR. The kit's deck as signoff runs it
+reports neither rule (sicboost, section 5.1).
+
+Fix: the link starts 0.24 um from the emitter Metal2. The straps keep
+5.0 um between them. vcc_cb starts 1.6 um higher and vcc_cas 2.3 um
+higher, and the lower hv source stacks on vcc_cas join the strap through
+their 2 um TopMetal2 pads, which run 2 um beside vcc_cb. The capacitor
+cuts under the straps follow the strap edges. `make check` now runs
+`layout/wide_space.py` on the core.

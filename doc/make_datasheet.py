@@ -938,6 +938,9 @@ class Datasheet:
                    f"{self.layout} ({core.describe()}, layout).")
         doc.table(f"The drawn core's area and checks, from {core.describe()}, are listed below.",
                   ["Check", "Result", "Status"], lines, [16, 68, 16])
+        doc.add("The DRC item is signoff's run of the kit's deck, which does not report the wide-line spacing rules "
+                "M2.e to M5.e and TM2.bR. Those are checked by make wide-space, which make check runs and which fails "
+                "on any violation (sicboost, section 5.1).")
 
         rows = [listing(sorted({escape(sheet.typical[index][0]) for sheet in self.sheets})) for index in range(2)]
         sources = ["tt sparam.dat, extracted layout", "tt sparam.dat, 3 dB below the peak, interpolated between points",

@@ -142,8 +142,13 @@ X_GATE_TAP  = 45.0                 # gate_cas riser
 Y_LIFT_LINE = 38.4
 Y_GATE_LINE = 39.4
 
-# Supply straps on TopMetal2: y bottom, top
-STRAPS = {"gnd": (-4.6, 3.6), "vcc_cb": (7.0, 36.9), "vcc_cas": (39.6, 67.6)}
+# Supply straps on TopMetal2: y bottom, top. They run the whole mirror
+# (over 50 um) and are wider than 5 um, so the kit's rule TM2.bR keeps them
+# 5 um apart. gnd's top holds its stacks at Y_GROUND; vcc_cb's top holds the
+# lv n-well tie stacks. The lower hv source stacks on vcc_cas sit in the
+# gap, their 2 um TopMetal2 pads joining the strap as short tabs.
+STRAP_GAP = 5.0
+STRAPS = {"gnd": (-4.6, 3.6), "vcc_cb": (3.6 + STRAP_GAP, 36.9), "vcc_cas": (36.9 + STRAP_GAP, 67.6)}
 
 
 def divide(length):

@@ -35,6 +35,7 @@ CCAS     = ("26u", "26u")         # xccas w, l
 B2_TRACKS = ("Metal2", -3.4, -1.6, 0.4, "Metal3", "Metal4")
 E3_TRACKS = ("Metal3",  2.4,  4.2, 0.3, "Metal2", "Metal4")
 LINK_VIA  = ("Via1", 0.19, 0.22, 4)      # 1.5 mA from each Q2 collector
+LINK_BOTTOM = 1.01                       # 0.24 um above the npn13G2 emitter Metal2 (top at 0.77)
 
 # The tail2 strap and the b2 stub of a unit are moved apart, so that the
 # strap does not run over the stub.
@@ -171,9 +172,11 @@ def draw_cascode_stage(layout):
         box(cell, "Metal1", x_base - 0.35, y - B2_TRACKS[3] / 2, x_base + 0.35, -1.1)
         via_row(cell, UNIT_VIA1, x_base, y)
 
-        # Q2 collector up to the Q3 emitter, tapped by the e3 track
+        # Q2 collector up to the Q3 emitter, tapped by the e3 track. The link
+        # starts 0.24 um above the Q2 emitter's Metal2 (rule M2.e: both are
+        # wider than 0.39 um and run side by side for 1.6 um).
         via_row(cell, LINK_VIA, x, 1.13)
-        box(cell, "Metal2", x - 0.8, 1.0, x + 0.8, Q3_RISE - 0.7)
+        box(cell, "Metal2", x - 0.8, LINK_BOTTOM, x + 0.8, Q3_RISE - 0.7)
         via_row(cell, UNIT_VIA2, x, link[net, side])
 
         # Q2 emitter up to the tail2 bus, and down to the tail resistor

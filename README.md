@@ -89,18 +89,22 @@ Two commands set up the Python environment with the pinned packages of `requirem
 
 ```
 make typ      # mixed-mode S-parameters and NF at typical, 100 ohm differential ports
-make check    # the tests, signoff run --release on every configuration in signoff/, and signoff/pending
+make check    # the tests, the wide-line spacing check, signoff run --release on every configuration in signoff/, and signoff/pending
 ```
 
 `make typ`, `make corners`, `make model`, `make sweep` and `make crossings` take `BAND=low` (71 to 76 GHz, `signoff/sicboost.toml`, the default) or `BAND=high` (81 to 86 GHz, `signoff/sicboost_high.toml`), for example `make typ BAND=high`.
 
-`make corners` repeats `make typ` at every corner, `make design` runs the OPDC design script, `make model` compiles the Verilog-A model, fits it at typical and prints its figures against the transistors', and `make datasheet` writes the datasheet and its curves from the runs that `make signoff` leaves in `build/signoff`. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make wide-space` checks the drawn core against the kit's wide-line spacing rules M2.e to M5.e and TM2.bR (section 5.1), `make corners` repeats `make typ` at every corner, `make design` runs the OPDC design script, `make model` compiles the Verilog-A model, fits it at typical and prints its figures against the transistors', and `make datasheet` writes the datasheet and its curves from the runs that `make signoff` leaves in `build/signoff`. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 The project needs these tools on PATH: ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module for the layout script (`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` on the make command line), and `signoff`, the sign-off command of this machine. Both commands above first draw the core into `build/layout/core.gds`, because every row simulates the extracted core. `signoff run` judges every row of the specification and prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints. `make check` runs signoff with the release bars (`--release`), under which nothing may be open; `make check RELEASE=` runs it without them.
 
 ## 5. Status
 
 The whole circuit is built at transistor level, and the core is drawn, DRC and LVS clean, and extracted. Every binding row of the specification in the lower band, and the same limits held by rows of the project's own in the upper band, are met on the extracted core or on the model fitted to it, at every corner and under mismatch, so the three configurations pass `signoff run --release`. The planted faults (the reversed base winding, the swapped supply taps, T2's primary typed with its secondary's value against the model's IP1dB, a sign slip in the model's correlation capacitance, the upper band's reversed emitter winding and the layout's swapped bias nets) are caught. Six items stand in `signoff/pending` with their reasons, and none is a row: the gain window in both bands, the upper band's T1 case and the T2 loss slip as listed misses, the thin margin of the model-row fault, and the tracking of the vb_cas sinks. Design faults found on the way are in `doc/failures.rst`, and the review findings, each with the test or run that covers it, in `doc/design_review.rst`.
+
+### 5.1 Known issues
+
+The DRC of `signoff` runs the kit's KLayout deck, and that deck does not report the wide-line spacing rules M2.e to M5.e (0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um) and TM2.bR (5.0 um beside a TopMetal2 line wider than 5.0 um over a run of more than 50.0 um). It measures them as a separation between the metal and its own wide part, and the wide part's edges, lying on the metal's edges, shield every pair. The kit's `run_drc.py` finds no violation on two 1.6 um Metal2 lines 0.23 um apart over a run of 1.6 um. `layout/wide_space.py` checks the same rules with the kit's values and without that shielding, and `make check` fails on any violation. On the core as drawn now it finds none (CI run of section 2). No other rule of the kit is checked beyond the kit's own deck.
 
 The targets `make core`, `make pex`, `make sweep`, `make crossings` (both for the band that BAND names) and `make xor REF=COMMIT` run outside CI, and their results are recorded in `doc/design_review.rst`.
 
@@ -111,7 +115,7 @@ The project's files are arranged as listed below.
 | Path | Contents |
 |---|---|
 | circuit/ | one block a file (opdc_stage, cascode_stage, bias_mirror, output_match), the core, the coil models, the top level and the two band files with their coil sets |
-| layout/ | one KLayout script a block (opdc_stage, cascode_stage, bias_mirror, output_match) with shared helpers in common.py, the core assembly in core.py, and xor.py, which compares the drawing with that of another commit |
+| layout/ | one KLayout script a block (opdc_stage, cascode_stage, bias_mirror, output_match) with shared helpers in common.py, the core assembly in core.py, xor.py, which compares the drawing with that of another commit, and wide_space.py, the check of the wide-line spacing rules |
 | benches/ | plain ngspice decks: sparam, noise, bias, startup, function, cmstep, compress, core_power, the bench fixtures, and in benches/model/ the decks of the model bench |
 | model/ | sicboost.va, the Verilog-A behavioural model, and the Python of the model bench and its fit |
 | measure/ | Python measurement code: Touchstone, mixed-mode, Rollett K, band figures |
