@@ -23,7 +23,7 @@ The signal path and the bias are shown below, and drawn from the netlists in `do
 
 ## 2. Results
 
-The figures below come from `.ci/run` (through `make check`, which runs `signoff run --release` on every configuration) on a clean clone of main at commit dcb80cc, with the drawn core extracted (capacitance only) between the coil set of each band. `signoff/sicboost.toml` (71 to 76 GHz, judged at 73.5 GHz), `signoff/sicboost_high.toml` (81 to 86 GHz, judged at 83.5 GHz) and `signoff/core.toml` all gave SIGNOFF PASS, and the whole of `.ci/run` took 1673 s of wall time on 8 cores. The IP1dB and the model rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run for these figures.
+The figures below come from `.ci/run` (through `make check`, which runs `signoff run --release` on every configuration) on a clean clone of main at commit b5ccfed, with the drawn core extracted (capacitance only) between the coil set of each band. `signoff/sicboost.toml` (71 to 76 GHz, judged at 73.5 GHz), `signoff/sicboost_high.toml` (81 to 86 GHz, judged at 83.5 GHz) and `signoff/core.toml` all gave SIGNOFF PASS, and the whole of `.ci/run` took 2320 s of wall time on 8 cores. The IP1dB and the model rows come from the behavioural model, fitted at each corner by the model bench of the same run to its own transistor runs on the extracted core. Every other figure comes from the extracted core. The schematic was not run for these figures.
 
 The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 
@@ -34,7 +34,7 @@ The table below gives the typical corner (tt, 1.8 V and 1.2 V, 27 C).
 | Sdd11, worst of the band | -10.88 dB | -16.10 dB | at most -8 dB | sparam |
 | Sdd22, worst of the band (own row) | -14.88 dB | -12.85 dB | at most -8 dB | sparam |
 | NF, worst of the band | 4.15 dB | 4.76 dB | at most 7.5 dB (6 dB stretch, lower band) | noise |
-| Rollett K, differential / common mode, least of 1 to 200 GHz | 6.25 / 61.9 | 4.41 / 82.0 | above 1 | sparam |
+| Rollett K, differential / common mode, least of 1 to 200 GHz | 6.26 / 61.9 | 4.41 / 82.0 | above 1 | sparam |
 | Supply power, both supplies and iref | 31.03 mW | 31.06 mW | at most 45 mW | bias |
 | Transient gain at the band centre | 17.38 dB | 16.79 dB | at least 11 dB | function |
 | IP1dB at the band centre, from the model | -14.22 dBm | -14.02 dBm | at least -20 dBm | model |
@@ -44,7 +44,7 @@ The worst value of each row over the four corners is listed below.
 
 | Row | 71 to 76 GHz | 81 to 86 GHz | Limit |
 |---|---|---|---|
-| Sdd21 at the band centre | 13.45 dB, slow_hot | 12.32 dB, slow_hot | at least 11 dB |
+| Sdd21 at the band centre | 13.45 dB, slow_hot | 12.31 dB, slow_hot | at least 11 dB |
 | Sdd21 droop | 0.91 dB, slow_cold | 1.35 dB, slow_cold | at most 3 dB |
 | NF, worst of the band | 5.69 dB, slow_hot | 6.63 dB, slow_hot | at most 7.5 dB |
 | Sdd11, worst of the band | -10.88 dB, tt | -15.35 dB, fast_cold | at most -8 dB |
@@ -67,7 +67,7 @@ The bias references are built from matched units, so the input match is judged o
 | Sdd11, mean plus three sigma of 50 samples, slow_hot | -9.59 dB (mean -11.02, sigma 0.48) | -14.16 dB | at most -8.5 dB |
 | Supply power, sigma over mean of 200 samples, tt | 1.94% (31.1 mW mean) | not judged | at most 2.5% |
 
-The ten-sample mismatch rows gave Sdd21 of 17.32 to 17.60 dB, NF of 4.05 to 4.25 dB and supply power of 30.40 to 31.98 mW in the lower band. The drawn core passes DRC with no violation and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.9 mW from its supplies alone at tt. The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
+The ten-sample mismatch rows gave Sdd21 of 17.32 to 17.60 dB, NF of 4.05 to 4.25 dB and supply power of 30.40 to 31.98 mW in the lower band. The drawn core passes signoff's DRC with no violation, the wide-line spacing check (`make wide-space`) with none of M2.e to M5.e and TM2.bR, and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.93 mW from its supplies alone at tt (row core_power). The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
 
 ## 3. Ports
 
