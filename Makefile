@@ -68,7 +68,7 @@ xor: layout
 core: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-# Wide-line spacing rules M2.e to M5.e and TM2.bR, which the kit's deck that
+# Wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, which the kit's deck that
 # signoff runs does not report
 wide-space: layout
 	$(KLAYOUT_PYTHON) layout/wide_space.py build/layout/core.gds --top core

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# wide_space.py        wide-line spacing rules Mn.e and TM2.bR
+# wide_space.py        wide-line spacing rules M1.e to TM2.bR
 # ============================================================================
-# The kit's KLayout deck measures these two rules as a separation between
+# The kit's KLayout deck measures these rules as a separation between
 # the metal and its own wide part. That check is shielded by default, and
 # the wide part's own edge lies on the metal's edge and shields every pair,
 # so the deck, and signoff's DRC that runs it, reports none of them. Here the
@@ -23,14 +23,11 @@ RULE_DECK = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "r
                          "sg13g2_tech_default.json")
 INDUCTOR = (27, 0)
 
-# Rule, layer, and the kit's keys for space, width and parallel run
-RULES = [
-    ("M2.e",   "Metal2",    "Mn_e",   "Mn_e_w",   "Mn_e_cr"),
-    ("M3.e",   "Metal3",    "Mn_e",   "Mn_e_w",   "Mn_e_cr"),
-    ("M4.e",   "Metal4",    "Mn_e",   "Mn_e_w",   "Mn_e_cr"),
-    ("M5.e",   "Metal5",    "Mn_e",   "Mn_e_w",   "Mn_e_cr"),
-    ("TM2.bR", "TopMetal2", "TM2_bR", "TM2_bR_w", "TM2_bR_cr"),
-]
+# Rule, layer, and the kit's keys for space, width and parallel run: every
+# rule that the kit's deck writes as the metal against its own wide part
+RULES = ([("M1.e", "Metal1", "M1_e", "M1_e_w", "M1_e_cr"), ("M1.f", "Metal1", "M1_f", "M1_f_w", "M1_f_cr")]
+         + [(f"M{n}.{k}", f"Metal{n}", f"Mn_{k}", f"Mn_{k}_w", f"Mn_{k}_cr") for k in "ef" for n in range(2, 6)]
+         + [("TM2.bR", "TopMetal2", "TM2_bR", "TM2_bR_w", "TM2_bR_cr")])
 
 
 class RuleError(Exception):

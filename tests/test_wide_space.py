@@ -54,7 +54,7 @@ def test_wide_pair_too_close_is_one_violation(python, tmp_path):
 def test_wide_pair_at_the_rule_passes(python, tmp_path):
     result = run(python, tmp_path, [[10, 0, 0, 0, 1.6, 5.0], [10, 0, 0, 5.24, 1.6, 7.0]])
     assert result.returncode == 0, result.stdout
-    assert "0 violations of M2.e" in result.stdout
+    assert "M2.e    Metal2    0 violations" in result.stdout
 
 
 def test_wide_line_beside_narrow_line(python, tmp_path):

@@ -67,7 +67,7 @@ The bias references are built from matched units, so the input match is judged o
 | Sdd11, mean plus three sigma of 50 samples, slow_hot | -9.59 dB (mean -11.02, sigma 0.48) | -14.16 dB | at most -8.5 dB |
 | Supply power, sigma over mean of 200 samples, tt | 1.94% (31.1 mW mean) | not judged | at most 2.5% |
 
-The ten-sample mismatch rows gave Sdd21 of 17.32 to 17.60 dB, NF of 4.05 to 4.25 dB and supply power of 30.40 to 31.98 mW in the lower band. The drawn core passes signoff's DRC with no violation, the wide-line spacing check (`make wide-space`) with none of M2.e to M5.e and TM2.bR, and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.93 mW from its supplies alone at tt (row core_power). The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
+The ten-sample mismatch rows gave Sdd21 of 17.32 to 17.60 dB, NF of 4.05 to 4.25 dB and supply power of 30.40 to 31.98 mW in the lower band. The drawn core passes signoff's DRC with no violation, the wide-line spacing check (`make wide-space`) with none of M2.e to M5.e and TM2.bR (M1.e, M1.f and M2.f to M5.f were added to it after that run), and LVS with every device and the 18 ports matched, covers 36,108 um2 and draws 30.93 mW from its supplies alone at tt (row core_power). The transistor drive sweeps and the corner crossings are recorded in `doc/design_review.rst`. `make datasheet` wrote `doc/datasheet.rst` and its curves from the runs of the CI run named above.
 
 ## 3. Ports
 
@@ -104,7 +104,7 @@ The whole circuit is built at transistor level, and the core is drawn, DRC and L
 
 ### 5.1 Known issues
 
-The DRC of `signoff` runs the kit's KLayout deck, and that deck does not report the wide-line spacing rules M2.e to M5.e (0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um) and TM2.bR (5.0 um beside a TopMetal2 line wider than 5.0 um over a run of more than 50.0 um). It measures them as a separation between the metal and its own wide part, and the wide part's edges, lying on the metal's edges, shield every pair. The kit's `run_drc.py` finds no violation on two 1.6 um Metal2 lines 0.23 um apart over a run of 1.6 um. `layout/wide_space.py` checks the same rules with the kit's values and without that shielding, and `make check` fails on any violation. On the core as drawn now it finds none (CI run of section 2). No other rule of the kit is checked beyond the kit's own deck.
+The DRC of `signoff` runs the kit's KLayout deck, and that deck does not report the wide-line spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f (for example M2.e, 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um) and TM2.bR (5.0 um beside a TopMetal2 line wider than 5.0 um over a run of more than 50.0 um). It measures them as a separation between the metal and its own wide part, and the wide part's edges, lying on the metal's edges, shield every pair. The kit's `run_drc.py` finds no violation on two 1.6 um Metal2 lines 0.23 um apart over a run of 1.6 um. `layout/wide_space.py` checks the same rules with the kit's values and without that shielding, and `make check` fails on any violation. On the core as drawn now it finds none (CI run of section 2). No other rule of the kit is checked beyond the kit's own deck.
 
 The targets `make core`, `make pex`, `make sweep`, `make crossings` (both for the band that BAND names) and `make xor REF=COMMIT` run outside CI, and their results are recorded in `doc/design_review.rst`.
 
